@@ -1,0 +1,25 @@
+* Sukhet conversion gain, gain setting, code 3, 900 MHz RF and 855 MHz LO to 45 MHz IF
+.param en0=1 en1=1 en2=1 sel=0 code0=1 code1=1 code2=0 test=0 pol=0
+.param rf_amp=28.284m rf2_amp=0 rf_ac=0 lo_amp=0.4
+.include ../cells/sukhet.spice
+.include fixture.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+
+* ENABLE SWITCH OVERDRIVE
+op
+let ov1 = @m.xdut.xrfin.xs1p.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xrfin.xs1p.msky130_fd_pr__nfet_01v8[vth]
+let ov2 = @m.xdut.xrfin.xs2p.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xrfin.xs2p.msky130_fd_pr__nfet_01v8[vth]
+let ov3 = @m.xdut.xrfin.xs3p.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xrfin.xs3p.msky130_fd_pr__nfet_01v8[vth]
+echo "switch1_overdrive_v = $&ov1"
+echo "switch2_overdrive_v = $&ov2"
+echo "switch3_overdrive_v = $&ov3"
+
+* TWO IF PERIODS, THE SECOND MEASURED
+tran 5p 44.5n 0 5p
+wrdata conversion.dat v(ifp) v(ifn) v(rfp) v(rfn)
+.endc
+.end

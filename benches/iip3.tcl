@@ -1,0 +1,79 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require sukhet::trim
+namespace import sukhet::bench::*
+
+# Two tones of -20 dBm available each, at 900 and 905 MHz. 200 ns holds
+# whole periods of both tones, the LO and the four IF products.
+set tone_emf 0.0894427
+set settle 20e-9
+set length 200e-9
+
+# The step is the largest at which IM3 moves less than 0.2 dB when halved
+# (doc/iip3_step.rst).
+# The make target that checks it sets SUKHET_IIP3_STEP.
+set step 20e-12
+if {[info exists env(SUKHET_IIP3_STEP)]} {
+    set step $env(SUKHET_IIP3_STEP)
+    if {![string is double -strict $step] || $step <= 0} {
+        error "SUKHET_IIP3_STEP is not a positive time step: $step"
+    }
+}
+
+set corner [corner]
+set vdd [dict get $corner vdd]
+set session [open_bench $corner "Sukhet two-tone IIP3, linearity setting, trimmed code" \
+    [list rf_amp $tone_emf rf2_amp $tone_emf]]
+
+# TRIM AT 27 C, GAIN SETTING
+set_temperature $session 27
+set trim [sukhet::trim::search $session $vdd]
+
+# LINEARITY SETTING AT THE CORNER
+set_temperature $session [dict get $corner temp]
+set_pins $session $vdd en1 0 en2 0 sel 1
+sukhet::spice::command $session "op"
+set vcmlo_margin [sukhet::spice::value $session "$vdd - v(xdut.vcmlo)"]
+set thresholds {}
+foreach side {p n} {
+    lappend thresholds [sukhet::spice::value $session "@m.xdut.xcore.xm1$side.msky130_fd_pr__nfet_01v8\[vth\]"]
+}
+
+# TWO-TONE TRANSIENT
+set data [file join [dict get $corner dir] twotone.dat]
+set stop [expr {$settle + $length}]
+sukhet::spice::command $session "tran $step $stop 0 $step"
+sukhet::spice::command $session "set wr_singlescale"
+sukhet::spice::command $session "set wr_vecnames"
+sukhet::spice::command $session "option numdgt=9"
+sukhet::spice::command $session "wrdata $data v(ifp) v(ifn) v(xdut.xcore.v1p) v(xdut.g1p) v(xdut.xcore.v1n) v(xdut.g1n)"
+sukhet::spice::close_session $session
+
+set table [sukhet::measure::read_table $data]
+set time [dict get $table time]
+set if [sukhet::measure::difference [dict get $table v(ifp)] [dict get $table v(ifn)]]
+set amplitude {}
+foreach frequency {45e6 50e6 40e6 55e6} {
+    lappend amplitude [sukhet::measure::magnitude \
+        [sukhet::measure::tone $time $if $frequency $settle $stop]]
+}
+set pin [sukhet::measure::available_power_dbm $tone_emf 100]
+set result [sukhet::measure::iip3 $pin {*}$amplitude]
+
+# Saturation margin of pair 1 at the RF peak, VD - VG + VTH at its lowest
+set margins {}
+foreach side {p n} threshold $thresholds {
+    set drain [dict get $table v(xdut.xcore.v1$side)]
+    set gate [dict get $table v(xdut.g1$side)]
+    lappend margins [expr {[tcl::mathfunc::min {*}[sukhet::measure::difference $drain $gate]] + $threshold}]
+}
+
+puts "code = [dict get $trim code]"
+puts [format "iip3_dbm = %.4f" [dict get $result iip3_dbm]]
+puts [format "iip3_low_dbm = %.4f" [dict get $result low_dbm]]
+puts [format "iip3_high_dbm = %.4f" [dict get $result high_dbm]]
+lassign $amplitude fund_low fund_high im3_low im3_high
+puts [format "im3_low_dbc = %.4f" [sukhet::measure::db20 [expr {$im3_low / $fund_low}]]]
+puts [format "im3_high_dbc = %.4f" [sukhet::measure::db20 [expr {$im3_high / $fund_high}]]]
+puts [format "step_ps = %.2f" [expr {1e12 * $step}]]
+puts [format "pair_margin_v = %.4f" [tcl::mathfunc::min {*}$margins]]
+puts [format "vcmlo_margin_v = %.4f" $vcmlo_margin]

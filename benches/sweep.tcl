@@ -1,0 +1,34 @@
+lappend auto_path [file join [file dirname [file normalize [info script]]] .. tcl]
+package require sukhet::bench
+namespace import sukhet::bench::*
+
+set corner [corner]
+set vdd [dict get $corner vdd]
+set session [open_bench $corner "Sukhet conversion gain over the eight tail codes in both settings"]
+
+# CONVERSION GAIN PER CODE AND SETTING
+set rows {}
+foreach {setting pins} {
+    gain {en1 1 en2 1 sel 0}
+    linearity {en1 0 en2 0 sel 1}
+} {
+    set_pins $session $vdd {*}$pins
+    foreach code {0 1 2 3 4 5 6 7} {
+        set_code $session $vdd $code
+        set gain [conversion_db $session $corner ${setting}_c$code]
+        dict set rows $code $setting $gain
+        puts [format "%s_c%d_db = %.4f" $setting $code $gain]
+    }
+}
+sukhet::spice::close_session $session
+
+# TABLE FOR THE DOCUMENTS
+set out [open [file join [dict get $corner dir] sweep.rst] w]
+puts $out [format "%-6s %-12s %-14s" ====== ============ ==============]
+puts $out [format "%-6s %-12s %-14s" Code "Gain (dB)" "Linearity (dB)"]
+puts $out [format "%-6s %-12s %-14s" ====== ============ ==============]
+dict for {code gains} $rows {
+    puts $out [format "%-6d %-12.2f %-14.2f" $code [dict get $gains gain] [dict get $gains linearity]]
+}
+puts $out [format "%-6s %-12s %-14s" ====== ============ ==============]
+close $out

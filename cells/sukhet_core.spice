@@ -1,0 +1,53 @@
+.subckt sukhet_core G1P G1N G2P G2N G3P G3N TAIL LOGP LOGN OUTP OUTN RGP RGN RLP RLN EN0 EN1 EN2 SEL_LIN VDD VSS
+
+* CONTROL BUFFERS
+XI0N E0B EN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum inverter, drives shunt gates only
+XI0P E0B EN0 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; about twice the nfet
+XI1N E1B EN1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum inverter
+XI1P E1B EN1 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; about twice the nfet
+XI2N E2B EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum inverter
+XI2P E2B EN2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          ; about twice the nfet
+XISN SLB SEL_LIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58     ; first stage of the load-switch drive
+XISP SLB SEL_LIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58     ; balanced with XISN
+XBSN SL SLB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; drives the 150 um load switches
+XBSP SL SLB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; balanced with XBSN
+
+* TRANSCONDUCTOR, UNIT W=12 L=0.15
+* A unit carries about 170 uA at gm/ID near 13 in the gain setting, and pair 1
+* alone stays below 1.1 V of VGS plus degeneration in the linearity setting.
+XM1P V1P G1P S1P VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     ; pair 1, one unit
+XM1N V1N G1N S1N VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     ; pair 1, one unit
+XRS1P S1P TAIL VSS sky130_fd_pr__res_high_po w=8 l=1.2                                         ; about 100 Ohm, gm RS near 0.7 with pair 1 alone
+XRS1N S1N TAIL VSS sky130_fd_pr__res_high_po w=8 l=1.2                                         ; matches XRS1P
+XM2PA V1P G2P TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 2, unit a
+XM2PB V1P G2P TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 2, unit b
+XM2NA V1N G2N TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 2, unit a
+XM2NB V1N G2N TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 2, unit b
+XM3PA V1P G3P TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 3, unit a
+XM3PB V1P G3P TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 3, unit b
+XM3NA V1N G3N TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 3, unit a
+XM3NB V1N G3N TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 3, unit b
+
+* GATE SHUNTS
+* A disabled pair's gates are held at VSS so that it takes no tail current.
+XH1P G1P E0B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; only fights the 2 MOhm bias resistor
+XH1N G1N E0B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; matches XH1P
+XH2P G2P E1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as pair 1
+XH2N G2N E1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as pair 1
+XH3P G3P E2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as pair 1
+XH3N G3N E2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as pair 1
+
+* SWITCHING QUAD, LVT
+* Low threshold keeps V1 high enough for pair 1 in the linearity setting at ss with VCMLO below VDD.
+XQ1 OUTP LOGP V1P VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; gm near 9 mS holds the V1 swing, so pair ro costs little
+XQ2 OUTN LOGN V1P VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; matches XQ1
+XQ3 OUTN LOGP V1N VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; matches XQ1
+XQ4 OUTP LOGN V1N VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; matches XQ1
+
+* LOAD SWITCHES
+* Triode at full VSG, about 30 Ohm at ss and 85 C.
+XPGP RGP SL VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58    ; RG side, on when SEL_LIN is low
+XPGN RGN SL VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58    ; matches XPGP
+XPLP RLP SLB VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58   ; RL side, on when SEL_LIN is high
+XPLN RLN SLB VDD VDD sky130_fd_pr__pfet_01v8 w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58   ; matches XPLP
+.ends sukhet_core

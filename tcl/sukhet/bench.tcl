@@ -1,0 +1,109 @@
+package require Tcl 8.6
+package require sukhet::spice
+package require sukhet::measure
+
+# The mixer in its fixture, simulated in one ngspice session at the corner
+# that signoff hands over in the environment.
+
+namespace eval ::sukhet::bench {
+    namespace export corner open_bench set_pins set_code set_temperature \
+        conversion_db
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # gain setting, code 3, quad switching
+    variable defaults {
+        en0 1 en1 1 en2 1 sel 0 code0 1 code1 1 code2 0 test 0 pol 0
+        rf_amp 28.284m rf2_amp 0 rf_ac 1 lo_amp 0.4
+    }
+    variable sources {
+        en0 VEN0 en1 VEN1 en2 VEN2 sel VSEL code0 VCODE0 code1 VCODE1
+        code2 VCODE2 test VTEST pol VPOL
+    }
+
+    # -30 dBm available at 900 MHz, the second of two IF periods measured
+    variable window {22.2222222e-9 44.4444444e-9}
+    variable stop 44.5e-9
+    variable step 5e-12
+}
+
+proc ::sukhet::bench::corner {} {
+    global env
+    set corner {}
+    foreach {key name} {
+        name SIGNOFF_CORNER vdd SIGNOFF_VDD temp SIGNOFF_TEMP dir SIGNOFF_DIR
+        header SIGNOFF_HEADER netlist SIGNOFF_NETLIST
+    } {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "corner: $name is not set"
+        }
+        dict set corner $key $env($name)
+    }
+    foreach key {vdd temp} {
+        if {![string is double -strict [dict get $corner $key]]} {
+            error "corner: $key is not a number: [dict get $corner $key]"
+        }
+    }
+    foreach key {header netlist} {
+        if {![file readable [dict get $corner $key]]} {
+            error "corner: no $key file at [dict get $corner $key]"
+        }
+    }
+    return $corner
+}
+
+proc ::sukhet::bench::open_bench {corner title {params {}}} {
+    variable root
+    variable defaults
+    set values [dict merge $defaults $params]
+    set deck [file join [dict get $corner dir] bench.sp]
+    set out [open $deck w]
+    puts $out "* $title"
+    puts $out ".include [dict get $corner header]"
+    puts $out ".include [dict get $corner netlist]"
+    puts $out ".param [join [lmap {key value} $values {string cat $key = $value}]]"
+    puts $out ".include [file join $root cells sukhet.spice]"
+    puts $out ".include [file join $root benches fixture.spice]"
+    puts $out ".end"
+    close $out
+    return [sukhet::spice::open_session $deck]
+}
+
+proc ::sukhet::bench::set_pins {session vdd args} {
+    variable sources
+    foreach {pin level} $args {
+        if {![dict exists $sources $pin] || $level ni {0 1}} {
+            error "set_pins: no control pin $pin at level $level"
+        }
+        sukhet::spice::command $session \
+            "alter [dict get $sources $pin] dc = [expr {$level * $vdd}]"
+    }
+}
+
+proc ::sukhet::bench::set_code {session vdd code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+        error "set_code: code must be 0 to 7, got $code"
+    }
+    set_pins $session $vdd code0 [expr {$code & 1}] \
+        code1 [expr {($code >> 1) & 1}] code2 [expr {($code >> 2) & 1}]
+}
+
+proc ::sukhet::bench::set_temperature {session temp} {
+    sukhet::spice::command $session "option temp=$temp"
+}
+
+# Conversion gain by transient, with the pins as they stand. The waveforms
+# go to NAME.dat in the run folder.
+proc ::sukhet::bench::conversion_db {session corner name} {
+    variable window
+    variable stop
+    variable step
+    set data [file join [dict get $corner dir] $name.dat]
+    sukhet::spice::command $session "tran $step $stop 0 $step"
+    sukhet::spice::command $session "set wr_singlescale"
+    sukhet::spice::command $session "set wr_vecnames"
+    sukhet::spice::command $session "option numdgt=9"
+    sukhet::spice::command $session "wrdata $data v(ifp) v(ifn) v(rfp) v(rfn)"
+    return [sukhet::measure::conversion_gain [sukhet::measure::read_table $data] {*}$window]
+}
+
+package provide sukhet::bench 1.0

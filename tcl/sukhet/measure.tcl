@@ -1,0 +1,471 @@
+package require Tcl 8.6
+
+namespace eval ::sukhet::measure {
+    namespace export read_table read_values tone magnitude phase db20 db10 \
+        testmode_gain span_step prediction pick_code available_power_dbm \
+        iip3 nf_dsb difference conversion_gain slope
+
+    variable boltzmann 1.380649e-23
+    variable switching_loss_db 3.92    ;# 20 log10(pi/2), switching function
+    variable tie_db 1.0e-9
+}
+
+# INPUT CHECKS
+
+proc ::sukhet::measure::Finite {value} {
+    # NaN passes [string is double] but fails in expr
+    if {![string is double -strict $value]
+            || [catch {expr {double($value)}} number]} {
+        return 0
+    }
+    return [expr {abs($number) < Inf}]
+}
+
+proc ::sukhet::measure::Number {caller what value} {
+    if {![Finite $value]} {
+        error "$caller: $what is not a finite number: \"$value\""
+    }
+    return [expr {double($value)}]
+}
+
+proc ::sukhet::measure::Positive {caller what value} {
+    set value [Number $caller $what $value]
+    if {$value <= 0.0} {
+        error "$caller: $what must be positive, got $value"
+    }
+    return $value
+}
+
+proc ::sukhet::measure::Complex {caller what z} {
+    if {[catch {llength $z} count] || $count != 2} {
+        error "$caller: $what must be a list {re im}, got \"$z\""
+    }
+    lassign $z re im
+    return [list [Number $caller "$what real part" $re] \
+                 [Number $caller "$what imaginary part" $im]]
+}
+
+proc ::sukhet::measure::NumberList {caller what values} {
+    if {[catch {llength $values}]} {
+        error "$caller: $what is not a list"
+    }
+    set result {}
+    set index 0
+    foreach value $values {
+        lappend result [Number $caller "$what element $index" $value]
+        incr index
+    }
+    return $result
+}
+
+proc ::sukhet::measure::ReadFile {caller path} {
+    if {![file isfile $path]} {
+        error "$caller: no such file: $path"
+    }
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+# FILE READERS
+
+proc ::sukhet::measure::read_table {path} {
+    set lines [split [ReadFile read_table $path] \n]
+
+    set names {}
+    set lineNumber 0
+    foreach line $lines {
+        incr lineNumber
+        if {[string trim $line] ne ""} {
+            set names [regexp -all -inline {\S+} $line]
+            break
+        }
+    }
+    if {![llength $names]} {
+        error "read_table: $path: no header line"
+    }
+    if {[llength [lsearch -all -inline -not -regexp $names {^[-+0-9.]}]] == 0} {
+        error "read_table: $path: first line holds numbers, not vector names"
+    }
+    if {[llength [lsort -unique $names]] != [llength $names]} {
+        error "read_table: $path: repeated vector name in header: $names"
+    }
+
+    set columns [lrepeat [llength $names] {}]
+    set rows 0
+    foreach line [lrange $lines $lineNumber end] {
+        incr lineNumber
+        set fields [regexp -all -inline {\S+} $line]
+        if {![llength $fields]} {
+            continue
+        }
+        if {[llength $fields] != [llength $names]} {
+            error "read_table: $path line $lineNumber: [llength $fields]\
+                fields, header has [llength $names]"
+        }
+        set index 0
+        foreach field $fields {
+            if {![Finite $field]} {
+                error "read_table: $path line $lineNumber: field\
+                    [expr {$index + 1}] is not a finite number: \"$field\""
+            }
+            lset columns $index end+1 [expr {double($field)}]
+            incr index
+        }
+        incr rows
+    }
+    if {!$rows} {
+        error "read_table: $path: no data rows"
+    }
+
+    set table [dict create]
+    foreach name $names column $columns {
+        dict set table $name $column
+    }
+    return $table
+}
+
+proc ::sukhet::measure::read_values {path {required {}}} {
+    set values [dict create]
+    set lineNumber 0
+    foreach line [split [ReadFile read_values $path] \n] {
+        incr lineNumber
+        if {![regexp {^\s*([^\s=]+)\s*=(.*)$} $line -> name text]} {
+            continue
+        }
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+            continue
+        }
+
+        # Measure results carry trailing annotations such as
+        # "at= 5.7e-09" or "targ= ... trig= ..." after the value.
+        set tokens [regexp -all -inline {\S+} $text]
+        set rest [join [lrange $tokens 1 end]]
+        set annotation {^(\s*[A-Za-z_]+=\s*[-+0-9.eE]+)*\s*$}
+        if {![llength $tokens]
+                || ![string is double -strict [lindex $tokens 0]]
+                || ![regexp $annotation $rest]} {
+            error "read_values: $path line $lineNumber: value of $name\
+                is not a number: \"[string trim $text]\""
+        }
+        set value [lindex $tokens 0]
+        if {![Finite $value]} {
+            error "read_values: $path line $lineNumber: value of $name\
+                is not finite: \"$value\""
+        }
+        dict set values $name [expr {double($value)}]
+    }
+
+    foreach name $required {
+        if {![dict exists $values $name]} {
+            error "read_values: $path: no value for $name"
+        }
+    }
+    return $values
+}
+
+# SPECTRAL COMPONENT
+
+proc ::sukhet::measure::tone {times values freq tstart tstop} {
+    set times [NumberList tone times $times]
+    set values [NumberList tone values $values]
+    set freq [Positive tone frequency $freq]
+    set tstart [Number tone tstart $tstart]
+    set tstop [Number tone tstop $tstop]
+
+    set count [llength $times]
+    if {$count != [llength $values]} {
+        error "tone: $count times but [llength $values] values"
+    }
+    if {$count < 2} {
+        error "tone: need at least 2 points, got $count"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        if {[lindex $times $i] < [lindex $times $i-1]} {
+            error "tone: time decreases at point $i"
+        }
+    }
+    if {$tstop <= $tstart} {
+        error "tone: empty window \[$tstart, $tstop\]"
+    }
+
+    # Allow rounding of the printed end time, the edge value is then held
+    set first [lindex $times 0]
+    set last [lindex $times end]
+    set slack [expr {1.0e-9 * ($tstop - $tstart)}]
+    if {$tstart < $first - $slack || $tstop > $last + $slack} {
+        error "tone: window \[$tstart, $tstop\] is outside the data\
+            \[$first, $last\]"
+    }
+
+    set periods [expr {($tstop - $tstart) * $freq}]
+    set whole [expr {round($periods)}]
+    if {$whole < 1 || abs($periods - $whole) > 1.0e-6 * $periods} {
+        error "tone: window holds $periods periods of $freq Hz,\
+            not a whole number"
+    }
+
+    # Window samples, with both edges interpolated
+    set windowTimes [list $tstart]
+    set windowValues [list [Interpolate $times $values $tstart]]
+    set inside 0
+    foreach t $times x $values {
+        if {$t >= $tstart && $t <= $tstop} {
+            incr inside
+        }
+        if {$t > $tstart && $t < $tstop} {
+            lappend windowTimes $t
+            lappend windowValues $x
+        }
+    }
+    lappend windowTimes $tstop
+    lappend windowValues [Interpolate $times $values $tstop]
+    if {$inside < 8 * $whole} {
+        error "tone: $inside points over $whole periods of $freq Hz,\
+            need at least 8 per period"
+    }
+
+    # Trapezoidal rule on x(t) exp(-j w t)
+    set omega [expr {2.0 * acos(-1.0) * $freq}]
+    set re 0.0
+    set im 0.0
+    set previousT {}
+    foreach t $windowTimes x $windowValues {
+        set yre [expr {$x * cos($omega * $t)}]
+        set yim [expr {-$x * sin($omega * $t)}]
+        if {$previousT ne ""} {
+            set step [expr {0.5 * ($t - $previousT)}]
+            set re [expr {$re + $step * ($yre + $previousRe)}]
+            set im [expr {$im + $step * ($yim + $previousIm)}]
+        }
+        set previousT $t
+        set previousRe $yre
+        set previousIm $yim
+    }
+    set scale [expr {2.0 / ($tstop - $tstart)}]
+    return [list [expr {$re * $scale}] [expr {$im * $scale}]]
+}
+
+proc ::sukhet::measure::Interpolate {times values t} {
+    # Binary search for the last sample at or before t
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set x0 [lindex $values $low]
+    set x1 [lindex $values $high]
+    if {$t <= $t0 || $t1 == $t0} {
+        return $x0
+    }
+    if {$t >= $t1} {
+        return $x1
+    }
+    return [expr {$x0 + ($x1 - $x0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# COMPLEX AND DECIBEL HELPERS
+
+proc ::sukhet::measure::magnitude {z} {
+    lassign [Complex magnitude z $z] re im
+    return [expr {hypot($re, $im)}]
+}
+
+proc ::sukhet::measure::phase {z} {
+    lassign [Complex phase z $z] re im
+    if {$re == 0.0 && $im == 0.0} {
+        error "phase: phase of zero is undefined"
+    }
+    return [expr {atan2($im, $re)}]
+}
+
+proc ::sukhet::measure::db20 {x} {
+    set x [Positive db20 argument $x]
+    return [expr {20.0 * log10($x)}]
+}
+
+proc ::sukhet::measure::db10 {x} {
+    set x [Positive db10 argument $x]
+    return [expr {10.0 * log10($x)}]
+}
+
+# GAIN AND TRIM
+
+proc ::sukhet::measure::testmode_gain {g0 g1} {
+    # The two polarities have opposite sign, so their magnitudes are
+    # averaged rather than the complex gains.
+    set magnitude0 [magnitude [Complex testmode_gain "polarity 0 gain" $g0]]
+    set magnitude1 [magnitude [Complex testmode_gain "polarity 1 gain" $g1]]
+    if {$magnitude0 == 0.0 || $magnitude1 == 0.0} {
+        error "testmode_gain: zero gain ($magnitude0, $magnitude1)"
+    }
+    return [expr {0.5 * ($magnitude0 + $magnitude1)}]
+}
+
+proc ::sukhet::measure::span_step {gains_db} {
+    set gains [NumberList span_step gains $gains_db]
+    if {[llength $gains] != 8} {
+        error "span_step: need 8 gains for codes 0..7, got [llength $gains]"
+    }
+    set maxStep 0.0
+    set minStep Inf
+    for {set code 1} {$code < 8} {incr code} {
+        set step [expr {[lindex $gains $code] - [lindex $gains $code-1]}]
+        set maxStep [expr {max($maxStep, abs($step))}]
+        set minStep [expr {min($minStep, $step)}]
+    }
+    return [dict create \
+        span_db [expr {[lindex $gains 7] - [lindex $gains 0]}] \
+        max_step_db $maxStep \
+        min_step_db $minStep]
+}
+
+proc ::sukhet::measure::prediction {testmode_db cfix_db} {
+    variable switching_loss_db
+    set testmode [Number prediction testmode_db $testmode_db]
+    set fixed [Number prediction cfix_db $cfix_db]
+    return [expr {$testmode - $switching_loss_db - $fixed}]
+}
+
+proc ::sukhet::measure::pick_code {predictions target} {
+    variable tie_db
+    set values [NumberList pick_code predictions $predictions]
+    set target [Number pick_code target $target]
+    if {![llength $values]} {
+        error "pick_code: no predictions"
+    }
+
+    # Replace only on a clear improvement to give ties to the lower code
+    set best 0
+    set bestDistance Inf
+    set code 0
+    foreach value $values {
+        set distance [expr {abs($value - $target)}]
+        if {$distance < $bestDistance - $tie_db} {
+            set best $code
+            set bestDistance $distance
+        }
+        incr code
+    }
+    return $best
+}
+
+# POWER, LINEARITY AND NOISE
+
+proc ::sukhet::measure::available_power_dbm {vemf_peak rsource} {
+    set vemf [Positive available_power_dbm vemf_peak $vemf_peak]
+    set resistance [Positive available_power_dbm rsource $rsource]
+    return [expr {10.0 * log10($vemf * $vemf / (8.0 * $resistance) / 1.0e-3)}]
+}
+
+proc ::sukhet::measure::iip3 {pin_dbm fund_low fund_high im3_low im3_high} {
+    set pin [Number iip3 pin_dbm $pin_dbm]
+    set fundLow [Positive iip3 fund_low $fund_low]
+    set fundHigh [Positive iip3 fund_high $fund_high]
+    set im3Low [Positive iip3 im3_low $im3_low]
+    set im3High [Positive iip3 im3_high $im3_high]
+
+    set low [expr {$pin + 10.0 * log10($fundLow / $im3Low)}]
+    set high [expr {$pin + 10.0 * log10($fundHigh / $im3High)}]
+    return [dict create low_dbm $low high_dbm $high \
+        iip3_dbm [expr {min($low, $high)}]]
+}
+
+proc ::sukhet::measure::nf_dsb {inoise temp_c rsource} {
+    variable boltzmann
+    set density [Positive nf_dsb inoise $inoise]
+    set celsius [Number nf_dsb temp_c $temp_c]
+    set resistance [Positive nf_dsb rsource $rsource]
+    set kelvin [expr {$celsius + 273.15}]
+    if {$kelvin <= 0.0} {
+        error "nf_dsb: temperature $celsius C is below absolute zero"
+    }
+
+    # The source resistors are noisy at the circuit temperature but the
+    # noise factor is defined at 290 K.
+    set sourceNoise [expr {4.0 * $boltzmann * $kelvin * $resistance}]
+    set referenceNoise [expr {4.0 * $boltzmann * 290.0 * $resistance}]
+    set deviceNoise [expr {$density * $density - $sourceNoise}]
+    if {$deviceNoise < -1.0e-3 * $sourceNoise} {
+        error "nf_dsb: input noise $density V/rtHz is below the source\
+            resistor's own noise (noiseless source or wrong bench)"
+    }
+    set factor [expr {1.0 + max(0.0, $deviceNoise) / $referenceNoise}]
+    return [expr {10.0 * log10($factor * acos(-1.0) ** 2 / 8.0)}]
+}
+
+# WAVEFORM TABLES
+
+# Element by element a - b, as for a differential pair of vectors.
+proc ::sukhet::measure::difference {a b} {
+    set a [NumberList difference "first vector" $a]
+    set b [NumberList difference "second vector" $b]
+    if {[llength $a] != [llength $b] || ![llength $a]} {
+        error "difference: vectors of [llength $a] and [llength $b] points"
+    }
+    return [lmap x $a y $b {expr {$x - $y}}]
+}
+
+# Conversion gain in dB from a transient table holding time, v(ifp), v(ifn),
+# v(rfp) and v(rfn): 45 MHz at the IF pins over 900 MHz at the RF pins.
+proc ::sukhet::measure::conversion_gain {table tstart tstop} {
+    foreach name {time v(ifp) v(ifn) v(rfp) v(rfn)} {
+        if {![dict exists $table $name]} {
+            error "conversion_gain: no vector $name in the table"
+        }
+    }
+    set time [dict get $table time]
+    set if [difference [dict get $table v(ifp)] [dict get $table v(ifn)]]
+    set rf [difference [dict get $table v(rfp)] [dict get $table v(rfn)]]
+    set output [magnitude [tone $time $if 45e6 $tstart $tstop]]
+    set input [Positive conversion_gain "RF amplitude" \
+        [magnitude [tone $time $rf 900e6 $tstart $tstop]]]
+
+    # A record without the RF tone still has a small 900 MHz component, so
+    # the tone must carry most of the RF pins' peak
+    set peak 0.0
+    foreach t $time x $rf {
+        if {$t >= $tstart && $t <= $tstop} {
+            set peak [expr {max($peak, abs($x))}]
+        }
+    }
+    if {$input <= 0.5 * $peak} {
+        error "conversion_gain: RF amplitude $input at 900 MHz is not the\
+            tone at the RF pins, whose peak is $peak"
+    }
+    return [db20 [expr {$output / $input}]]
+}
+
+# Least-squares slope of ys against xs.
+proc ::sukhet::measure::slope {xs ys} {
+    set xs [NumberList slope xs $xs]
+    set ys [NumberList slope ys $ys]
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} {
+        error "slope: needs two or more pairs, got [llength $xs] and [llength $ys] values"
+    }
+    set xmean [expr {[tcl::mathop::+ {*}$xs] / $count}]
+    set ymean [expr {[tcl::mathop::+ {*}$ys] / $count}]
+    set sxy 0.0
+    set sxx 0.0
+    foreach x $xs y $ys {
+        set sxy [expr {$sxy + ($x - $xmean) * ($y - $ymean)}]
+        set sxx [expr {$sxx + ($x - $xmean) ** 2}]
+    }
+    if {$sxx == 0.0} {
+        error "slope: every x is the same"
+    }
+    return [expr {$sxy / $sxx}]
+}
+
+package provide sukhet::measure 1.0

@@ -1,0 +1,507 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+if {[file join [file dirname $here] tcl] ni $auto_path} {
+    set auto_path [linsert $auto_path 0 [file join [file dirname $here] tcl]]
+}
+package require sukhet::measure 1.0
+namespace import ::sukhet::measure::*
+
+# HELPERS
+
+# Expected result is {list tolerance}: numbers must agree within the
+# tolerance, other words exactly.
+proc within {expected actual} {
+    lassign $expected values tolerance
+    if {[llength $values] != [llength $actual]} {
+        return 0
+    }
+    foreach want $values got $actual {
+        if {[string is double -strict $want]} {
+            if {![string is double -strict $got]
+                    || abs($got - $want) > $tolerance} {
+                return 0
+            }
+        } elseif {$want ne $got} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch within within
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    sukhet-measure-[pid]]
+file mkdir $scratch
+
+proc scratchFile {name text} {
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc polar {z} {
+    list [magnitude $z] [phase $z]
+}
+
+# Time points jittered around a uniform step, always increasing
+proc jitteredGrid {tfirst step count} {
+    set times {}
+    for {set i 0} {$i < $count} {incr i} {
+        set jitter [expr {$i == 0 ? 0.0 : 0.35 * sin(2.3 * $i)}]
+        lappend times [expr {$tfirst + ($i + $jitter) * $step}]
+    }
+    return $times
+}
+
+# Sum of cosines, each {frequency amplitude phase}, plus an offset
+proc cosines {times offset components} {
+    set pi [expr {acos(-1.0)}]
+    set values {}
+    foreach t $times {
+        set x $offset
+        foreach component $components {
+            lassign $component freq amplitude phase
+            set x [expr {$x + $amplitude * cos(2.0 * $pi * $freq * $t + $phase)}]
+        }
+        lappend values $x
+    }
+    return $values
+}
+
+set fif 45.0e6
+set period [expr {1.0 / $fif}]
+
+# Four periods of data on a jittered grid, about 150 points per period
+set gridTimes [jitteredGrid 0.0 [expr {$period / 150.0}] 601]
+set gridValues [cosines $gridTimes 0.05 \
+    [list [list $fif 0.7 0.6] [list [expr {2 * $fif}] 0.3 -1.1]]]
+
+# Ramp of one unit per period on a coarse grid. Linear interpolation of
+# the edges is exact, so the expected result is the trapezoidal sum itself.
+set rampValues {0.0 0.06 0.15 0.22 0.33 0.41 0.52 0.6 0.71 0.79 0.88 0.97
+    1.04 1.13 1.2}
+set rampTimes [lmap fraction $rampValues {expr {$fraction * $period}}]
+
+# READ_TABLE
+
+test read_table-1.1 {wrdata file with header} -body {
+    set table [read_table [file join $cases wrdata_good.txt]]
+    list [dict keys $table] [llength [dict get $table time]] \
+        [lindex [dict get $table v(ifn)] 2] [lindex [dict get $table v(ifp)] 2] \
+        [lindex [dict get $table time] end]
+} -match within -result {{{time v(ifp) v(ifn)} 4 -1.0 1.234567e-09 3.0e-09} 1e-20}
+
+test read_table-1.2 {missing file} -body {
+    read_table [file join $cases no_such_file.txt]
+} -returnCodes error -match glob -result {*no such file*}
+
+test read_table-1.3 {garbled number} -body {
+    read_table [file join $cases wrdata_garbled.txt]
+} -returnCodes error -match glob -result {*line 4: field 2 is not a finite number*}
+
+test read_table-1.4 {ragged row} -body {
+    read_table [file join $cases wrdata_ragged.txt]
+} -returnCodes error -match glob -result {*line 3: 2 fields, header has 3}
+
+test read_table-1.5 {header without data} -body {
+    read_table [scratchFile header_only.txt " time v(ifp)\n\n"]
+} -returnCodes error -match glob -result {*no data rows}
+
+test read_table-1.6 {data without header} -body {
+    read_table [scratchFile no_header.txt \
+        " 0.00000000e+00  9.0e-01\n 1.00000000e-09  9.1e-01\n"]
+} -returnCodes error -match glob -result {*numbers, not vector names}
+
+test read_table-1.7 {empty file} -body {
+    read_table [scratchFile empty.txt ""]
+} -returnCodes error -match glob -result {*no header line}
+
+test read_table-1.8 {not-a-number from a failed run} -body {
+    read_table [scratchFile nan.txt " time v(ifp)\n 0.0 nan\n"]
+} -returnCodes error -match glob -result {*field 2 is not a finite number: "nan"}
+
+# READ_VALUES
+
+test read_values-1.1 {measure and echo lines} -body {
+    read_values [file join $cases values_good.log]
+} -match within -result {{vifmax 0.4995109 vifavg 0.9 tdelay 1.25e-10
+    gain_db 7.125 code 3} 1e-12}
+
+test read_values-1.2 {required names present} -body {
+    dict get [read_values [file join $cases values_good.log] {gain_db code}] code
+} -result 3.0
+
+test read_values-1.3 {required name missing} -body {
+    read_values [file join $cases values_good.log] {gain_db iip3_dbm}
+} -returnCodes error -match glob -result {*no value for iip3_dbm}
+
+test read_values-1.4 {garbled value} -body {
+    read_values [file join $cases values_garbled.log]
+} -returnCodes error -match glob -result {*line 3: value of gain_db is not a number*}
+
+test read_values-1.5 {trailing words after the value} -body {
+    read_values [scratchFile junk.log "gain_db = 7.1 dB\n"]
+} -returnCodes error -match glob -result {*value of gain_db is not a number*}
+
+test read_values-1.6 {failed measurement} -body {
+    read_values [scratchFile failed.log "gain_db = failed\n"]
+} -returnCodes error -match glob -result {*value of gain_db*}
+
+test read_values-1.7 {missing file} -body {
+    read_values [file join $scratch no_such.log]
+} -returnCodes error -match glob -result {*no such file*}
+
+# TONE
+
+test tone-1.1 {fundamental on a jittered grid, harmonic and offset present} -body {
+    polar [tone $gridTimes $gridValues $fif \
+        [expr {0.37 * $period}] [expr {3.37 * $period}]]
+} -match within -result {{0.7 0.6} 1e-3}
+
+test tone-1.2 {second harmonic from the same record} -body {
+    polar [tone $gridTimes $gridValues [expr {2 * $fif}] \
+        [expr {0.5 * $period}] [expr {3.5 * $period}]]
+} -match within -result {{0.3 -1.1} 1e-3}
+
+test tone-1.3 {sine has phase -pi/2} -body {
+    set values [cosines $gridTimes 0.0 [list [list $fif 1.0 [expr {-acos(0.0)}]]]]
+    tone $gridTimes $values $fif 0.0 [expr {2.0 * $period}]
+} -match within -result {{0.0 -1.0} 1e-3}
+
+test tone-1.4 {component absent from the signal} -body {
+    magnitude [tone $gridTimes $gridValues [expr {3 * $fif}] 0.0 [expr {$period}]]
+} -match within -result {0.0 2e-3}
+
+test tone-1.12 {edges interpolated between samples} -body {
+    tone $rampTimes $rampValues $fif [expr {0.1 * $period}] [expr {1.1 * $period}]
+} -match within -result {{0.18793551194 0.25214502796} 1e-9}
+
+test tone-1.13 {window end rounded past the last sample} -body {
+    magnitude [tone $rampTimes $rampValues $fif [expr {0.2 * $period}] \
+        [expr {1.2 * $period * (1.0 + 1.0e-12)}]]
+} -match within -result {0.31406 1e-4}
+
+test tone-1.14 {window end a little past the last sample} -body {
+    tone $rampTimes $rampValues $fif [expr {0.2 * $period}] [expr {1.2001 * $period}]
+} -returnCodes error -match glob -result {*outside the data*}
+
+test tone-1.5 {window past the end of the data} -body {
+    tone $gridTimes $gridValues $fif [expr {2.0 * $period}] [expr {5.0 * $period}]
+} -returnCodes error -match glob -result {*outside the data*}
+
+test tone-1.6 {window before the start of the data} -body {
+    tone $gridTimes $gridValues $fif [expr {-0.5 * $period}] [expr {0.5 * $period}]
+} -returnCodes error -match glob -result {*outside the data*}
+
+test tone-1.7 {window not whole periods} -body {
+    tone $gridTimes $gridValues $fif 0.0 [expr {2.5 * $period}]
+} -returnCodes error -match glob -result {*not a whole number}
+
+test tone-1.8 {too few points per period} -body {
+    set times [jitteredGrid 0.0 [expr {$period / 7.0}] 30]
+    tone $times [cosines $times 0.0 [list [list $fif 1.0 0.0]]] $fif \
+        0.0 [expr {4.0 * $period}]
+} -returnCodes error -match glob -result {*need at least 8 per period}
+
+test tone-1.9 {unequal list lengths} -body {
+    tone $gridTimes [lrange $gridValues 1 end] $fif 0.0 $period
+} -returnCodes error -match glob -result {*601 times but 600 values}
+
+test tone-1.10 {time going backwards} -body {
+    tone {0.0 2.0e-9 1.0e-9} {0.0 1.0 0.0} $fif 0.0 1.0e-9
+} -returnCodes error -match glob -result {*time decreases*}
+
+test tone-1.11 {waveform read from a wrdata file} -body {
+    set times [jitteredGrid 0.0 [expr {$period / 40.0}] 85]
+    set ifp [cosines $times 0.9 [list [list $fif 0.25 1.0]]]
+    set ifn [cosines $times 0.9 [list [list $fif 0.25 [expr {1.0 - acos(-1.0)}]]]]
+    set text " time v(ifp) v(ifn)\n"
+    foreach t $times p $ifp n $ifn {
+        append text [format " % .8e % .8e % .8e\n" $t $p $n]
+    }
+    set table [read_table [scratchFile if.txt $text]]
+    set difference [lmap p [dict get $table v(ifp)] n [dict get $table v(ifn)] {
+        expr {$p - $n}
+    }]
+    polar [tone [dict get $table time] $difference $fif 0.0 [expr {2.0 * $period}]]
+} -match within -result {{0.5 1.0} 5e-3}
+
+# COMPLEX AND DECIBEL HELPERS
+
+test magnitude-1.1 {} -body {magnitude {3 -4}} -result 5.0
+test magnitude-1.2 {wrong length} -body {
+    magnitude {3 -4 0}
+} -returnCodes error -match glob -result {*{re im}*}
+test phase-1.1 {quadrant} -body {
+    list [phase {0 1}] [phase {-1 0}] [phase {0 -2}]
+} -match within -result {{1.5707963268 3.1415926536 -1.5707963268} 1e-9}
+test phase-1.2 {zero} -body {phase {0 0}} -returnCodes error -match glob -result {*undefined}
+test db20-1.1 {} -body {list [db20 10] [db20 0.5]} \
+    -match within -result {{20.0 -6.0205999} 1e-6}
+test db20-1.2 {zero} -body {db20 0} -returnCodes error -match glob -result {*positive*}
+test db20-1.3 {negative} -body {db20 -1} -returnCodes error -match glob -result {*positive*}
+test db20-1.4 {not a number} -body {db20 abc} -returnCodes error -match glob -result {*not a finite number*}
+test db10-1.1 {} -body {list [db10 10] [db10 0.5]} \
+    -match within -result {{10.0 -3.0103} 1e-5}
+test db10-1.2 {zero} -body {db10 0} -returnCodes error -match glob -result {*positive*}
+
+# GAIN AND TRIM
+
+test testmode_gain-1.1 {polarities of opposite sign} -body {
+    testmode_gain {1.2 0.5} {-1.3 -0.4}
+} -match within -result {1.3300735254 1e-9}
+
+test testmode_gain-1.2 {order does not matter} -body {
+    testmode_gain {-1.3 -0.4} {1.2 0.5}
+} -match within -result {1.3300735254 1e-9}
+
+test testmode_gain-1.3 {zero gain} -body {
+    testmode_gain {1.2 0.5} {0 0}
+} -returnCodes error -match glob -result {*zero gain*}
+
+test testmode_gain-1.4 {not complex} -body {
+    testmode_gain 1.2 {-1.3 -0.4}
+} -returnCodes error -match glob -result {*{re im}*}
+
+test span_step-1.1 {monotonic codes} -body {
+    span_step {0.0 0.5 1.1 1.6 2.0 2.6 3.1 3.9}
+} -match within -result {{span_db 3.9 max_step_db 0.8 min_step_db 0.4} 1e-9}
+
+test span_step-1.2 {a step down is the largest step} -body {
+    span_step {0.0 0.5 -0.5 0.0 0.6 1.2 1.8 2.4}
+} -match within -result {{span_db 2.4 max_step_db 1.0 min_step_db -1.0} 1e-9}
+
+test span_step-1.3 {falling gains} -body {
+    span_step {4.0 3.5 3.0 2.5 2.0 1.5 1.0 0.0}
+} -match within -result {{span_db -4.0 max_step_db 1.0 min_step_db -1.0} 1e-9}
+
+test span_step-1.4 {seven codes} -body {
+    span_step {0 1 2 3 4 5 6}
+} -returnCodes error -match glob -result {*need 8 gains*got 7}
+
+test span_step-1.5 {nine codes} -body {
+    span_step {0 1 2 3 4 5 6 7 8}
+} -returnCodes error -match glob -result {*need 8 gains*got 9}
+
+test span_step-1.6 {not a number} -body {
+    span_step {0 1 2 3 x 5 6 7}
+} -returnCodes error -match glob -result {*element 4 is not a finite number*}
+
+test prediction-1.1 {} -body {
+    prediction 12.0 1.0
+} -match within -result {7.08 1e-12}
+
+test pick_code-1.1 {best at a low code} -body {
+    pick_code {5.0 6.1 7.3 8.2} 5.2
+} -result 0
+
+test pick_code-1.2 {best at a high code} -body {
+    pick_code {5.0 6.1 7.3 8.2} 8.0
+} -result 3
+
+test pick_code-1.3 {best in the middle, from above and below} -body {
+    list [pick_code {5.0 6.1 7.3 8.2} 6.3] [pick_code {8.2 7.3 6.1 5.0} 6.3]
+} -result {1 2}
+
+test pick_code-1.4 {tie goes to the lower code} -body {
+    list [pick_code {5.0 6.5 7.5 9.0} 7.0] [pick_code {5.0 7.5 6.5 9.0} 7.0]
+} -result {1 1}
+
+test pick_code-1.5 {near tie beyond the tolerance} -body {
+    pick_code {5.0 6.5 7.4999 9.0} 7.0
+} -result 2
+
+test pick_code-1.6 {empty list} -body {
+    pick_code {} 7.0
+} -returnCodes error -match glob -result {*no predictions}
+
+# POWER, LINEARITY AND NOISE
+
+test available_power_dbm-1.1 {one milliwatt and -20 dBm into 100 Ohm} -body {
+    list [available_power_dbm [expr {sqrt(0.8)}] 100] \
+        [available_power_dbm [expr {sqrt(0.8) / 10.0}] 100]
+} -match within -result {{0.0 -20.0} 1e-9}
+
+test available_power_dbm-1.2 {zero EMF} -body {
+    available_power_dbm 0 100
+} -returnCodes error -match glob -result {*positive*}
+
+test available_power_dbm-1.3 {zero resistance} -body {
+    available_power_dbm 0.1 0
+} -returnCodes error -match glob -result {*positive*}
+
+test iip3-1.1 {low side worse} -body {
+    iip3 -30.0 0.2 0.1 0.002 0.0001
+} -match within -result {{low_dbm -10.0 high_dbm 0.0 iip3_dbm -10.0} 1e-9}
+
+test iip3-1.2 {high side worse} -body {
+    iip3 -30.0 0.1 0.2 0.0001 0.002
+} -match within -result {{low_dbm 0.0 high_dbm -10.0 iip3_dbm -10.0} 1e-9}
+
+test iip3-1.3 {zero product} -body {
+    iip3 -30.0 0.1 0.1 0.0 0.001
+} -returnCodes error -match glob -result {*im3_low must be positive*}
+
+test nf_dsb-1.1 {noise factor 2 at 27 C} -body {
+    set k 1.380649e-23
+    nf_dsb [expr {sqrt(4 * $k * 300.15 * 100 + 4 * $k * 290 * 100)}] 27 100
+} -match within -result {3.9223975406 1e-8}
+
+test nf_dsb-1.2 {noise factor 10 at 85 C} -body {
+    set k 1.380649e-23
+    nf_dsb [expr {sqrt(4 * $k * 358.15 * 100 + 9 * 4 * $k * 290 * 100)}] 85 100
+} -match within -result {10.9120975840 1e-8}
+
+test nf_dsb-1.3 {noiseless circuit} -body {
+    set k 1.380649e-23
+    nf_dsb [expr {sqrt(4 * $k * 233.15 * 100)}] -40 100
+} -match within -result {0.9120975840 1e-8}
+
+test nf_dsb-1.4 {rounding below the source noise is accepted} -body {
+    set k 1.380649e-23
+    nf_dsb [expr {sqrt(0.9999 * 4 * $k * 300.15 * 100)}] 27 100
+} -match within -result {0.9120975840 1e-8}
+
+test nf_dsb-1.5 {noiseless source resistor} -body {
+    set k 1.380649e-23
+    nf_dsb [expr {sqrt(0.5 * 4 * $k * 300.15 * 100)}] 27 100
+} -returnCodes error -match glob -result {*below the source*}
+
+test nf_dsb-1.6 {zero noise} -body {
+    nf_dsb 0 27 100
+} -returnCodes error -match glob -result {*inoise must be positive*}
+
+# DIFFERENCE
+
+test difference-1.1 {first minus second} -body {
+    difference {5.0 3.0 1.0} {1.0 1.0 4.0}
+} -match within -result {{4.0 2.0 -3.0} 1e-12}
+
+test difference-1.2 {order of the vectors} -body {
+    difference {1.0 1.0 4.0} {5.0 3.0 1.0}
+} -match within -result {{-4.0 -2.0 3.0} 1e-12}
+
+test difference-1.3 {unequal lengths} -body {
+    difference {1.0 2.0 3.0} {1.0 2.0}
+} -returnCodes error -match glob -result {*3 and 2 points}
+
+test difference-1.4 {empty vectors} -body {
+    difference {} {}
+} -returnCodes error -match glob -result {*0 and 0 points}
+
+test difference-1.5 {not a number in the first vector} -body {
+    difference {1.0 x 3.0} {1.0 2.0 3.0}
+} -returnCodes error -match glob -result {*first vector element 1 is not a finite number*}
+
+test difference-1.6 {not a number in the second vector} -body {
+    difference {1.0 2.0 3.0} {1.0 2.0 nan}
+} -returnCodes error -match glob -result {*second vector element 2 is not a finite number*}
+
+# CONVERSION_GAIN
+
+set frf 900.0e6
+set cgWindow {22.2222222e-9 44.4444444e-9}
+
+# Differential pairs {frequency amplitude phase} about a common-mode level,
+# on a 10 ps grid from 20 ns to 44.5 ns
+proc mixerTable {rfTones ifTones {ifCommon {}}} {
+    set times {}
+    for {set i 0} {$i <= 2450} {incr i} {
+        lappend times [expr {20.0e-9 + $i * 10.0e-12}]
+    }
+    set table [dict create time $times]
+    foreach {plus minus level tones common} [list \
+            v(rfp) v(rfn) 0.9 $rfTones {} v(ifp) v(ifn) 1.2 $ifTones $ifCommon] {
+        set half [lmap tone $tones {lset tone 1 [expr {0.5 * [lindex $tone 1]}]}]
+        set inverted [lmap tone $half {lset tone 1 [expr {-[lindex $tone 1]}]}]
+        dict set table $plus [cosines $times $level [concat $half $common]]
+        dict set table $minus [cosines $times $level [concat $inverted $common]]
+    }
+    return $table
+}
+
+test conversion_gain-1.1 {IF amplitude over RF amplitude} -body {
+    conversion_gain [mixerTable [list [list $frf 0.04 0.3]] \
+        [list [list $fif 0.1 -1.2]]] {*}$cgWindow
+} -match within -result {7.9588001734 1e-4}
+
+test conversion_gain-1.2 {loss, with RF feedthrough at the IF pins} -body {
+    conversion_gain [mixerTable [list [list $frf 0.2 0.0]] \
+        [list [list $fif 0.05 0.0] [list $frf 0.03 0.5]]] {*}$cgWindow
+} -match within -result {-12.0411998266 1e-4}
+
+test conversion_gain-1.3 {IF common mode rejected} -body {
+    conversion_gain [mixerTable [list [list $frf 0.04 0.3]] \
+        [list [list $fif 0.1 -1.2]] [list [list $fif 0.3 0.0]]] {*}$cgWindow
+} -match within -result {7.9588001734 1e-4}
+
+test conversion_gain-1.4 {RF and IF pairs swapped} -body {
+    set table [mixerTable [list [list $frf 0.04 0.3]] [list [list $fif 0.1 -1.2]]]
+    set rf [dict get $table v(rfp)]
+    dict set table v(rfp) [dict get $table v(ifp)]
+    dict set table v(ifp) $rf
+    set rf [dict get $table v(rfn)]
+    dict set table v(rfn) [dict get $table v(ifn)]
+    dict set table v(ifn) $rf
+    conversion_gain $table {*}$cgWindow
+} -returnCodes error -match glob -result {*RF amplitude*}
+
+test conversion_gain-1.5 {missing vector} -body {
+    conversion_gain [dict remove [mixerTable [list [list $frf 0.04 0.3]] \
+        [list [list $fif 0.1 -1.2]]] v(rfn)] {*}$cgWindow
+} -returnCodes error -match glob -result {*no vector v(rfn)*}
+
+test conversion_gain-1.6 {no RF} -body {
+    conversion_gain [mixerTable {} [list [list $fif 0.1 -1.2]]] {*}$cgWindow
+} -returnCodes error -match glob -result {*RF amplitude must be positive*}
+
+test conversion_gain-1.7 {window not whole IF periods} -body {
+    conversion_gain [mixerTable [list [list $frf 0.04 0.3]] \
+        [list [list $fif 0.1 -1.2]]] 22.2222222e-9 33.3333333e-9
+} -returnCodes error -match glob -result {*not a whole number}
+
+# SLOPE
+
+test slope-1.1 {positive slope} -body {
+    slope {-30.0 -25.0 -20.0 -15.0} {-78.0 -63.0 -48.0 -33.0}
+} -match within -result {3.0 1e-12}
+
+test slope-1.2 {negative slope} -body {
+    slope {0.0 1.0 2.0 3.0} {1.0 -1.0 -3.0 -5.0}
+} -match within -result {-2.0 1e-12}
+
+test slope-1.3 {least squares through scatter} -body {
+    slope {0.0 1.0 2.0 3.0} {1.0 3.0 2.0 5.0}
+} -match within -result {1.1 1e-12}
+
+test slope-1.4 {points in reverse order} -body {
+    slope {3.0 2.0 1.0 0.0} {5.0 2.0 3.0 1.0}
+} -match within -result {1.1 1e-12}
+
+test slope-1.5 {x and y exchanged} -body {
+    slope {-78.0 -63.0 -48.0 -33.0} {-30.0 -25.0 -20.0 -15.0}
+} -match within -result {0.3333333333 1e-9}
+
+test slope-1.6 {unequal lengths} -body {
+    slope {0.0 1.0 2.0} {1.0 3.0}
+} -returnCodes error -match glob -result {*got 3 and 2 values}
+
+test slope-1.7 {one point} -body {
+    slope {1.0} {2.0}
+} -returnCodes error -match glob -result {*two or more pairs*}
+
+test slope-1.8 {every x the same} -body {
+    slope {2.0 2.0 2.0} {1.0 3.0 5.0}
+} -returnCodes error -match glob -result {*every x is the same}
+
+test slope-1.9 {not a number} -body {
+    slope {0.0 1.0 2.0} {1.0 abc 5.0}
+} -returnCodes error -match glob -result {*ys element 1 is not a finite number*}
+
+file delete -force $scratch
+cleanupTests
