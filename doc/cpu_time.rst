@@ -20,5 +20,9 @@ power       7.5       one conversion transient
 sweep       110.1     sixteen conversion transients (``make sweep`` only)
 =========== ========= ===================================================
 
-``signoff run signoff/sukhet.toml`` over the five corners took 41.6 s of
+``signoff run signoff/sukhet.toml`` in the working tree took 41.6 s of
 wall time and 291 s of CPU time, and the sweep bench is not part of it.
+
+The whole CI, ``.ci/run`` in a fresh clone with an empty HOME (the tcltest
+cases, then ``signoff run signoff/sukhet.toml``), took 41.0 s of wall time
+and 279 s of CPU time.
