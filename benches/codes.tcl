@@ -6,20 +6,49 @@ set corner [corner]
 set vdd [dict get $corner vdd]
 set session [open_bench $corner "Sukhet test-mode gain over the eight tail codes, gain setting"]
 
-# TAIL CURRENT, SUM OF THE PAIR DRAINS
+# TAIL CURRENT, SUM OF THE TAIL SWITCHES
 set devices {}
-foreach name {xm1p xm1n xm2pa xm2pb xm2na xm2nb xm3pa xm3pb xm3na xm3nb} {
-    lappend devices "@m.xdut.xcore.$name.msky130_fd_pr__nfet_01v8\[id\]"
+foreach name {xbasesw xleg0sw xleg1sw xleg2sw} {
+    lappend devices "@m.xdut.xtail.$name.msky130_fd_pr__nfet_01v8\[id\]"
 }
 set tail_current [join $devices +]
+
+# HELD QUAD, POL = 0
+# The fingers whose gates sit at VDD, found by their connections because a
+# drawn core is extracted finger by finger. Drain and source may come in
+# either order, so the margin takes the magnitude of VDS.
+set held_fingers [concat \
+    [devices_between [dict get $corner netlist] sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP V1P}] \
+    [devices_between [dict get $corner netlist] sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTN V1N}]]
+
+proc held_state {session} {
+    global held_fingers
+    set state {}
+    set margins {}
+    foreach name $held_fingers {
+        set device "@m.xdut.xcore.$name.msky130_fd_pr__nfet_01v8_lvt"
+        lappend margins [sukhet::spice::value $session "abs($device\[vds\]) - $device\[vdsat\]"]
+    }
+    dict set state quad_margin [tcl::mathfunc::min {*}$margins]
+    dict set state out [sukhet::spice::value $session "(v(xdut.outp) + v(xdut.outn))/2"]
+    dict set state follower [sukhet::spice::value $session \
+        "@m.xdut.xifbuf.xfollowp.msky130_fd_pr__nfet_01v8_lvt\[id\]"]
+    return $state
+}
 
 # TEST-MODE GAIN PER CODE
 set gains {}
 set currents {}
+set held {}
 foreach code {0 1 2 3 4 5 6 7} {
     set_code $session $vdd $code
     lappend gains [sukhet::trim::testmode_db $session $vdd]
     lappend currents [sukhet::spice::value $session $tail_current]
+    if {$code in {0 7}} {
+        set_pins $session $vdd test 1 pol 0
+        sukhet::spice::command $session "op"
+        dict set held $code [held_state $session]
+    }
 }
 set steps [sukhet::measure::span_step $gains]
 set exponent [sukhet::measure::slope [lmap current $currents {sukhet::measure::db20 $current}] $gains]
@@ -32,13 +61,33 @@ foreach side {p n} {
     set device "@m.xdut.xifbuf.xsink$side.msky130_fd_pr__nfet_01v8"
     lappend margins [sukhet::spice::value $session "$device\[vds\] - $device\[vdsat\]"]
 }
+
+# LO GATE PEAK AT CODE 7, FOUR LO PERIODS
+set data [file join [dict get $corner dir] lo_peak.dat]
+sukhet::spice::command $session "tran 5p 4.7n 0 5p"
+sukhet::spice::command $session "set wr_singlescale"
+sukhet::spice::command $session "set wr_vecnames"
+sukhet::spice::command $session "option numdgt=9"
+sukhet::spice::command $session "wrdata $data v(xdut.logp) v(xdut.logn)"
 sukhet::spice::close_session $session
+set table [sukhet::measure::read_table $data]
+set peak {}
+foreach node {v(xdut.logp) v(xdut.logn)} {
+    lappend peak [sukhet::measure::peak_after [dict get $table time] [dict get $table $node] 1.2e-9]
+}
 
 foreach name {span_db max_step_db min_step_db} {
     puts [format "%s = %.4f" $name [dict get $steps $name]]
 }
 puts [format "sink_margin_v = %.4f" [tcl::mathfunc::min {*}$margins]]
 puts [format "gain_exponent = %.4f" $exponent]
+puts [format "lo_headroom_v = %.4f" [expr {$vdd - [tcl::mathfunc::max {*}$peak]}]]
+foreach code {0 7} {
+    set state [dict get $held $code]
+    puts [format "held_quad_margin_c%d_v = %.4f" $code [dict get $state quad_margin]]
+    puts [format "out_c%d_v = %.4f" $code [dict get $state out]]
+    puts [format "follower_c%d_ma = %.4f" $code [expr {1000 * [dict get $state follower]}]]
+}
 foreach gain $gains current $currents code {0 1 2 3 4 5 6 7} {
     puts [format "testmode_c%d_db = %.4f" $code $gain]
     puts [format "itail_c%d_ma = %.4f" $code [expr {1000 * $current}]]

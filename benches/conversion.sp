@@ -21,5 +21,12 @@ echo "switch3_overdrive_v = $&ov3"
 * TWO IF PERIODS, THE SECOND MEASURED
 tran 5p 44.5n 0 5p
 wrdata conversion.dat v(ifp) v(ifn) v(rfp) v(rfn)
+
+* LO GATE PEAK
+meas tran supply_voltage avg v(vdd) from=22.2222222n to=44.4444444n
+meas tran logp_peak max v(xdut.logp) from=22.2222222n to=44.4444444n
+meas tran logn_peak max v(xdut.logn) from=22.2222222n to=44.4444444n
+let lo_headroom = supply_voltage - max(logp_peak, logn_peak)
+echo "lo_headroom_v = $&lo_headroom"
 .endc
 .end

@@ -21,59 +21,93 @@ if {[info exists env(SUKHET_IIP3_STEP)]} {
 
 set corner [corner]
 set vdd [dict get $corner vdd]
-set session [open_bench $corner "Sukhet two-tone IIP3, linearity setting, trimmed code" \
+set session [open_bench $corner "Sukhet two-tone IIP3, linearity setting, trimmed code and code 7" \
     [list rf_amp $tone_emf rf2_amp $tone_emf]]
+
+# PAIR 1 FINGERS
+# Found by their connections, because a drawn core is extracted finger by finger.
+set pair1 {}
+foreach side {p n} {
+    dict set pair1 $side [devices_between [dict get $corner netlist] sukhet_core \
+        sky130_fd_pr__nfet_01v8 G1[string toupper $side] [list V1[string toupper $side] S1[string toupper $side]]]
+}
+
+# Two-tone transient at the pins as they stand: IIP3, pair 1's saturation
+# margin at the RF peak (VD - VG + VTH at its lowest) and the LO gate peak.
+proc twotone {session corner name} {
+    global settle length step tone_emf pair1
+    sukhet::spice::command $session "op"
+    set thresholds {}
+    dict for {side fingers} $pair1 {
+        foreach finger $fingers {
+            lappend thresholds [sukhet::spice::value $session \
+                "@m.xdut.xcore.$finger.msky130_fd_pr__nfet_01v8\[vth\]"]
+        }
+    }
+
+    set data [file join [dict get $corner dir] $name.dat]
+    set stop [expr {$settle + $length}]
+    sukhet::spice::command $session "tran $step $stop 0 $step"
+    sukhet::spice::command $session "set wr_singlescale"
+    sukhet::spice::command $session "set wr_vecnames"
+    sukhet::spice::command $session "option numdgt=9"
+    sukhet::spice::command $session "wrdata $data v(ifp) v(ifn) v(xdut.xcore.v1p) v(xdut.g1p) v(xdut.xcore.v1n) v(xdut.g1n) v(xdut.logp) v(xdut.logn)"
+
+    set table [sukhet::measure::read_table $data]
+    set time [dict get $table time]
+    set if [sukhet::measure::difference [dict get $table v(ifp)] [dict get $table v(ifn)]]
+    set amplitude {}
+    foreach frequency {45e6 50e6 40e6 55e6} {
+        lappend amplitude [sukhet::measure::magnitude \
+            [sukhet::measure::tone $time $if $frequency $settle $stop]]
+    }
+    set result [sukhet::measure::iip3 [sukhet::measure::available_power_dbm $tone_emf 100] {*}$amplitude]
+    lassign $amplitude fund_low fund_high im3_low im3_high
+    dict set result im3_low_dbc [sukhet::measure::db20 [expr {$im3_low / $fund_low}]]
+    dict set result im3_high_dbc [sukhet::measure::db20 [expr {$im3_high / $fund_high}]]
+
+    set lowest {}
+    foreach side {p n} {
+        set drain [dict get $table v(xdut.xcore.v1$side)]
+        set gate [dict get $table v(xdut.g1$side)]
+        lappend lowest [tcl::mathfunc::min {*}[sukhet::measure::difference $drain $gate]]
+    }
+    dict set result pair_margin [expr {[tcl::mathfunc::min {*}$lowest] + [tcl::mathfunc::min {*}$thresholds]}]
+
+    set peaks {}
+    foreach node {v(xdut.logp) v(xdut.logn)} {
+        lappend peaks [sukhet::measure::peak_after $time [dict get $table $node] $settle]
+    }
+    dict set result lo_peak [tcl::mathfunc::max {*}$peaks]
+    return $result
+}
 
 # TRIM AT 27 C, GAIN SETTING
 set_temperature $session 27
 set trim [sukhet::trim::search $session $vdd]
 
-# LINEARITY SETTING AT THE CORNER
+# LINEARITY SETTING AT THE CORNER, TRIMMED CODE
 set_temperature $session [dict get $corner temp]
 set_pins $session $vdd en1 0 en2 0 sel 1
 sukhet::spice::command $session "op"
 set vcmlo_margin [sukhet::spice::value $session "$vdd - v(xdut.vcmlo)"]
-set thresholds {}
-foreach side {p n} {
-    lappend thresholds [sukhet::spice::value $session "@m.xdut.xcore.xm1$side.msky130_fd_pr__nfet_01v8\[vth\]"]
-}
+set trimmed [twotone $session $corner twotone]
 
-# TWO-TONE TRANSIENT
-set data [file join [dict get $corner dir] twotone.dat]
-set stop [expr {$settle + $length}]
-sukhet::spice::command $session "tran $step $stop 0 $step"
-sukhet::spice::command $session "set wr_singlescale"
-sukhet::spice::command $session "set wr_vecnames"
-sukhet::spice::command $session "option numdgt=9"
-sukhet::spice::command $session "wrdata $data v(ifp) v(ifn) v(xdut.xcore.v1p) v(xdut.g1p) v(xdut.xcore.v1n) v(xdut.g1n)"
+# CODE 7, WHERE SUPPLY POWER IS TAKEN
+set_code $session $vdd 7
+set top [twotone $session $corner twotone_c7]
 sukhet::spice::close_session $session
 
-set table [sukhet::measure::read_table $data]
-set time [dict get $table time]
-set if [sukhet::measure::difference [dict get $table v(ifp)] [dict get $table v(ifn)]]
-set amplitude {}
-foreach frequency {45e6 50e6 40e6 55e6} {
-    lappend amplitude [sukhet::measure::magnitude \
-        [sukhet::measure::tone $time $if $frequency $settle $stop]]
-}
-set pin [sukhet::measure::available_power_dbm $tone_emf 100]
-set result [sukhet::measure::iip3 $pin {*}$amplitude]
-
-# Saturation margin of pair 1 at the RF peak, VD - VG + VTH at its lowest
-set margins {}
-foreach side {p n} threshold $thresholds {
-    set drain [dict get $table v(xdut.xcore.v1$side)]
-    set gate [dict get $table v(xdut.g1$side)]
-    lappend margins [expr {[tcl::mathfunc::min {*}[sukhet::measure::difference $drain $gate]] + $threshold}]
-}
-
 puts "code = [dict get $trim code]"
-puts [format "iip3_dbm = %.4f" [dict get $result iip3_dbm]]
-puts [format "iip3_low_dbm = %.4f" [dict get $result low_dbm]]
-puts [format "iip3_high_dbm = %.4f" [dict get $result high_dbm]]
-lassign $amplitude fund_low fund_high im3_low im3_high
-puts [format "im3_low_dbc = %.4f" [sukhet::measure::db20 [expr {$im3_low / $fund_low}]]]
-puts [format "im3_high_dbc = %.4f" [sukhet::measure::db20 [expr {$im3_high / $fund_high}]]]
+puts [format "iip3_dbm = %.4f" [dict get $trimmed iip3_dbm]]
+puts [format "iip3_low_dbm = %.4f" [dict get $trimmed low_dbm]]
+puts [format "iip3_high_dbm = %.4f" [dict get $trimmed high_dbm]]
+puts [format "im3_low_dbc = %.4f" [dict get $trimmed im3_low_dbc]]
+puts [format "im3_high_dbc = %.4f" [dict get $trimmed im3_high_dbc]]
 puts [format "step_ps = %.2f" [expr {1e12 * $step}]]
-puts [format "pair_margin_v = %.4f" [tcl::mathfunc::min {*}$margins]]
+puts [format "pair_margin_v = %.4f" [dict get $trimmed pair_margin]]
 puts [format "vcmlo_margin_v = %.4f" $vcmlo_margin]
+puts [format "lo_headroom_v = %.4f" [expr {$vdd - [dict get $trimmed lo_peak]}]]
+puts [format "iip3_c7_dbm = %.4f" [dict get $top iip3_dbm]]
+puts [format "pair_margin_c7_v = %.4f" [dict get $top pair_margin]]
+puts [format "lo_headroom_c7_v = %.4f" [expr {$vdd - [dict get $top lo_peak]}]]

@@ -5,10 +5,23 @@
 .include fixture.spice
 
 .control
+* REPLICA MIRROR
+op
+let replica_margin = @m.xdut.xbias.xmirrorout.msky130_fd_pr__pfet_01v8[vds] - @m.xdut.xbias.xmirrorout.msky130_fd_pr__pfet_01v8[vdsat]
+
+* SECOND OF TWO IF PERIODS
 tran 5p 44.5n 0 5p
 meas tran supply_current avg i(VDD) from=22.2222222n to=44.4444444n
 meas tran supply_voltage avg v(vdd) from=22.2222222n to=44.4444444n
 let power = -1000*supply_voltage*supply_current
+
+* LO GATE PEAK
+meas tran logp_peak max v(xdut.logp) from=22.2222222n to=44.4444444n
+meas tran logn_peak max v(xdut.logn) from=22.2222222n to=44.4444444n
+let lo_headroom = supply_voltage - max(logp_peak, logn_peak)
+
 echo "power_mw = $&power"
+echo "lo_headroom_v = $&lo_headroom"
+echo "replica_margin_v = $&op1.replica_margin"
 .endc
 .end

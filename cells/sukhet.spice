@@ -10,7 +10,9 @@ XBIAS IREF CODE0 CODE1 CODE2 EN0 EN1 EN2 SEL_LIN VCMRF VCMLO VDD VSS sukhet_bias
 XIFBUF OUTP OUTN IFP IFN IREF VDD VSS sukhet_ifbuf
 
 * ESTIMATED WIRE LOADS
-* Metal 1 and 2 over field at about 0.1 fF/um, lengths from the floor plan.
+* Routes between the leaves, metal 1 and 2 over field at about 0.1 fF/um,
+* lengths from the floor plan. Each runs outside the drawn core, whose own
+* wiring comes from its extraction.
 CW_G1P G1P VSS 5f     ; 50 um, rfin to core
 CW_G1N G1N VSS 5f     ; 50 um
 CW_G2P G2P VSS 5f     ; 50 um

@@ -33,14 +33,14 @@ XSELBUFP sel_lin_on sel_lin_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 * TAIL REPLICA
 * A 1/16 copy of the tail DAC on the shared reference line, switched in the
 * drain like the tail itself.
-XREPBASE dac_base IREF VSS VSS sky130_fd_pr__nfet_01v8 w=9.5 l=0.5 ad=2.755 as=2.755 pd=19.58 ps=19.58 ; 1/16 of the 152 um base leg
-XREPBASESW mirror_gate VDD dac_base VSS sky130_fd_pr__nfet_01v8 w=4.75 l=0.15 ad=1.3775 as=1.3775 pd=10.08 ps=10.08 ; 1/16 of the base switch, always on
-XREPLEG0 dac_leg0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 1/16 of the 24 um leg
-XREPLEG0SW mirror_gate code0_on dac_leg0 VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 ; 1/16 of the leg switch
-XREPLEG1 dac_leg1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1/16 of the 48 um leg
-XREPLEG1SW mirror_gate code1_on dac_leg1 VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 1/16 of the leg switch
-XREPLEG2 dac_leg2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 1/16 of the 96 um leg
-XREPLEG2SW mirror_gate code2_on dac_leg2 VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1/16 of the leg switch
+XREPBASE dac_base IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10.25 l=0.5 ad=2.9725 as=2.9725 pd=21.08 ps=21.08 ; 1/16 of the 164 um base leg
+XREPBASESW mirror_gate VDD dac_base VSS sky130_fd_pr__nfet_01v8 w=5.125 l=0.15 ad=1.48625 as=1.48625 pd=10.83 ps=10.83 ; 1/16 of the base switch, always on
+XREPLEG0 dac_leg0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; 1/16 of the 20 um leg
+XREPLEG0SW mirror_gate code0_on dac_leg0 VSS sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 ad=0.18125 as=0.18125 pd=1.83 ps=1.83 ; 1/16 of the leg switch
+XREPLEG1 dac_leg1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 1/16 of the 40 um leg
+XREPLEG1SW mirror_gate code1_on dac_leg1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; 1/16 of the leg switch
+XREPLEG2 dac_leg2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/16 of the 80 um leg
+XREPLEG2SW mirror_gate code2_on dac_leg2 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 1/16 of the leg switch
 
 * CURRENT MIRROR
 XMIRRORIN mirror_gate mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.35 ad=37.12 as=37.12 pd=256.58 ps=256.58 ; VSDSAT near 0.12 V at 150 uA, so VCMRF may reach VDD - 0.2 V
@@ -48,14 +48,15 @@ XMIRROROUT VCMRF mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.35 ad=37.
 
 * HALF-PAIR REPLICA
 * Each unit is 1/8 of one side of its transconductor pair and carries ITAIL/16
-* in total, so it runs at the current density of the real devices.
+* in total, so it runs at the current density of the real devices. Its VTH is
+* the one that the iip3 bench takes for pair 1.
 XREP1SW VCMRF en0_on rep1_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide enough for the full replica current with pair 1 alone
-XREP1 rep1_drain VCMRF rep1_source VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; 1/8 of the 12 um pair 1 device
+XREP1 rep1_drain VCMRF rep1_source VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 1/8 of the 36 um pair 1 device
 XREP1DEG rep1_source SREP VSS sky130_fd_pr__res_high_po w=1 l=1.32 ; about 800 Ohm, 8 times the pair 1 degeneration
 XREP2SW VCMRF en1_on rep2_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same density as the pair 1 switch in the gain setting
-XREP2 rep2_drain VCMRF SREP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.58 ps=7.58 ; 1/8 of the 24 um pair 2 side
+XREP2 rep2_drain VCMRF SREP VSS sky130_fd_pr__nfet_01v8 w=9 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 1/8 of the 72 um pair 2 side
 XREP3SW VCMRF en2_on rep3_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the pair 2 switch
-XREP3 rep3_drain VCMRF SREP VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=7.58 ps=7.58 ; 1/8 of the 24 um pair 3 side
+XREP3 rep3_drain VCMRF SREP VSS sky130_fd_pr__nfet_01v8 w=9 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 1/8 of the 72 um pair 3 side
 * SREP is fed from a divider so that it moves about 90 mV over the codes, not
 * 190 mV. Every tail leg runs at the same density, so its VDSAT does not grow
 * with code and a rising SREP would only take headroom from the load.
@@ -63,11 +64,12 @@ XRSREPLO SREP VSS VSS sky130_fd_pr__res_high_po w=1 l=3.0 ; about 1.3 kOhm, sets
 XRSREPHI VDD SREP VSS sky130_fd_pr__res_high_po w=1 l=49 ; about 16 kOhm, 0.13 V offset, 0.1 mA
 
 * LO COMMON MODE
-* The gain tap keeps the quad out of triode at the LO peak at code 7, and
-* the linearity tap keeps pair 1 in saturation at the RF peak.
-XDIVLOW VCMRF tap_low VSS sky130_fd_pr__res_high_po w=0.35 l=35.5 ; about 35 kOhm, gain tap 0.35 of the way to VDD
-XDIVMID tap_low tap_high VSS sky130_fd_pr__res_high_po w=0.35 l=40.5 ; about 40 kOhm, linearity tap 0.75 of the way
-XDIVTOP tap_high VDD VSS sky130_fd_pr__res_high_po w=0.35 l=25 ; about 25 kOhm, 100 kOhm in all, stiff against the 1 uA test-mode draw
+* Both taps hold VCMLO low enough that the LO peak on the quad gates stays
+* near or below VDD. The linearity tap is the highest that does so at tt,
+* and it still keeps pair 1 in saturation at the trimmed code.
+XDIVLOW VCMRF tap_low VSS sky130_fd_pr__res_high_po w=0.35 l=30.3 ; about 30 kOhm, gain tap 0.30 of the way to VDD
+XDIVMID tap_low tap_high VSS sky130_fd_pr__res_high_po w=0.35 l=8.1 ; about 8 kOhm, linearity tap 0.38 of the way
+XDIVTOP tap_high VDD VSS sky130_fd_pr__res_high_po w=0.35 l=62.6 ; about 63 kOhm, 100 kOhm in all, stiff against the 1 uA test-mode draw
 XLOWSW VCMLO sel_lin_on tap_low VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries no DC current
 XHIGHSW VCMLO sel_lin_b tap_high VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries no DC current
 

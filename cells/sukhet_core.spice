@@ -12,21 +12,22 @@ XISP SLB SEL_LIN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 XBSN SL SLB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58          ; drives the 150 um load switches
 XBSP SL SLB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58          ; balanced with XBSN
 
-* TRANSCONDUCTOR, UNIT W=12 L=0.15
-* A unit carries about 170 uA at gm/ID near 13 in the gain setting, and pair 1
-* alone stays below 1.1 V of VGS plus degeneration in the linearity setting.
-XM1P V1P G1P S1P VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     ; pair 1, one unit
-XM1N V1N G1N S1N VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58     ; pair 1, one unit
-XRS1P S1P TAIL VSS sky130_fd_pr__res_high_po w=8 l=1.2                                         ; about 100 Ohm, gm RS near 0.7 with pair 1 alone
-XRS1N S1N TAIL VSS sky130_fd_pr__res_high_po w=8 l=1.2                                         ; matches XRS1P
-XM2PA V1P G2P TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 2, unit a
-XM2PB V1P G2P TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 2, unit b
-XM2NA V1N G2N TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 2, unit a
-XM2NB V1N G2N TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 2, unit b
-XM3PA V1P G3P TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 3, unit a
-XM3PB V1P G3P TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 3, unit b
-XM3NA V1N G3N TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 3, unit a
-XM3NB V1N G3N TAIL VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58   ; pair 3, unit b
+* TRANSCONDUCTOR, UNIT W=36 L=0.2
+* A wide unit keeps the pairs in moderate inversion, so the gain exponent
+* against tail current stays near 0.6 over the codes. The longer channel
+* halves the output conductance that the V1 swing works against.
+XM1P V1P G1P S1P VSS sky130_fd_pr__nfet_01v8 w=36 l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58     ; pair 1, one unit
+XM1N V1N G1N S1N VSS sky130_fd_pr__nfet_01v8 w=36 l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58     ; pair 1, one unit
+XRS1P S1P TAIL VSS sky130_fd_pr__res_high_po w=5.73 l=0.51                                     ; about 100 Ohm, gm RS from 0.7 to 1 with pair 1 alone, at the widest drawn width
+XRS1N S1N TAIL VSS sky130_fd_pr__res_high_po w=5.73 l=0.51                                     ; matches XRS1P
+XM2PA V1P G2P TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; pair 2, unit a
+XM2PB V1P G2P TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; pair 2, unit b
+XM2NA V1N G2N TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; pair 2, unit a
+XM2NB V1N G2N TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; pair 2, unit b
+XM3PA V1P G3P TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; pair 3, unit a
+XM3PB V1P G3P TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; pair 3, unit b
+XM3NA V1N G3N TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; pair 3, unit a
+XM3NB V1N G3N TAIL VSS sky130_fd_pr__nfet_01v8 w=36 l=0.2 ad=10.44 as=10.44 pd=72.58 ps=72.58   ; pair 3, unit b
 
 * GATE SHUNTS
 * A disabled pair's gates are held at VSS so that it takes no tail current.
@@ -39,10 +40,10 @@ XH3N G3N E2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 
 * SWITCHING QUAD, LVT
 * Low threshold keeps V1 high enough for pair 1 in the linearity setting at ss with VCMLO below VDD.
-XQ1 OUTP LOGP V1P VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; gm near 9 mS holds the V1 swing, so pair ro costs little
-XQ2 OUTN LOGN V1P VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; matches XQ1
-XQ3 OUTN LOGP V1N VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; matches XQ1
-XQ4 OUTP LOGN V1N VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58   ; matches XQ1
+XQ1 OUTP LOGP V1P VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58   ; low VGS leaves pair 1 its margin under a VCMLO that keeps the LO peak inside VDD
+XQ2 OUTN LOGN V1P VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58   ; matches XQ1
+XQ3 OUTN LOGP V1N VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58   ; matches XQ1
+XQ4 OUTP LOGN V1N VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58   ; matches XQ1
 
 * LOAD SWITCHES
 * Triode at full VSG, about 30 Ohm at ss and 85 C.

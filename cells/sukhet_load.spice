@@ -2,8 +2,8 @@
 
 * GAIN SETTING
 * 3 um wide so that head mismatch stays inside the offset budget.
-XRGP RGP OUTP VSS sky130_fd_pr__res_high_po w=3 l=3.3   ; about 480 Ohm, 0.41 V at 0.86 mA
-XRGN RGN OUTN VSS sky130_fd_pr__res_high_po w=3 l=3.3   ; matches XRGP
+XRGP RGP OUTP VSS sky130_fd_pr__res_high_po w=3 l=1.95  ; about 300 Ohm, 0.3 V at code 7
+XRGN RGN OUTN VSS sky130_fd_pr__res_high_po w=3 l=1.95  ; matches XRGP
 
 * LINEARITY SETTING
 XRLP RLP OUTP VSS sky130_fd_pr__res_high_po w=3 l=1.8   ; about 320 Ohm, lower gain and swing

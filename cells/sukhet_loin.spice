@@ -1,8 +1,8 @@
 .subckt sukhet_loin LOP LON LOGP LOGN VCMLO TEST POL VDD VSS
 
 * LO COUPLING AND GATE BIAS
-XCCP LOP LOGP sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ about 1.15 pF, near 20 times the quad gate node
-XCCN LON LOGN sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ matches XCCP
+XCCP LOP LOGP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, divides with the quad gates to about 0.26 V of LO on each gate
+XCCN LON LOGN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches XCCP
 XRBP LOGP VCMLO VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ about 1 MOhm, test-mode draw on VCMLO below 1 uA
 XRBN LOGN VCMLO VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ matches XRBP
 

@@ -503,5 +503,31 @@ test slope-1.9 {not a number} -body {
     slope {0.0 1.0 2.0} {1.0 abc 5.0}
 } -returnCodes error -match glob -result {*ys element 1 is not a finite number*}
 
+# PEAK AFTER A TIME
+
+test peak_after-1.1 {peak after the start, earlier larger value ignored} -body {
+    peak_after {0.0 1.0 2.0 3.0 4.0} {9.0 1.0 3.0 2.0 1.5} 1.0
+} -result 3.0
+
+test peak_after-1.2 {peak late in the record} -body {
+    peak_after {0.0 1.0 2.0 3.0 4.0} {9.0 1.0 2.0 3.0 4.5} 1.0
+} -result 4.5
+
+test peak_after-1.3 {negative values} -body {
+    peak_after {0.0 1.0 2.0} {-3.0 -1.0 -2.0} 0.0
+} -result -1.0
+
+test peak_after-1.4 {start past the record} -body {
+    peak_after {0.0 1.0 2.0} {1.0 2.0 3.0} 5.0
+} -returnCodes error -match glob -result {*no point at or after 5.0}
+
+test peak_after-1.5 {unequal lengths} -body {
+    peak_after {0.0 1.0 2.0} {1.0 2.0} 0.0
+} -returnCodes error -match glob -result {*3 times and 2 values}
+
+test peak_after-1.6 {garbled value} -body {
+    peak_after {0.0 1.0 2.0} {1.0 x 2.0} 0.0
+} -returnCodes error -match glob -result {*not a finite number*}
+
 file delete -force $scratch
 cleanupTests

@@ -195,4 +195,41 @@ test search-1.4 {pins left in normal mode at the chosen code} -constraints ngspi
 
 restoreEnv
 file delete -force $scratch
+# DEVICES BY CONNECTION
+
+test devices_between-1.1 {fingers in both orders and across a continuation} -body {
+    sukhet::bench::devices_between [file join $cases core_extracted.spice] \
+        sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP V1P}
+} -result {x0 x1}
+
+test devices_between-1.2 {ends given in the other order} -body {
+    sukhet::bench::devices_between [file join $cases core_extracted.spice] \
+        sukhet_core sky130_fd_pr__nfet_01v8_lvt logp {v1p outp}
+} -result {x0 x1}
+
+test devices_between-1.3 {another model on the same nets is left out} -body {
+    sukhet::bench::devices_between [file join $cases core_extracted.spice] \
+        sukhet_core sky130_fd_pr__nfet_01v8 G1P {V1P S1P}
+} -result {x5 x6}
+
+test devices_between-1.4 {no such device} -body {
+    sukhet::bench::devices_between [file join $cases core_extracted.spice] \
+        sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGN {OUTP V1N}
+} -returnCodes error -match glob -result {*no sky130_fd_pr__nfet_01v8_lvt in sukhet_core*}
+
+test devices_between-1.5 {no such subcircuit} -body {
+    sukhet::bench::devices_between [file join $cases core_extracted.spice] \
+        nokit_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP V1P}
+} -returnCodes error -match glob -result {*no subcircuit nokit_core*}
+
+test devices_between-1.6 {missing netlist} -body {
+    sukhet::bench::devices_between [file join $cases no_such.spice] \
+        sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP V1P}
+} -returnCodes error -match glob -result {*no_such.spice*}
+
+test devices_between-1.7 {ends not a pair} -body {
+    sukhet::bench::devices_between [file join $cases core_extracted.spice] \
+        sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP}
+} -returnCodes error -match glob -result {*two nets*}
+
 cleanupTests

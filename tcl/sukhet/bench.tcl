@@ -7,7 +7,7 @@ package require sukhet::measure
 
 namespace eval ::sukhet::bench {
     namespace export corner open_bench set_pins set_code set_temperature \
-        conversion_db
+        conversion_db devices_between
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # gain setting, code 3, quad switching
@@ -104,6 +104,70 @@ proc ::sukhet::bench::conversion_db {session corner name} {
     sukhet::spice::command $session "option numdgt=9"
     sukhet::spice::command $session "wrdata $data v(ifp) v(ifn) v(rfp) v(rfn)"
     return [sukhet::measure::conversion_gain [sukhet::measure::read_table $data] {*}$window]
+}
+
+# Instances of MODEL inside subcircuit CELL of a netlist whose gate is GATE
+# and whose drain and source are the two nets of ENDS, in either order. A
+# drawn cell is extracted finger by finger under names that change with the
+# layout, so benches find its devices by their connections. Net names are
+# compared without case, and the instance names come back in lower case, as
+# ngspice reports them.
+proc ::sukhet::bench::devices_between {netlist cell model gate ends} {
+    if {[llength $ends] != 2} {
+        error "devices_between: ends must be two nets, got \"$ends\""
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+
+    # join continuation lines
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+
+    set inside 0
+    set seen 0
+    set found {}
+    set gate [string tolower $gate]
+    set ends [lsort [string tolower $ends]]
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {![llength $words]} {
+            continue
+        }
+        set first [lindex $words 0]
+        if {$first eq ".subckt"} {
+            set inside [expr {[lindex $words 1] eq [string tolower $cell]}]
+            incr seen $inside
+            continue
+        }
+        if {$first eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {!$inside || ![string match x* $first] || [llength $words] < 6} {
+            continue
+        }
+        lassign $words name drain instanceGate source
+        if {[lindex $words 5] ne [string tolower $model]} {
+            continue
+        }
+        if {$instanceGate eq $gate && [lsort [list $drain $source]] eq $ends} {
+            lappend found $name
+        }
+    }
+    if {!$seen} {
+        error "devices_between: no subcircuit $cell in $netlist"
+    }
+    if {![llength $found]} {
+        error "devices_between: no $model in $cell with gate $gate between [join $ends { and }]"
+    }
+    return $found
 }
 
 package provide sukhet::bench 1.0

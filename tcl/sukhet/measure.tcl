@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval ::sukhet::measure {
     namespace export read_table read_values tone magnitude phase db20 db10 \
         testmode_gain span_step prediction pick_code available_power_dbm \
-        iip3 nf_dsb difference conversion_gain slope
+        iip3 nf_dsb difference conversion_gain slope peak_after
 
     variable boltzmann 1.380649e-23
     variable switching_loss_db 3.92    ;# 20 log10(pi/2), switching function
@@ -444,6 +444,25 @@ proc ::sukhet::measure::conversion_gain {table tstart tstop} {
             tone at the RF pins, whose peak is $peak"
     }
     return [db20 [expr {$output / $input}]]
+}
+
+# Highest value at or after tstart.
+proc ::sukhet::measure::peak_after {times values tstart} {
+    set times [NumberList peak_after times $times]
+    set values [NumberList peak_after values $values]
+    if {[llength $times] != [llength $values]} {
+        error "peak_after: [llength $times] times and [llength $values] values"
+    }
+    set peak {}
+    foreach t $times x $values {
+        if {$t >= $tstart && ($peak eq "" || $x > $peak)} {
+            set peak $x
+        }
+    }
+    if {$peak eq ""} {
+        error "peak_after: no point at or after $tstart"
+    }
+    return $peak
 }
 
 # Least-squares slope of ys against xs.
