@@ -3,7 +3,7 @@ CONFIG := signoff/sukhet.toml
 RUNS := build/signoff
 STEPS := 40e-12 20e-12 10e-12 5e-12
 
-.PHONY: sim test signoff sweep iip3-step blocks ci clean
+.PHONY: sim test signoff sweep iip3-step blocks crossings mismatch ci clean layout layout-png
 
 # Conversion gain at the design centre, typical corner
 sim:
@@ -15,11 +15,12 @@ test:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-# Conversion gain at every code in both settings, typical corner
+# Conversion gain at every code in both settings, typical and slow hot corners
 sweep:
-	$(SIGNOFF) sim $(CONFIG) sweep --corner tt
-	tclsh scripts/record.tcl sweep "make sweep" \
-		$(RUNS)/sukhet.sim.sweep/spec/sweep/tt/sweep.rst > doc/code_sweep.rst.new && mv doc/code_sweep.rst.new doc/code_sweep.rst
+	$(SIGNOFF) sim $(CONFIG) sweep --corner tt,ss_hot -j 2
+	tclsh scripts/record.tcl sweep "make sweep" $(CONFIG) \
+		tt $(RUNS)/sukhet.sim.sweep/spec/sweep/tt/sweep.rst \
+		ss_hot $(RUNS)/sukhet.sim.sweep/spec/sweep/ss_hot/sweep.rst > doc/code_sweep.rst.new && mv doc/code_sweep.rst.new doc/code_sweep.rst
 
 # IIP3 at each time step in turn, typical corner
 iip3-step:
@@ -30,6 +31,28 @@ iip3-step:
 	done
 	tclsh scripts/record.tcl step "make iip3-step" \
 		$(foreach step,$(STEPS),build/iip3_step/$(step).log) > doc/iip3_step.rst.new && mv doc/iip3_step.rst.new doc/iip3_step.rst
+
+# Shortest bench of each block and the whole-mixer benches at the corner
+# crossings. Each run is one bench at one corner, two at a time. signoff
+# exits 1 on a missed row too, so the page script reads each run's state.
+CROSSINGS := build/crossings
+crossings:
+	rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)
+	tclsh scripts/crossings.tcl config > build/crossings.toml
+	$(SIGNOFF) validate build/crossings.toml
+	tclsh scripts/crossings.tcl runs > $(CROSSINGS)/runs
+	xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim build/crossings.toml "$$0" --corner "$$1" -j 1 \
+		--out $(CROSSINGS)/$$0.$$1 > $(CROSSINGS)/$$0.$$1.out 2>&1; echo $$? > $(CROSSINGS)/$$0.$$1.rc' < $(CROSSINGS)/runs
+	tclsh scripts/crossings.tcl page build/crossings.toml $(CROSSINGS) "make crossings" doc/crossings.rst
+
+# Trim bench at tt with fixed-seed mismatch samples
+SAMPLES := 30
+MISMATCH := build/mismatch
+mismatch:
+	rm -rf $(MISMATCH) && mkdir -p $(MISMATCH)
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(SAMPLES) -j 2 \
+		--out $(MISMATCH)/trim > $(MISMATCH)/trim.out 2>&1; echo $$? > $(MISMATCH)/trim.rc
+	tclsh scripts/mismatch.tcl $(CONFIG) $(MISMATCH)/trim $(SAMPLES) "make mismatch" doc/mismatch.rst
 
 ci:
 	.ci/run
@@ -48,3 +71,13 @@ blocks:
 		(cd build/blocks/$$block && ngspice -b run.sp > run.log 2>&1) || exit 1; \
 		echo "== $$block"; grep -E '^[a-z_0-9]+ = ' build/blocks/$$block/run.log; \
 	done
+
+# Core layout from its Magic script into build/layout, and a picture of it
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sukhet_core.tcl < /dev/null > build/layout.log 2>&1
+	@test -f build/layout/sukhet_core.mag || { tail -5 build/layout.log; echo "layout: the script stopped before saving, see build/layout.log"; exit 1; }
+
+layout-png: layout
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/sukhet_core.gds -rd png=doc/layout.png

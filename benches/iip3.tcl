@@ -8,7 +8,7 @@ set tone_emf 0.0894427
 set settle 20e-9
 set length 200e-9
 
-# The step is the largest at which IM3 moves less than 0.2 dB when halved
+# IM3 moves less than 0.2 dB when this step is halved
 # (doc/iip3_step.rst).
 # The make target that checks it sets SUKHET_IIP3_STEP.
 set step 20e-12

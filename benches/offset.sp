@@ -20,8 +20,9 @@ let hold_pol1 = v(xdut.logn) - v(xdut.logp)
 let common_pol1 = (v(ifp)+v(ifn))/2
 
 * The signed offset of the larger polarity is the figure. A hold that is
-* not at the rails, or an IF common mode outside the follower's range,
-* prints 1000 mV instead, because such a sample measures nothing.
+* not at the rails, or an IF common mode outside the follower's range, adds
+* 1000 mV to it, because such a sample measures nothing. The sample keeps
+* its own part, so the samples still differ and the row reads a failure.
 let offset = op1.offset_pol0
 if abs(offset_pol1) > abs(op1.offset_pol0)
   let offset = offset_pol1
@@ -40,7 +41,7 @@ if common_high > op1.supply - 0.5
   let broken = 1
 end
 if broken > 0
-  let offset = 1000
+  let offset = offset + 1000
 end
 echo "offset_pol0_mv = $&op1.offset_pol0"
 echo "offset_pol1_mv = $&offset_pol1"

@@ -1,11 +1,13 @@
 Design notes
 ============
 
-These notes keep each failure that we met while building the first whole
-mixer, with its cause and its fix, and the places where the circuit departs
-from the architecture. Figures are from the schematic with estimated wire
-loads. Where a figure came from a one-off run that is not kept in the
-project, the note says so.
+These notes keep each failure that we met while building the mixer, with
+its cause and its fix, the attempts at rows that are still missed, and the
+places where the circuit departs from the architecture. The first section
+covers the first whole mixer, whose figures are from the schematic with
+estimated wire loads. The later sections cover closing the corners and
+drawing the core. Where a figure came from a one-off run that is not kept
+in the project, the note says so.
 
 Failures and fixes
 ------------------
@@ -88,33 +90,173 @@ A conversion record without the RF tone
    record with the RF and IF pins exchanged gave a plausible gain. The RF tone
    must now carry more than half the peak at the RF pins.
 
-Open at the corners
+Closing the corners
 -------------------
 
-The test-mode span and the first step miss their rows at some corners (see
-the pending list). The exponent of gain against tail current falls with the
-code at every corner, from about 0.7 near code 0 to 0.3 to 0.5 at code 7,
-while the step and span rows together need it between 0.55 and 0.7. At
-ss_hot the follower sink is left 0.06 V of margin at code 7 and the last step
-turns negative. One variant was tried on the circuit before the quad change:
-a stiffer SREP divider (XRSREPLO l = 0.8 um, XRSREPHI l = 16.5 um) raised the
-span from 2.13 to 2.77 dB at ss_hot and from 2.94 to 3.09 dB at ss_cold. It
-fell short of 3.5 dB and was not applied. Those runs were one-off runs of the
-codes bench and are not kept. The corners are closed in the next stage.
+Trim compressed at the high codes
+   The test-mode span missed 3.5 dB at ss_cold (3.07 dB), ss_hot (1.86 dB)
+   and ff_hot (3.44 dB), and the first step reached 0.925 dB at ff_cold, in
+   the CI run of the first whole mixer. Three causes added up. The load
+   carried the whole tail current, so at ss_hot and code 7 OUT fell to
+   0.87 V, the held quad left saturation and the follower current halved.
+   The 12 um, 0.15 um units ran in strong inversion, where the gain exponent
+   falls as the current rises. The V1 nodes swung as much as the gates, and
+   the short channel's output conductance took signal current in
+   proportion. The units are now 36 um by 0.2 um, which keeps them in
+   moderate inversion and halves their output conductance. The gain per
+   unit current rose by about 2.5 dB, so RG went from about 480 to about
+   300 Ohm, and OUT now stays 0.3 V or more below VDD at code 7. The leg
+   ratio went from 6/38 to 5/41 of the base (r = 0.122), because the first
+   step is set by the highest exponent, at ff and low current. In the CI run
+   with the drawn core the span is 3.70 to 4.35 dB and the largest step 0.74
+   to 0.85 dB at the five corners.
+
+A PMOS bleed, not adopted
+   We first tried a PMOS mirror that fed each OUT node the code's share of
+   the tail current, from a 1/8 copy of the binary legs, so that RG carried
+   the code 0 current at every code. With 96 um, 0.5 um output devices the
+   span at ss_hot rose to 3.01 dB, but it fell to 3.30 dB at tt and to
+   2.30 dB at ff_hot, because the bleed's output conductance at OUT grew
+   with the code. With 480 um, 1 um devices ss_hot reached 3.43 dB and the
+   first step at ff_cold rose to 0.92 dB. The bleed would have added noise
+   at OUT and a block to the architecture, and the resized units met both
+   rows without it, so it was dropped. These were one-off runs of the codes
+   bench and are not kept.
+
+LO gate above VDD
+   With a 1.15 pF LO coupling capacitor the quad gates swung about 0.37 V
+   about VCMLO, so the gate peak rose above VDD at ss in the gain setting
+   (0.08 V at ss_cold and code 7) and at every corner in the linearity
+   setting. The coupling capacitor is now 0.25 pF, which divides with the
+   quad gates to about 0.26 V, and the quad is 100 um wide, which lowers its
+   VGS. The gain tap moved from 0.35 to 0.30 of the way from VCMRF to VDD.
+   The gain setting now keeps 0.068 V or more below VDD at code 7 at every
+   corner (codes bench, CI run). The linearity setting does not, as the next
+   section records.
+
+Offset deck blind to a broken hold
+   The offset deck read one polarity, and a hold that never reached the
+   rails, or a dead follower, gave a smaller offset. The deck now measures
+   both polarities, reports the signed offset of the larger one, and adds
+   1000 mV to it for a sample whose held gates are not within 50 mV of the
+   rails or whose IF common mode lies outside 0.25 V to VDD less 0.5 V. A
+   planted fault in the lift switch drive (tests/faults/lift_gate.patch)
+   shows the deck catching it, where the hold alone reads an offset near
+   0 mV. A first version printed a flat 1000 mV, and signoff then refused
+   the run, because 30 equal samples show no mismatch at all. The sample's
+   own offset is now kept under the 1000 mV.
+
+Second operating point in a deck
+   The power and offset decks failed with "RHS invalid" once they ran a
+   second analysis, because each analysis starts a new plot and the earlier
+   vectors are then out of scope. The decks now name such vectors with their
+   plot (``op1.replica_margin``).
+
+Devices of the drawn core have no schematic names
+   The extraction names the core's devices by number, finger by finger, so
+   probes such as ``@m.xdut.xcore.xq1...`` fail on the extracted core. The
+   codes and iip3 benches now find the fingers in the simulated netlist by
+   their gate and their drain and source nets (``devices_between``), and the
+   tail current is summed over the tail's own switches.
+
+Linearity setting at code 7
+---------------------------
+
+Two rows of the project's own are still missed at ss, in the linearity
+setting at code 7 only: the LO gate peak must stay at or below VDD
+(lo_gate_headroom_linearity), and pair 1 must keep 0.1 V of saturation
+margin at the RF peak (pair1_margin_code7). At the trimmed code pair 1 keeps
+0.14 V or more at every corner. The figures below are VDD less the LO gate
+peak at code 7, then pair 1's margin at code 7, in volts.
+
+========================= ========= ========= ========= ========= =========
+Attempt                   tt        ss_cold   ss_hot    ff_cold   ff_hot
+========================= ========= ========= ========= ========= =========
+1, resized units, quad    -0.273    -0.318    -0.321    -0.221    -0.224
+40 um, 1.15 pF, tap 0.75  0.246     0.118     0.032     0.484     0.399
+2, quad 80 um, 0.34 pF,   -0.189    -0.241    -0.238    -0.133    -0.133
+tap 0.75                  0.287     0.155     0.078     0.518     0.444
+3, quad 100 um, 0.25 pF,  +0.016    -0.104    -0.120    +0.154    +0.141
+tap 0.38 (committed)      0.158     0.085     0.024     0.301     0.251
+========================= ========= ========= ========= ========= =========
+
+* Attempts 1 and 2 were one-off runs of the power deck with the RF tone at
+  the peak of the two IIP3 tones, taking VTH from pair 1 itself, on the
+  schematic. They are not kept.
+* Attempt 3 is the CI run (``signoff run signoff/sukhet.toml``) with the
+  core extracted. Its pair 1 margin comes from the iip3 bench's second
+  two-tone transient at code 7.
+* A tail with units twice as wide was also tried with attempt 3. It changed
+  neither figure by more than 0.02 V, because the replica's source divider,
+  not the tail's VDSAT, sets VCMRF.
+
+The two rows pull against each other. VCMLO is divided from VCMRF to VDD,
+so it cannot go below VCMRF. At ss and code 7 the replica puts VCMRF near
+1.41 V, and with the 0.26 V LO swing the gate peak then exceeds 1.62 V by
+about 0.05 V even at a tap of zero. Pair 1's margin is VCMLO less the
+quad's VGS less VCMRF plus pair 1's VTH, less the RF swing, so it needs
+VCMLO well above VCMRF. A one-off schematic run with the quad's body tied to
+V1, as an isolated p-well would give, raised pair 1's margin at ss_hot and
+code 7 to 0.116 V and left the gate peak where it was. The isolated well,
+which the architecture names for a margin under 100 mV, is not drawn, so
+both rows stay on the pending list with the figures of attempt 3.
+
+Drawing the core
+----------------
+
+The core is drawn by layout/sukhet_core.tcl. These failures were met while
+writing it, each found by DRC, LVS or a silent exit.
+
+Resistor at minimum length
+   At exactly 0.5 um Magic's full rules flag a 0.01 um sliver across the
+   res_high_po body when the layout is read back. The degeneration
+   resistors are 0.51 um long, 5.73 um wide (the widest that the generator
+   draws), which gives the same 101 Ohm as the 8 um by 1.2 um schematic
+   device within 1 %.
+
+Identical generated cells
+   Magic will not place a generated cell on top of an identical one. The
+   script generates each device at its own place and then moves it.
+
+Same-net metal spacing
+   Two metal 3 landings of one net 0.25 um apart broke the spacing rule,
+   which does not know nets. Close landings on a track are now joined.
+
+Width rounding
+   16 fingers of 9.375 um extracted as 9.38 um, outside the 1 % that LVS
+   allows over the switch. The load switches are 20 fingers of 7.5 um.
+
+Long-gate fingers
+   With L of 0.26 um or more the generator contacts both ends of every
+   finger, and the contacts left unjoined broke the metal 1 minimum area.
+   The gate straps run across all fingers.
+
+Neighbouring guard rings
+   Abutting bounding boxes left implants and n-wells too close. Neighbours
+   overlap by 0.53 um and share one side of their guard rings.
+
+Silent failures
+   Magic exits 0 after a Tcl error, and KLayout exits 0 on ``sys.exit`` with
+   a message. ``make layout`` checks that the .mag was written, and the
+   picture script exits 1 on an error.
 
 Departures from the architecture
 --------------------------------
 
-* The quad stays in the common p-well. Pair 1's saturation margin at the RF
-  peak in the linearity setting is 0.18 V at ss_cold and 0.13 V at ss_hot,
-  above the 100 mV at which the architecture moves the quad to an isolated
-  well.
-* CFIX is 0.19 dB, not the budgeted 0.4 dB (doc/trim.rst).
-* The gain setting's VCMLO tap is 0.35 and the linearity tap 0.75 of the way
+* The quad stays in the common p-well. At the trimmed code pair 1 keeps
+  0.14 V or more, but at code 7 in the linearity setting at ss it keeps less
+  than the 100 mV at which the architecture moves the quad to an isolated
+  well. That move is not made (see the linearity setting above).
+* The leg ratio r is 5/41 = 0.122, not 0.157, and the units are 36 um by
+  0.2 um.
+* CFIX is 0.44 dB, taken from the extracted core (doc/trim.rst).
+* The gain setting's VCMLO tap is 0.30 and the linearity tap 0.38 of the way
   from VCMRF to VDD.
+* The LO coupling capacitor divides the LO with the quad gates to about
+  0.26 V on each gate, so the LO gate peak stays near VDD.
 * A sweep bench records the conversion gain at every code in both settings.
   It has no row, so ``signoff run`` leaves it out, and ``make sweep`` runs it
-  at tt.
+  at tt and ss_hot.
 
 Kit checks
 ----------

@@ -2,11 +2,13 @@ Design review
 =============
 
 The plan was reviewed before design work by working concrete cases through
-it at the worst corners. Each finding below changed the plan. The table gives
-the failing case, its severity, the fix (or the reason for none) and the test
-or run that covers it, with the state of the schematic today. Figures are
-from ``signoff run signoff/sukhet.toml`` on the schematic unless the row says
-otherwise.
+it at the worst corners, and the first whole mixer was reviewed again from
+its netlists, benches and sign-off run. Each finding below changed the plan
+or the circuit. The table gives the failing case, its severity, the fix (or
+the reason for none) and the test or run that covers it, with the state of
+the design today. Figures are from ``signoff run signoff/sukhet.toml`` with
+the core extracted from its layout and the other leaves as schematics (the
+CI run), unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -35,27 +37,27 @@ otherwise.
      - LVT quad, a replica that follows EN and CODE, VCMLO divided from
        VCMRF to VDD with the tap set by SEL_LIN, and source degeneration on
        pair 1.
-     - The iip3 bench at every corner prints the pair's saturation margin at
-       the RF peak (lowest 0.13 V, ss_hot) and VDD less VCMLO (lowest
-       0.065 V, ss_hot).
+     - The iip3 bench prints pair 1's margin at the RF peak at the trimmed
+       code (lowest 0.119 V, ss_hot, row pair1_margin_trimmed) and at code 7
+       (row pair1_margin_code7, missed at ss, see RV-4).
    * - DR-3
      - The IF follower and its sink run out of headroom at ss_cold and
        code 7, so the top codes lose gain and the span shrinks.
      - serious
-     - LVT follower with L = 0.5 um, RG drop held near 0.65 V, and a
-       headroom stack that leaves the sink its VDSAT plus 0.1 V.
-     - The codes bench prints the sink margin at code 7: 0.32 V at tt,
-       0.11 V at ss_cold and 0.06 V at ss_hot. The codes bench was run at
-       ss_cold by ``signoff sim``. The trim_span row is still missed at
-       ss_cold and ss_hot and is listed as open.
+     - LVT follower with L = 0.5 um and a headroom stack that leaves the
+       sink its VDSAT plus 0.1 V. The lower RG of RV-1 keeps OUT 0.3 V or
+       more below VDD at code 7.
+     - The codes bench prints the sink margin at code 7: 0.29 V at ss_cold
+       and 0.24 V at ss_hot. trim_span and trim_step are met at every
+       corner.
    * - DR-4
      - IIP3 has no margin at the cold corners, where the trim picks a low code
        and cold mobility lowers the overdrive.
      - serious
      - Pair 1 carries res_high_po degeneration, and IIP3 is budgeted at
        ss_cold at the lowest code that the trim picks, quad included.
-     - The iip3 row at every corner. The iip3 bench was run at ss_cold by
-       ``signoff sim``: 6.04 dBm at code 1.
+     - The iip3 row at every corner: lowest 4.61 dBm, at ss_cold and code 2.
+       At the crossings the lowest is 3.75 dBm (doc/crossings.rst).
    * - DR-5
      - Gate-switched tail legs drop the mirror line for tens of microseconds
        at a code change.
@@ -68,25 +70,25 @@ otherwise.
      - The trim range is lopsided about code 4, and the step and span limits
        hold together only for a gain exponent between 0.55 and 0.7.
      - moderate
-     - Design centre at code 3 and r = 0.157 (0.158 measured by the tail
-       block bench).
+     - Design centre at code 3. The leg ratio is now 5/41 of the base
+       (r = 0.122), chosen from the exponent measured at every corner
+       (RV-2).
      - The codes bench prints the exponent at every corner (table below).
-       conversion_gain_typical is met at code 3. The exponent falls below
-       0.55 at four corners, and trim_span and trim_step are listed as open.
+       conversion_gain_typical is met at code 3 (6.98 dB), and trim_span
+       and trim_step at every corner.
    * - DR-7
      - The gain chain omits the input divider and over-allocates CFIX.
      - moderate
      - Each coupling capacitor is at least ten times its pair's gate node,
        and CFIX is a positive loss taken from a recorded run.
-     - conversion_gain_typical, 7.15 dB at tt. CFIX is 0.19 dB from the
-       trim bench at tt (doc/trim.rst). It is to be taken again from the
-       extracted core, which is not drawn yet.
+     - conversion_gain_typical, 6.98 dB at tt. CFIX is 0.44 dB, taken again
+       from the trim bench at tt on the extracted core (doc/trim.rst).
    * - DR-8
      - The load resistor's head mismatch alone exceeds the IF offset row
        with a 1 um wide RG.
      - moderate
      - RG and RL are 3 um wide.
-     - if_offset with 30 fixed-seed samples at tt: 30.0 mV at 3-sigma, met.
+     - if_offset with 30 fixed-seed samples at tt: 20.5 mV at 3-sigma, met.
    * - DR-9
      - The CPU budget was short by half for the two-tone run and the
        extracted core.
@@ -105,29 +107,115 @@ otherwise.
        size).
    * - R2-1
      - The rows that must hold extracted (trimmed_gain,
-       trimmed_gain_over_temperature, prediction_error, model_agreement) are
-       judged on the schematic core, because the configuration judges
-       schematics and the benches include the schematic top level.
+       trimmed_gain_over_temperature, prediction_error, model_agreement) were
+       judged on the schematic core.
      - serious
-     - Not built yet, because the core is not drawn. Once it is, the trim and
-       model benches must extract the drawn core in the CI run, instantiate
-       that netlist in the top level, fail if it is missing and print the
-       source of each figure.
-     - The pending list carries the rule under extracted-rows. Until then the
-       three trim rows are met only on the schematic.
+     - The core is drawn, and signoff/sukhet.toml gives it its layout, so
+       every bench simulates the extracted core. CI builds the layout with
+       ``make layout`` before sign-off, and a missing layout fails the run.
+     - The CI run notes only the other six leaves as simulated from their
+       netlists. The three trim rows are met on the extracted core.
+       model_agreement waits for the model.
+   * - RV-1
+     - The load carries the whole tail current, so at ss_hot OUT falls from
+       1.28 to 0.87 V over the codes, the held quad leaves saturation, the
+       follower current halves and the test-mode gain peaks at code 5.
+     - serious
+     - Units of 36 um by 0.2 um in place of 12 um by 0.15 um, which stay in
+       moderate inversion and halve the output conductance that the V1 swing
+       works against, and RG cut from about 480 to about 300 Ohm for the
+       higher gain per unit current. A PMOS bleed was tried and dropped
+       (design notes), so the architecture is unchanged.
+     - trim_span at every corner (lowest 3.70 dB, ss_cold). The codes bench
+       prints OUT, the follower current and the held quad's margin at codes
+       0 and 7 (at ss_hot OUT 1.36 and 1.11 V, 0.75 and 0.56 mA), and the
+       row held_quad_margin holds the margin at code 7 at 0.1 V or more
+       (lowest 0.162 V, ss_hot). ``make sweep`` records the conversion gain
+       over the codes at tt and ss_hot, rising at every code
+       (doc/code_sweep.rst).
+   * - RV-2
+     - The first trim step reaches 0.925 dB at ff_cold, where the exponent
+       is highest.
+     - serious
+     - Leg ratio cut from 6/38 to 5/41 of the base, so the first step holds
+       at the highest exponent and the span at the lowest.
+     - trim_step at every corner (largest 0.85 dB, ff_hot). The codes bench
+       prints the exponent (table below) and the gain at every code.
+   * - RV-3
+     - The LO gate node rises above VDD, by 0.40 V at ff_cold in the
+       linearity setting and in the gain setting at ss_hot and code 7, so
+       the hold switches see more than the supply and the lift switch's
+       n-well is forward-biased.
+     - serious
+     - LO coupling capacitor cut from 1.15 to 0.25 pF, which divides the LO
+       to about 0.26 V on each gate, quad widened to 100 um, gain tap
+       lowered to 0.30 and linearity tap to 0.38 of the way from VCMRF to
+       VDD.
+     - Rows lo_gate_headroom_gain (codes bench, code 7, met, lowest
+       0.068 V at ss_cold) and lo_gate_headroom_linearity (power deck,
+       code 7, met at tt and ff, missed at ss_cold by 0.104 V and ss_hot by
+       0.120 V). The linearity case is on the pending list with three
+       attempts in the design notes.
+   * - RV-4
+     - At ss with low passives and 1.62 V the trim picks code 6, and pair 1
+       in the linearity setting loses its saturation margin at the RF peak
+       while IIP3 still reads well. At ss_cold and code 7 the replica mirror
+       leaves saturation.
+     - serious
+     - The wider units lower pair 1's VGS, and the wider quad its own.
+       IIP3 is taken at the trimmed code, which is not clamped.
+     - Rows pair1_margin_trimmed (iip3 bench, met, lowest 0.119 V),
+       pair1_margin_code7 (iip3 bench, second two-tone at code 7, missed at
+       ss_cold, 0.085 V, and ss_hot, 0.024 V) and replica_margin (power
+       deck, met, lowest 0.079 V at ss_hot). At the crossing of ss with low
+       passives at 85 C pair 1 keeps 0.058 V at code 6. Both misses are on
+       the pending list.
+   * - RV-5
+     - The offset deck passes with test mode broken: a hold off the rails
+       or a dead follower reads a smaller offset, and one polarity is
+       judged.
+     - moderate
+     - The deck measures both polarities and reports the signed offset of
+       the larger, and adds 1000 mV where the held gates are not within
+       50 mV of the rails or the IF common mode lies outside 0.25 V to VDD
+       less 0.5 V.
+     - if_offset, 20.5 mV at 3-sigma. The planted fault
+       tests/faults/lift_gate.patch (lift switch driven from the other
+       side's logic) is caught by if_offset in the CI run.
+   * - RV-6
+     - Little trimmed-gain margin before extraction: 6.61 dB at ff and
+       27 C, with a prediction error of 0.20 dB, and drawn wiring lowers the
+       900 MHz gain more than the test-mode gain.
+     - moderate
+     - CFIX is taken again at tt and code 3 from the trim bench on the
+       extracted core (0.4355 dB, committed as 0.44 dB), and every trim row
+       is judged with the core extracted.
+     - trimmed_gain 6.98 to 7.19 dB, trimmed_gain_over_temperature 6.10 to
+       8.29 dB, prediction_error -0.063 to 0.040 dB (doc/trim.rst).
+   * - RV-7
+     - The design has no feedback amplifier and no self-biased block, but no
+       document said so.
+     - moderate
+     - The README says so with the reason. IREF comes from the pin, the
+       replica is a diode-connected mirror, and VCMLO is a resistive
+       divider. No fix added a loop, so no stability bench is owed.
+     - The README, section Stability and start-up.
 
 Gain exponent
 -------------
 
 The exponent is the least-squares slope of test-mode gain in dB against
 20 log10 of the tail current over the eight codes, from the codes bench.
+With r = 5/41 a first step of at most 0.9 dB and a span of at least 3.5 dB
+hold together for an exponent between 0.65 and 0.9. The first whole mixer
+(12 um units, r = 6/38) needed 0.55 to 0.7.
 
-======== ========
-Corner   Exponent
-======== ========
-tt       0.54
-ss_cold  0.47
-ss_hot   0.32
-ff_cold  0.58
-ff_hot   0.53
-======== ========
+======== ================== ============
+Corner   First whole mixer  CI run now
+======== ================== ============
+tt       0.54               0.72
+ss_cold  0.47               0.67
+ss_hot   0.32               0.70
+ff_cold  0.58               0.73
+ff_hot   0.53               0.78
+======== ================== ============

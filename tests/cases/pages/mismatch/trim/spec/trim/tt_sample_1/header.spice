@@ -1,0 +1,5 @@
+* tt sample 1
+.param MC_MM_SWITCH=1
+.option seed=11 
+.temp 27
+.param vdd=1.8

@@ -1,0 +1,4 @@
+[[spec]]
+name = "gain"
+figure = "conv.gain_db"
+min = 6.O

@@ -21,40 +21,83 @@ sukhet_bias: replica of tail and enabled half pair -> VCMRF; divider VCMRF to VD
 
 ## Results
 
-Every figure is from the schematic with estimated wire loads, by the run
-named beside it. The rows marked as extracted in the specification are only
-met on the schematic so far, because the core is not drawn yet. "CI run" is
-`signoff run signoff/sukhet.toml`, as `.ci/run` calls it.
+The core (transconductor, quad and load switches) is drawn and every bench
+simulates it extracted from its layout, capacitance only. The other leaves
+are schematics with the estimated wire loads of the routes between them.
+"CI run" is `signoff run signoff/sukhet.toml`, as `.ci/run` calls it, and
+each figure is the worst over the corners that the row covers, at the
+corner named. The netlist column says "extracted core" where the core was
+extracted and the rest schematic. signoff's own table writes "schematic"
+for such runs, because six leaves are not drawn.
 
 | Row | Limit | Figure | Where | Run | Netlist | State |
 |---|---|---|---|---|---|---|
-| Conversion gain, code 3, gain setting | 6 to 8 dB | 7.15 dB | tt | CI run, conversion | schematic | met |
-| Conversion gain, every corner | at least 3 dB | 5.28 dB | ff_hot | CI run, conversion | schematic | met |
-| Trim span, code 7 over code 0, test mode | at least 3.5 dB | 1.86 dB | ss_hot | CI run, codes | schematic | open |
-| Largest trim step, test mode | at most 0.9 dB | 0.925 dB | ff_cold | CI run, codes | schematic | open |
-| Trimmed gain at 27 C | 7 +/- 1 dB | 6.61 to 7.15 dB | ff to tt | CI run, trim | schematic, extracted pending | met on the schematic |
-| Trimmed gain over temperature | 7 +/- 3 dB | 5.28 to 8.52 dB | ff_hot, ff_cold | CI run, trim | schematic, extracted pending | met on the schematic |
-| Prediction error at the trimmed code | +/- 0.5 dB | 0.20 dB | ff_cold | CI run, trim | schematic, extracted pending | met on the schematic |
-| Untrimmed gain at 27 C (printed) | 6 to 8 dB | 6.61 to 7.96 dB | ff, ss | CI run, trim | schematic | printed |
-| IIP3, linearity setting, trimmed code | at least 0 dBm | 5.30 dBm | ff_cold | CI run, iip3 | schematic | met, stretch met |
-| DSB noise figure estimate | at most 15 dB | 13.61 dB | ff_hot | CI run, noise | schematic | met |
-| Test-mode IF offset, 3-sigma of 30 samples | at most 40 mV | 30.0 mV | tt | CI run, offset | schematic | met |
-| Supply power, linearity setting, code 7 | at most 24 mW | 8.06 mW | tt | CI run, power | schematic | met |
-| Gain over linearity setting (stretch) | at least 10 dB | 12.68 dB | ff_cold | CI run, trim | schematic | met |
+| Conversion gain, code 3, gain setting | 6 to 8 dB | 6.98 dB | tt | CI run, conversion | extracted core | met |
+| Conversion gain, every corner | at least 3 dB | 4.97 dB | ff_hot | CI run, conversion | extracted core | met |
+| Core alone drawn, conversion gain | at least 3 dB | 4.97 dB | ff_hot | `signoff run signoff/sukhet_core.toml` | extracted core | met |
+| Trim span, code 7 over code 0, test mode | at least 3.5 dB | 3.70 dB | ss_cold | CI run, codes | extracted core | met |
+| Largest trim step, test mode | at most 0.9 dB | 0.85 dB | ff_hot | CI run, codes | extracted core | met |
+| Trimmed gain at 27 C | 7 +/- 1 dB | 6.98 to 7.19 dB | tt, ss | CI run, trim | extracted core | met |
+| Trimmed gain over temperature | 7 +/- 3 dB | 6.10 to 8.29 dB | ff_hot, ss_cold | CI run, trim | extracted core | met |
+| Prediction error at the trimmed code | +/- 0.5 dB | -0.063 dB | ff | CI run, trim | extracted core | met |
+| Untrimmed gain at 27 C (printed) | 6 to 8 dB | 5.89 to 7.77 dB | ff, ss | CI run, trim | extracted core | printed, outside at ff |
+| IIP3, linearity setting, trimmed code | at least 0 dBm | 4.61 dBm | ss_cold | CI run, iip3 | extracted core | met, stretch met |
+| DSB noise figure estimate | at most 15 dB | 10.64 dB | ss_hot | CI run, noise | extracted core | met |
+| Test-mode IF offset, 3-sigma of 30 samples | at most 40 mV | 20.5 mV | tt | CI run, offset | extracted core | met |
+| Supply power, linearity setting, code 7 | at most 24 mW | 7.86 mW | tt | CI run, power | extracted core | met |
+| Gain over linearity setting (stretch) | at least 10 dB | 10.97 dB | tt | CI run, trim | extracted core | met |
+| LO gate peak below VDD, gain setting, code 7 (own row) | at least 0 V | 0.068 V | ss_cold | CI run, codes | extracted core | met |
+| LO gate peak below VDD, linearity setting, code 7 (own row) | at least 0 V | -0.120 V | ss_hot | CI run, power | extracted core | open, missed at ss |
+| Held quad margin in test mode, code 7 (own row) | at least 0.1 V | 0.162 V | ss_hot | CI run, codes | extracted core | met |
+| Pair 1 margin at the RF peak, trimmed code (own row) | at least 0.1 V | 0.119 V | ss_hot | CI run, iip3 | extracted core | met |
+| Pair 1 margin at the RF peak, code 7 (own row) | at least 0.1 V | 0.024 V | ss_hot | CI run, iip3 | extracted core | open, missed at ss |
+| Replica mirror margin, linearity, code 7 (own row) | at least 0 V | 0.079 V | ss_hot | CI run, power | extracted core | met |
 | Model against extracted gain | +/- 1 dB | none | | not built | | open |
 | Sequencer bench, routing and slack | 0 failures, 0 violations, no negative slack | none | | not built | | open |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench takes the .noise factor at 45 MHz with the quad held static and
-multiplies it by pi^2/8. The conversion gain at every code in both settings
-is in doc/code_sweep.rst (`make sweep`), and every open item is listed with
-its reason in signoff/pending, which CI prints.
+multiplies it by pi^2/8. The two rows still missed pull against each other
+in the linearity setting at code 7 at ss, and the design notes record three
+attempts at them. At the corner crossings (`make crossings`,
+doc/crossings.rst) pair 1's margin and the held quad's margin miss at three
+crossings, and every other printed row is met. The conversion gain at every
+code in both settings at tt and ss_hot is in doc/code_sweep.rst
+(`make sweep`), the trim under 30 mismatch samples in doc/mismatch.rst
+(`make mismatch`), and every open item with its reason in signoff/pending,
+which CI prints.
+
+## Core layout
+
+![Sukhet core layout](doc/layout.png)
+
+The core is drawn by one Magic script, layout/sukhet_core.tcl, from the
+kit's device generators. The ten transconductor units share one row in
+common-centroid order with dummies at both ends, pair 1's degeneration
+resistors sit side by side between dummies, the quad is a 2 x 2 array with
+the LOGP devices on one diagonal and the LOGN devices on the other, and the
+four load switches form a row with dummies. `make layout` builds it into
+build/layout, and `make layout-png` draws doc/layout.png with KLayout.
+
+| Figure | Value | Run |
+|---|---|---|
+| Core area (sukhet_core.area_um2) | 4644 um^2 | `signoff run signoff/sukhet_core.toml` |
+| Core wiring capacitance (sukhet_core.wiring_fF) | 584 fF | `signoff run signoff/sukhet_core.toml` |
+| DRC (KLayout deck and Magic's full rules), LVS, extraction | pass | `signoff run signoff/sukhet_core.toml` |
+
+## Stability and start-up
+
+The mixer has no feedback amplifier and no self-biased block, so it has no
+loop to show stable and no start-up state to show left. IREF is sourced into
+the pin by the tester or the radio's reference. The bias replica is a
+diode-connected mirror fed from that current, and VCMLO is a resistive
+divider. No fix of the corners added a loop.
 
 ## Set-up and use
 
-The project needs ngspice, the SKY130 PDK under `PDK_ROOT`, Tcl 8.6 with
-tcltest, make, and `signoff`, the project's sign-off command. Two commands
-check that the set-up works:
+The project needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under
+`PDK_ROOT`, Tcl 8.6 with tcltest, make, and `signoff`, the project's
+sign-off command. Two commands check that the set-up works:
 
 ```
 make sim     # conversion bench at tt, code 3, gain setting
@@ -63,11 +106,15 @@ make test    # tcltest cases of the measurement package
 
 | Target | Does |
 |---|---|
+| `make layout` | the core layout from layout/sukhet_core.tcl into build/layout |
+| `make layout-png` | doc/layout.png from the built layout, with KLayout |
 | `make signoff` | `signoff run signoff/sukhet.toml`, every bench at every corner |
-| `make sweep` | conversion gain at all eight codes in both settings at tt, into doc/code_sweep.rst |
+| `make sweep` | conversion gain at all eight codes in both settings at tt and ss_hot, into doc/code_sweep.rst |
 | `make iip3-step` | the two-tone bench at four time steps at tt, into doc/iip3_step.rst |
 | `make blocks` | the block benches in benches/blocks at tt, by hand |
-| `make ci` | `.ci/run`, the tests and the whole sign-off run |
+| `make crossings` | each block's shortest bench and the codes, trim and iip3 benches at the corner crossings, into doc/crossings.rst |
+| `make mismatch` | the trim bench at tt with 30 fixed-seed mismatch samples, into doc/mismatch.rst |
+| `make ci` | `.ci/run`: the tests, the layout, and the sign-off runs of the core and of the whole mixer |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, and the design is
@@ -78,9 +125,10 @@ not signed off.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit for each block, and the top level `sukhet.spice` with the estimated wire loads |
+| layout/ | the Magic script that draws the core |
 | benches/ | decks and Tcl command benches for each row, the test fixture, block benches |
 | tcl/sukhet/ | the measurement, ngspice session, bench and trim packages |
-| tests/ | tcltest cases and their inputs in tests/cases/ |
+| tests/ | tcltest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, trim procedure, code sweep, time step and CPU time |
-| scripts/ | the generator of the recorded pages in doc/ |
+| doc/ | design review, design notes, trim procedure, code sweep, corner crossings, trim under mismatch, time step and CPU time |
+| scripts/ | the generators of the recorded pages in doc/ and of the layout picture |
