@@ -1,4 +1,5 @@
 package require Tcl 8.6
+package require sukhet::measure
 
 namespace eval ::sukhet::pages {
     namespace export read_toml read_config statistics farthest read_output \
@@ -6,16 +7,19 @@ namespace eval ::sukhet::pages {
         paragraph rst_table
 }
 
+# The measurement package's reader, which fails on a missing file
 proc ::sukhet::pages::ReadFile {caller path} {
-    if {![file isfile $path]} {
-        error "$caller: no such file: $path"
-    }
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
+    return [sukhet::measure::ReadFile $caller $path]
+}
+
+# Writes a page through a temporary file, so a failed run leaves the old
+# page in place
+proc ::sukhet::pages::write_lines {output lines} {
+    set temporary $output.new
+    set channel [open $temporary w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $temporary $output
 }
 
 # TOML SUBSET
