@@ -159,6 +159,13 @@ Devices of the drawn core have no schematic names
    their gate and their drain and source nets (``devices_between``), and the
    tail current is summed over the tail's own switches.
 
+Untrimmed spread
+   The printed untrimmed gain at 27 C and code 3 now runs from 5.89 dB at ff
+   to 7.77 dB at ss (CI run), against 6.61 to 7.96 dB on the first whole
+   mixer, so ff falls below the 6 dB of that printed row. The row is a
+   stretch row and gates nothing, and the trim brings ff to 6.99 dB at
+   code 5. The cause of the wider spread at ff was not looked into.
+
 Linearity setting at code 7
 ---------------------------
 

@@ -45,14 +45,7 @@ proc ::sukhet::pages::read_toml {path} {
             set name [Header $path $text position "\]"]
             lappend entries [list table $name {}]
         } else {
-            set key [Key $path $text position]
-            SkipBlank $text position 0
-            if {[string index $text $position] ne "="} {
-                Fail $path $text $position "no = after key $key"
-            }
-            incr position
-            SkipBlank $text position 0
-            set value [Value $path $text position]
+            lassign [KeyValue $path $text position] key value
             set values [lindex $entries end 2]
             if {[dict exists $values $key]} {
                 Fail $path $text $position "key $key given twice"
@@ -131,6 +124,19 @@ proc ::sukhet::pages::Key {path text positionVar} {
     return $key
 }
 
+# KEY = VALUE at the position, which moves past the value
+proc ::sukhet::pages::KeyValue {path text positionVar} {
+    upvar 1 $positionVar position
+    set key [Key $path $text position]
+    SkipBlank $text position 0
+    if {[string index $text $position] ne "="} {
+        Fail $path $text $position "no = after key $key"
+    }
+    incr position
+    SkipBlank $text position 0
+    return [list $key [Value $path $text position]]
+}
+
 proc ::sukhet::pages::Value {path text positionVar} {
     upvar 1 $positionVar position
     set character [string index $text $position]
@@ -180,14 +186,8 @@ proc ::sukhet::pages::Value {path text positionVar} {
             }
             while 1 {
                 SkipBlank $text position 0
-                set key [Key $path $text position]
-                SkipBlank $text position 0
-                if {[string index $text $position] ne "="} {
-                    Fail $path $text $position "no = after key $key"
-                }
-                incr position
-                SkipBlank $text position 0
-                dict set table $key [Value $path $text position]
+                lassign [KeyValue $path $text position] key value
+                dict set table $key $value
                 SkipBlank $text position 0
                 set separator [string index $text $position]
                 incr position
