@@ -28,5 +28,5 @@ was drawn. On the schematic core it took 110 s at tt.
 
 The whole CI, ``.ci/run`` in a fresh clone with an empty HOME (the tcltest
 cases, ``make layout``, then ``signoff run`` on signoff/sukhet_core.toml and
-on signoff/sukhet.toml, planted faults included), took 5 min 0 s of wall
-time and 26.8 min of CPU time.
+on signoff/sukhet.toml, planted faults included), took 4 min 7 s of wall
+time and 22.6 min of CPU time.
