@@ -63,14 +63,8 @@ foreach side {p n} {
 }
 
 # LO GATE PEAK AT CODE 7, FOUR LO PERIODS
-set data [file join [dict get $corner dir] lo_peak.dat]
-sukhet::spice::command $session "tran 5p 4.7n 0 5p"
-sukhet::spice::command $session "set wr_singlescale"
-sukhet::spice::command $session "set wr_vecnames"
-sukhet::spice::command $session "option numdgt=9"
-sukhet::spice::command $session "wrdata $data v(xdut.logp) v(xdut.logn)"
+set table [transient $session $corner lo_peak 5p 4.7n {v(xdut.logp) v(xdut.logn)}]
 sukhet::spice::close_session $session
-set table [sukhet::measure::read_table $data]
 set peak {}
 foreach node {v(xdut.logp) v(xdut.logn)} {
     lappend peak [sukhet::measure::peak_after [dict get $table time] [dict get $table $node] 1.2e-9]

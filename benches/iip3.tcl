@@ -45,15 +45,11 @@ proc twotone {session corner name} {
         }
     }
 
-    set data [file join [dict get $corner dir] $name.dat]
     set stop [expr {$settle + $length}]
-    sukhet::spice::command $session "tran $step $stop 0 $step"
-    sukhet::spice::command $session "set wr_singlescale"
-    sukhet::spice::command $session "set wr_vecnames"
-    sukhet::spice::command $session "option numdgt=9"
-    sukhet::spice::command $session "wrdata $data v(ifp) v(ifn) v(xdut.xcore.v1p) v(xdut.g1p) v(xdut.xcore.v1n) v(xdut.g1n) v(xdut.logp) v(xdut.logn)"
-
-    set table [sukhet::measure::read_table $data]
+    set table [transient $session $corner $name $step $stop {
+        v(ifp) v(ifn) v(xdut.xcore.v1p) v(xdut.g1p) v(xdut.xcore.v1n) v(xdut.g1n)
+        v(xdut.logp) v(xdut.logn)
+    }]
     set time [dict get $table time]
     set if [sukhet::measure::difference [dict get $table v(ifp)] [dict get $table v(ifn)]]
     set amplitude {}

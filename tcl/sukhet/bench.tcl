@@ -7,7 +7,7 @@ package require sukhet::measure
 
 namespace eval ::sukhet::bench {
     namespace export corner open_bench set_pins set_code set_temperature \
-        conversion_db devices_between
+        transient conversion_db devices_between
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # gain setting, code 3, quad switching
@@ -91,19 +91,25 @@ proc ::sukhet::bench::set_temperature {session temp} {
     sukhet::spice::command $session "option temp=$temp"
 }
 
-# Conversion gain by transient, with the pins as they stand. The waveforms
-# go to NAME.dat in the run folder.
-proc ::sukhet::bench::conversion_db {session corner name} {
-    variable window
-    variable stop
-    variable step
+# Transient with the pins as they stand, its VECTORS written to NAME.dat in
+# the run folder and read back as a table
+proc ::sukhet::bench::transient {session corner name step stop vectors} {
     set data [file join [dict get $corner dir] $name.dat]
     sukhet::spice::command $session "tran $step $stop 0 $step"
     sukhet::spice::command $session "set wr_singlescale"
     sukhet::spice::command $session "set wr_vecnames"
     sukhet::spice::command $session "option numdgt=9"
-    sukhet::spice::command $session "wrdata $data v(ifp) v(ifn) v(rfp) v(rfn)"
-    return [sukhet::measure::conversion_gain [sukhet::measure::read_table $data] {*}$window]
+    sukhet::spice::command $session "wrdata $data [join $vectors]"
+    return [sukhet::measure::read_table $data]
+}
+
+# Conversion gain by transient, with the pins as they stand
+proc ::sukhet::bench::conversion_db {session corner name} {
+    variable window
+    variable stop
+    variable step
+    set table [transient $session $corner $name $step $stop {v(ifp) v(ifn) v(rfp) v(rfn)}]
+    return [sukhet::measure::conversion_gain $table {*}$window]
 }
 
 # Instances of MODEL inside subcircuit CELL of a netlist whose gate is GATE
@@ -116,13 +122,9 @@ proc ::sukhet::bench::devices_between {netlist cell model gate ends} {
     if {[llength $ends] != 2} {
         error "devices_between: ends must be two nets, got \"$ends\""
     }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-
     # join continuation lines
     set lines {}
-    foreach line [split $text \n] {
+    foreach line [split [sukhet::measure::ReadFile devices_between $netlist] \n] {
         if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
             lset lines end "[lindex $lines end] $rest"
         } else {
