@@ -51,17 +51,31 @@ proc ::sukhet::bench::corner {} {
     return $corner
 }
 
-proc ::sukhet::bench::open_bench {corner title {params {}}} {
+# The mixer in its fixture. TOP, when given, lists the files that stand in
+# for the transistors (the Verilog-A model and its card), and the kit's
+# header is then left out.
+proc ::sukhet::bench::open_bench {corner title {params {}} {top {}}} {
     variable root
     variable defaults
     set values [dict merge $defaults $params]
-    set deck [file join [dict get $corner dir] bench.sp]
+    set deck [file join [dict get $corner dir] [expr {[llength $top] ? "model.sp" : "bench.sp"}]]
     set out [open $deck w]
     puts $out "* $title"
-    puts $out ".include [dict get $corner header]"
-    puts $out ".include [dict get $corner netlist]"
+    if {[llength $top]} {
+        puts $out ".param vdd=[dict get $corner vdd]"
+        puts $out ".temp [dict get $corner temp]"
+    } else {
+        puts $out ".include [dict get $corner header]"
+        puts $out ".include [dict get $corner netlist]"
+    }
     puts $out ".param [join [lmap {key value} $values {string cat $key = $value}]]"
-    puts $out ".include [file join $root cells sukhet.spice]"
+    if {[llength $top]} {
+        foreach file $top {
+            puts $out ".include $file"
+        }
+    } else {
+        puts $out ".include [file join $root cells sukhet.spice]"
+    }
     puts $out ".include [file join $root benches fixture.spice]"
     puts $out ".end"
     close $out

@@ -3,7 +3,8 @@ package require Tcl 8.6
 namespace eval ::sukhet::measure {
     namespace export read_table read_values tone magnitude phase db20 db10 \
         testmode_gain span_step prediction pick_code available_power_dbm \
-        iip3 nf_dsb difference conversion_gain slope peak_after
+        iip3 nf_dsb difference conversion_gain slope peak_after \
+        polyfit compression_current tanh_width parallel_rc
 
     variable boltzmann 1.380649e-23
     variable switching_loss_db 3.92    ;# 20 log10(pi/2), switching function
@@ -485,6 +486,142 @@ proc ::sukhet::measure::slope {xs ys} {
         error "slope: every x is the same"
     }
     return [expr {$sxy / $sxx}]
+}
+
+# MODEL FITS
+
+# Least-squares polynomial of the given order through the points, as its
+# coefficients from the constant term up. Solved by Gaussian elimination with
+# partial pivoting on the normal equations, with x scaled to its largest
+# magnitude to keep them well conditioned.
+proc ::sukhet::measure::polyfit {xs ys order} {
+    set xs [NumberList polyfit xs $xs]
+    set ys [NumberList polyfit ys $ys]
+    if {![string is integer -strict $order] || $order < 0} {
+        error "polyfit: order must be a whole number, got \"$order\""
+    }
+    set count [llength $xs]
+    if {$count != [llength $ys] || $count <= $order} {
+        error "polyfit: order $order needs more than $order points, got $count x and [llength $ys] y"
+    }
+    set scale 0.0
+    foreach x $xs {
+        set scale [expr {max($scale, abs($x))}]
+    }
+    if {$scale == 0.0} {
+        error "polyfit: every x is zero"
+    }
+    set size [expr {$order + 1}]
+
+    # normal equations
+    set rows {}
+    for {set i 0} {$i < $size} {incr i} {
+        set row {}
+        for {set j 0} {$j < $size} {incr j} {
+            set sum 0.0
+            foreach x $xs {
+                set sum [expr {$sum + ($x / $scale) ** ($i + $j)}]
+            }
+            lappend row $sum
+        }
+        set sum 0.0
+        foreach x $xs y $ys {
+            set sum [expr {$sum + $y * ($x / $scale) ** $i}]
+        }
+        lappend row $sum
+        lappend rows $row
+    }
+
+    # elimination
+    for {set column 0} {$column < $size} {incr column} {
+        set pivot $column
+        for {set i $column} {$i < $size} {incr i} {
+            if {abs([lindex $rows $i $column]) > abs([lindex $rows $pivot $column])} {
+                set pivot $i
+            }
+        }
+        if {abs([lindex $rows $pivot $column]) < 1e-300} {
+            error "polyfit: the points do not fix a polynomial of order $order"
+        }
+        set swap [lindex $rows $pivot]
+        lset rows $pivot [lindex $rows $column]
+        lset rows $column $swap
+        for {set i 0} {$i < $size} {incr i} {
+            if {$i == $column} {
+                continue
+            }
+            set factor [expr {[lindex $rows $i $column] / [lindex $rows $column $column]}]
+            for {set j $column} {$j <= $size} {incr j} {
+                lset rows $i $j [expr {[lindex $rows $i $j] - $factor * [lindex $rows $column $j]}]
+            }
+        }
+    }
+    set coefficients {}
+    for {set i 0} {$i < $size} {incr i} {
+        lappend coefficients [expr {[lindex $rows $i $size] / [lindex $rows $i $i] / $scale ** $i}]
+    }
+    return $coefficients
+}
+
+# Saturation current of i = isat tanh(gm v / isat) with the same first- and
+# third-order terms as a1 v + a3 v^3, whose expansion is gm v - gm^3 v^3 /
+# (3 isat^2). An expanding characteristic (a3 of the same sign as a1) has no
+# such current.
+proc ::sukhet::measure::compression_current {a1 a3} {
+    set a1 [Number compression_current a1 $a1]
+    set a3 [Number compression_current a3 $a3]
+    if {$a1 == 0.0} {
+        error "compression_current: a1 is zero"
+    }
+    if {$a3 == 0.0 || ($a3 > 0) == ($a1 > 0)} {
+        error "compression_current: a3 = $a3 does not compress a1 = $a1"
+    }
+    return [expr {sqrt(abs($a1) ** 3 / (3.0 * abs($a3)))}]
+}
+
+# Width w of tanh(x / w) through the points of a switching curve normalised
+# to its held value, fitted as atanh(y) = x / w through the origin. Points
+# beyond 0.9 are left out, where atanh amplifies every error.
+proc ::sukhet::measure::tanh_width {xs ys} {
+    set xs [NumberList tanh_width xs $xs]
+    set ys [NumberList tanh_width ys $ys]
+    if {[llength $xs] != [llength $ys]} {
+        error "tanh_width: [llength $xs] x and [llength $ys] y"
+    }
+    set sxx 0.0
+    set sxy 0.0
+    set used 0
+    foreach x $xs y $ys {
+        if {abs($y) < 0.9 && $x != 0.0} {
+            set sxx [expr {$sxx + $x * $x}]
+            set sxy [expr {$sxy + $x * 0.5 * log((1.0 + $y) / (1.0 - $y))}]
+            incr used
+        }
+    }
+    if {$used < 2} {
+        error "tanh_width: $used points below 0.9, needs two or more"
+    }
+    if {$sxy <= 0.0} {
+        error "tanh_width: the curve falls where x rises"
+    }
+    return [expr {$sxx / $sxy}]
+}
+
+# Parallel R and C of an impedance {re im} at a frequency in Hz.
+proc ::sukhet::measure::parallel_rc {z freq} {
+    lassign [Complex parallel_rc impedance $z] re im
+    set freq [Positive parallel_rc frequency $freq]
+    set size [expr {$re * $re + $im * $im}]
+    if {$size == 0.0} {
+        error "parallel_rc: zero impedance"
+    }
+    set conductance [expr {$re / $size}]
+    set susceptance [expr {-$im / $size}]
+    if {$conductance <= 0.0} {
+        error "parallel_rc: conductance $conductance is not positive"
+    }
+    return [list [expr {1.0 / $conductance}] \
+                 [expr {$susceptance / (2.0 * acos(-1.0) * $freq)}]]
 }
 
 package provide sukhet::measure 1.0

@@ -1,0 +1,74 @@
+* Block runs of the model bench. The mixer's leaves as in its top level,
+* with the pair gates and quad gates driven about the bias generator's own
+* VCMRF and VCMLO, and the core's outputs brought out through ammeters. The
+* deck that includes this file sets en0 en1 en2 sel code0 code1 code2 (0 or
+* 1) and held (1 holds the quad as in test mode with POL low). The gate
+* sources read the pin levels, so altering VEN0 to VEN2 and VHELD moves them.
+
+* SUPPLY AND REFERENCE
+VDD vdd 0 {vdd}
+IREF vdd iref 100u
+
+* CONTROL PINS THROUGH 1 KOHM
+VEN0 en0s 0 {en0*vdd}
+VEN1 en1s 0 {en1*vdd}
+VEN2 en2s 0 {en2*vdd}
+VSEL sels 0 {sel*vdd}
+VCODE0 c0s 0 {code0*vdd}
+VCODE1 c1s 0 {code1*vdd}
+VCODE2 c2s 0 {code2*vdd}
+RCEN0 en0s en0 1k
+RCEN1 en1s en1 1k
+RCEN2 en2s en2 1k
+RCSEL sels sel 1k
+RCC0 c0s c0 1k
+RCC1 c1s c1 1k
+RCC2 c2s c2 1k
+
+* PAIR GATES
+* VRF is the differential gate voltage. A disabled pair's gates sit at VSS,
+* where its shunt holds them in the mixer.
+VRF rfd 0 dc 0 ac 0
+BG1P g1p 0 v = v(en0s) / {vdd} * (v(vcmrf) + 0.5 * v(rfd))
+BG1N g1n 0 v = v(en0s) / {vdd} * (v(vcmrf) - 0.5 * v(rfd))
+BG2P g2p 0 v = v(en1s) / {vdd} * (v(vcmrf) + 0.5 * v(rfd))
+BG2N g2n 0 v = v(en1s) / {vdd} * (v(vcmrf) - 0.5 * v(rfd))
+BG3P g3p 0 v = v(en2s) / {vdd} * (v(vcmrf) + 0.5 * v(rfd))
+BG3N g3n 0 v = v(en2s) / {vdd} * (v(vcmrf) - 0.5 * v(rfd))
+
+* QUAD GATES
+* VLO is the differential gate voltage about VCMLO, or the quad is held at
+* the rails as the test-mode switches hold it.
+VLO lod 0 dc 0
+VHELD held 0 dc {held}
+BLGP logp 0 v = v(held) * v(vdd) + (1 - v(held)) * (v(vcmlo) + 0.5 * v(lod))
+BLGN logn 0 v = (1 - v(held)) * (v(vcmlo) - 0.5 * v(lod))
+
+* LEAVES
+XCORE g1p g1n g2p g2n g3p g3n tail logp logn coutp coutn rgp rgn rlp rln en0 en1 en2 sel vdd 0 sukhet_core
+VIOP coutp outp dc 0
+VION coutn outn dc 0
+XLOAD rgp rgn rlp rln outp outn 0 sukhet_load
+XTAIL iref tail c0 c1 c2 vdd 0 sukhet_tail
+XBIAS iref c0 c1 c2 en0 en1 en2 sel vcmrf vcmlo vdd 0 sukhet_bias
+XIFBUF outp outn ifp ifn iref vdd 0 sukhet_ifbuf
+
+* WIRE LOADS OF THE TOP LEVEL
+CW_TAIL tail 0 6f
+CW_LOGP logp 0 6f
+CW_LOGN logn 0 6f
+CW_OUTP outp 0 10f
+CW_OUTN outn 0 10f
+CW_VCMRF vcmrf 0 20f
+CW_VCMLO vcmlo 0 15f
+CW_IREF iref 0 15f
+
+* TEST CURRENTS FOR THE LOAD AND FOLLOWER IMPEDANCES
+IZOUT 0 outp dc 0 ac 0
+IZIF 0 ifp dc 0 ac 0
+
+* IF LOAD, THE NEXT STAGE
+RLIFP ifp 0 1k
+RLIFN ifn 0 1k
+CLIFP ifp 0 1p
+CLIFN ifn 0 1p

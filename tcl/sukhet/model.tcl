@@ -1,0 +1,248 @@
+package require Tcl 8.6
+package require sukhet::spice
+package require sukhet::measure
+package require sukhet::bench
+
+# Block runs that set the parameters of the Verilog-A model, and the model
+# itself in the mixer's fixture.
+
+namespace eval ::sukhet::model {
+    namespace export settings open_blocks code_params setting_params \
+        pin_params card open_model
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    variable settings {
+        gain      {suffix g pins {en0 1 en1 1 en2 1 sel 0} units {1 2 2}}
+        linearity {suffix l pins {en0 1 en1 0 en2 0 sel 1} units {1 0 0}}
+    }
+    variable block_sources {
+        en0 ven0 en1 ven1 en2 ven2 sel vsel code0 vcode0 code1 vcode1 code2 vcode2
+    }
+
+    # Pair gates swept 0.1 V either way at 5 mV, where a seventh-order fit
+    # holds the third-order term of a tanh within 0.1 % (tcltest). The quad
+    # gates are swept wider than the LO reaches them.
+    variable rf_sweep {-0.1 0.1 0.005}
+    variable lo_sweep {-0.4 0.4 0.01}
+    variable lo_offset 0.01
+    variable design_code 3
+}
+
+proc ::sukhet::model::open_blocks {corner} {
+    variable root
+    set deck [file join [dict get $corner dir] blocks.sp]
+    set out [open $deck w]
+    puts $out "* Sukhet model bench, block runs"
+    puts $out ".include [dict get $corner header]"
+    puts $out ".include [dict get $corner netlist]"
+    puts $out ".param en0=1 en1=1 en2=1 sel=0 code0=1 code1=1 code2=0 held=1"
+    puts $out ".include [file join $root benches model blocks.spice]"
+    puts $out ".end"
+    close $out
+    set session [sukhet::spice::open_session $deck]
+    foreach line {"set wr_singlescale" "set wr_vecnames" "option numdgt=9"} {
+        sukhet::spice::command $session $line
+    }
+    return $session
+}
+
+proc ::sukhet::model::SetBlock {session vdd args} {
+    variable block_sources
+    foreach {pin level} $args {
+        sukhet::spice::command $session \
+            "alter [dict get $block_sources $pin] dc = [expr {$level * $vdd}]"
+    }
+}
+
+proc ::sukhet::model::Sweep {session corner name source range vectors} {
+    set data [file join [dict get $corner dir] $name.dat]
+    sukhet::spice::command $session "dc $source [join $range]"
+    sukhet::spice::command $session "wrdata $data [join $vectors]"
+    return [sukhet::measure::read_table $data]
+}
+
+# Differential core current, the quad's drains less each other
+proc ::sukhet::model::CoreCurrent {table} {
+    return [sukhet::measure::difference [dict get $table i(viop)] [dict get $table i(vion)]]
+}
+
+# Transconductance, compression and tail current of the core at one code,
+# with the quad held, and the quad's switching voltage with it switching
+proc ::sukhet::model::code_params {session corner setting code} {
+    variable settings
+    variable rf_sweep
+    variable lo_sweep
+    variable lo_offset
+    set vdd [dict get $corner vdd]
+    SetBlock $session $vdd {*}[dict get $settings $setting pins] \
+        code0 [expr {$code & 1}] code1 [expr {($code >> 1) & 1}] code2 [expr {($code >> 2) & 1}]
+
+    # HELD QUAD, PAIR GATES SWEPT
+    sukhet::spice::command $session "alter vheld dc = 1"
+    sukhet::spice::command $session "alter vlo dc = 0"
+    set table [Sweep $session $corner rf_${setting}_$code vrf $rf_sweep {i(viop) i(vion)}]
+    set fit [sukhet::measure::polyfit [dict get $table v-sweep] [CoreCurrent $table] 7]
+    set a1 [lindex $fit 1]
+    set isat [sukhet::measure::compression_current $a1 [lindex $fit 3]]
+    sukhet::spice::command $session "op"
+    set itail [expr {-[sukhet::spice::value $session "i(viop) + i(vion)"]}]
+
+    # SWITCHING QUAD, QUAD GATES SWEPT
+    # The pair gates are offset either way and the two sweeps subtracted,
+    # so the quad's own offset drops out.
+    sukhet::spice::command $session "alter vheld dc = 0"
+    set curves {}
+    foreach sign {1 -1} {
+        sukhet::spice::command $session "alter vrf dc = [expr {$sign * $lo_offset}]"
+        set table [Sweep $session $corner lo_${setting}_${code}_$sign vlo $lo_sweep {i(viop) i(vion)}]
+        lappend curves [CoreCurrent $table]
+    }
+    sukhet::spice::command $session "alter vrf dc = 0"
+    sukhet::spice::command $session "alter vheld dc = 1"
+    set switching [lmap high [lindex $curves 0] low [lindex $curves 1] {
+        expr {($high - $low) / (2.0 * $lo_offset * $a1)}
+    }]
+    set vsw [sukhet::measure::tanh_width [dict get $table v-sweep] $switching]
+
+    return [dict create gm [expr {abs($a1)}] isat $isat itail $itail vsw $vsw]
+}
+
+# Load, follower and their DC levels at the design code, with the quad held
+proc ::sukhet::model::setting_params {session corner setting} {
+    variable settings
+    variable design_code
+    set vdd [dict get $corner vdd]
+    set code $design_code
+    SetBlock $session $vdd {*}[dict get $settings $setting pins] \
+        code0 [expr {$code & 1}] code1 [expr {($code >> 1) & 1}] code2 [expr {($code >> 2) & 1}]
+    sukhet::spice::command $session "alter vheld dc = 1"
+    sukhet::spice::command $session "op"
+    set outDc [sukhet::spice::value $session "v(outp)"]
+    set ifDc [sukhet::spice::value $session "v(ifp)"]
+
+    # LOAD SEEN BY THE CORE
+    # The test current into OUTP splits between the load side and the core
+    # through its ammeter, so the load alone takes the sum.
+    sukhet::spice::command $session "alter izout acmag = 1"
+    sukhet::spice::command $session "ac lin 1 45meg 45meg"
+    set load [sukhet::measure::parallel_rc \
+        [sukhet::spice::complex $session "v(outp) / (1 + i(viop))"] 45e6]
+    sukhet::spice::command $session "alter izout acmag = 0"
+
+    # FOLLOWER OUTPUT RESISTANCE
+    # The 1 pF of the next stage is reactive, so taking the 1 kOhm from the
+    # real part leaves the follower's own conductance.
+    sukhet::spice::command $session "alter izif acmag = 1"
+    sukhet::spice::command $session "ac lin 1 1meg 1meg"
+    lassign [sukhet::spice::complex $session "1 / v(ifp)"] conductance
+    set conductance [expr {$conductance - 1e-3}]
+    sukhet::spice::command $session "alter izif acmag = 0"
+    set ro [expr {1.0 / [sukhet::measure::Positive setting_params "follower conductance" $conductance]}]
+
+    # FOLLOWER GAIN, OPEN CIRCUIT
+    sukhet::spice::command $session "alter vrf acmag = 1"
+    sukhet::spice::command $session "ac lin 1 1meg 1meg"
+    set loaded [sukhet::measure::magnitude \
+        [sukhet::spice::complex $session "(v(ifp) - v(ifn)) / (v(outp) - v(outn))"]]
+    sukhet::spice::command $session "alter vrf acmag = 0"
+    set af [expr {$loaded * (1.0 + $ro / 1e3)}]
+
+    return [dict create rl [lindex $load 0] cl [lindex $load 1] af $af ro $ro \
+        vsh [expr {$af * $outDc - $ifDc * (1.0 + $ro / 1e3)}] out_dc $outDc if_dc $ifDc]
+}
+
+# Input divider and pin loads, from the whole mixer in its fixture at the
+# design code: the RF pins in test mode at 1 MHz, where the trim reads them,
+# and at 900 MHz, the LO pins at 855 MHz with the quad switching
+proc ::sukhet::model::pin_params {session corner setting} {
+    variable settings
+    variable design_code
+    set vdd [dict get $corner vdd]
+    set pins [dict get $settings $setting pins]
+    set units [dict get $settings $setting units]
+    sukhet::bench::set_pins $session $vdd {*}$pins
+    sukhet::bench::set_code $session $vdd $design_code
+
+    # RF DIVIDER, UNIT-WEIGHTED OVER THE ENABLED PAIRS
+    sukhet::bench::set_pins $session $vdd test 1 pol 0
+    sukhet::spice::command $session "ac lin 1 1meg 1meg"
+    set weighted 0.0
+    foreach pair {1 2 3} weight $units {
+        if {$weight} {
+            set ratio [sukhet::measure::magnitude [sukhet::spice::complex $session \
+                "(v(xdut.g${pair}p) - v(xdut.g${pair}n)) / (v(rfp) - v(rfn))"]]
+            set weighted [expr {$weighted + $weight * $ratio}]
+        }
+    }
+    set divider [expr {$weighted / [tcl::mathop::+ {*}$units]}]
+    sukhet::bench::set_pins $session $vdd test 0 pol 0
+
+    # RF PIN LOAD PER SIDE
+    sukhet::spice::command $session "ac lin 1 900meg 900meg"
+    set rf [sukhet::measure::parallel_rc \
+        [sukhet::spice::complex $session "v(rfp) / ((v(rfsp) - v(rfp)) / 50)"] 900e6]
+
+    # LO DIVIDER AND PIN LOAD
+    sukhet::spice::command $session "alter vrf1 acmag = 0"
+    sukhet::spice::command $session "alter vlop acmag = 1"
+    sukhet::spice::command $session "alter vlon acmag = 1"
+    sukhet::spice::command $session "alter vlon acphase = 180"
+    sukhet::spice::command $session "ac lin 1 855meg 855meg"
+    set alo [sukhet::measure::magnitude [sukhet::spice::complex $session \
+        "(v(xdut.logp) - v(xdut.logn)) / (v(lop) - v(lon))"]]
+    set lo [sukhet::measure::parallel_rc \
+        [sukhet::spice::complex $session "v(lop) / ((v(losp) - v(lop)) / 50)"] 855e6]
+    sukhet::spice::command $session "alter vlop acmag = 0"
+    sukhet::spice::command $session "alter vlon acmag = 0"
+    sukhet::spice::command $session "alter vrf1 acmag = 1"
+
+    sukhet::bench::set_pins $session $vdd en0 1 en1 1 en2 1 sel 0
+    return [dict create divider $divider rin [lindex $rf 0] cin [lindex $rf 1] \
+        alo $alo clo [lindex $lo 1]]
+}
+
+# The .model card of the fitted mixer. PARAMS holds, per setting, the dicts
+# of code_params by code, of setting_params and of pin_params.
+proc ::sukhet::model::card {params} {
+    variable settings
+    set values {}
+    dict for {setting info} $settings {
+        set suffix [dict get $info suffix]
+        set pins [dict get $params $setting pins]
+        set divider [dict get $pins divider]
+        foreach code {0 1 2 3 4 5 6 7} {
+            set point [dict get $params $setting codes $code]
+            lappend values gm_$suffix$code [expr {$divider * [dict get $point gm]}]
+            lappend values isat_$suffix$code [dict get $point isat]
+            lappend values itail_$suffix$code [dict get $point itail]
+            lappend values vsw_$suffix$code [dict get $point vsw]
+        }
+        set load [dict get $params $setting load]
+        foreach name {rl cl af ro vsh} {
+            lappend values ${name}_$suffix [dict get $load $name]
+        }
+        foreach name {alo rin cin clo} {
+            lappend values ${name}_$suffix [dict get $pins $name]
+        }
+    }
+    set lines [list ".model sukhet_fitted sukhet_va"]
+    foreach {name value} $values {
+        lappend lines [format "+ %s=%.6e" $name $value]
+    }
+    return [join $lines \n]
+}
+
+# The model in the mixer's fixture, in a session of its own. It needs no
+# device models, so the kit's header is left out.
+proc ::sukhet::model::open_model {corner card title {file model_card.spice}} {
+    variable root
+    set dir [dict get $corner dir]
+    set cardFile [file join $dir $file]
+    set out [open $cardFile w]
+    puts $out $card
+    close $out
+    return [sukhet::bench::open_bench $corner $title {} \
+        [list $cardFile [file join $root model sukhet_model.spice]]]
+}
+
+package provide sukhet::model 1.0
