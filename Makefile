@@ -3,7 +3,8 @@ CONFIG := signoff/sukhet.toml
 RUNS := build/signoff
 STEPS := 40e-12 20e-12 10e-12 5e-12
 
-.PHONY: sim test signoff sweep iip3-step blocks crossings mismatch ci clean layout layout-png
+.PHONY: sim test signoff sweep iip3-step blocks crossings mismatch ci clean layout layout-png \
+	model model-tables
 
 # Conversion gain at the design centre, typical corner
 sim:
@@ -11,6 +12,17 @@ sim:
 
 test:
 	tclsh tests/all.tcl
+
+# Verilog-A model for the model bench
+model:
+	mkdir -p build/model
+	openvaf model/sukhet.va -o build/model/sukhet.osdi
+
+# The logic bench's table of the model at tt, from the last whole run
+MODEL_LOG := $(RUNS)/sukhet/spec/model/tt/command.log
+model-tables:
+	tclsh scripts/model_tables.tcl $(MODEL_LOG) "signoff run signoff/sukhet.toml" > benches/logic/model_tt.svh.new
+	mv benches/logic/model_tt.svh.new benches/logic/model_tt.svh
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
