@@ -1,10 +1,12 @@
 SIGNOFF ?= signoff
+comma := ,
+space := $(empty) $(empty)
 CONFIG := signoff/sukhet.toml
 RUNS := build/signoff
 STEPS := 40e-12 20e-12 10e-12 5e-12
 
 .PHONY: sim test signoff sweep iip3-step blocks crossings mismatch ci clean layout layout-png \
-	model model-tables
+	model model-tables model-records model-trim datasheet
 
 # Conversion gain at the design centre, typical corner
 sim:
@@ -27,12 +29,19 @@ model-tables:
 signoff:
 	$(SIGNOFF) run $(CONFIG)
 
-# Conversion gain at every code in both settings, typical and slow hot corners
+# Conversion gain at every code in both settings, and the test-mode gain,
+# at every corner
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+SWEEP := build/sweep
 sweep:
-	$(SIGNOFF) sim $(CONFIG) sweep --corner tt,ss_hot -j 2
+	rm -rf $(SWEEP)
+	$(SIGNOFF) sim $(CONFIG) sweep --corner $(subst $(space),$(comma),$(CORNERS)) -j 3 --out $(SWEEP)
 	tclsh scripts/record.tcl sweep "make sweep" $(CONFIG) \
-		tt $(RUNS)/sukhet.sim.sweep/spec/sweep/tt/sweep.rst \
-		ss_hot $(RUNS)/sukhet.sim.sweep/spec/sweep/ss_hot/sweep.rst > doc/code_sweep.rst.new && mv doc/code_sweep.rst.new doc/code_sweep.rst
+		$(foreach corner,$(CORNERS),$(corner) $(SWEEP)/spec/sweep/$(corner)/sweep.rst) > doc/code_sweep.rst.new
+	tclsh scripts/record.tcl sweep-data "make sweep" \
+		$(foreach corner,$(CORNERS),$(corner) $(SWEEP)/spec/sweep/$(corner)/command.log) > doc/data/sweep.csv.new
+	mv doc/code_sweep.rst.new doc/code_sweep.rst
+	mv doc/data/sweep.csv.new doc/data/sweep.csv
 
 # IIP3 at each time step in turn, typical corner
 iip3-step:
@@ -65,6 +74,22 @@ mismatch:
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(SAMPLES) -j 2 \
 		--out $(MISMATCH)/trim > $(MISMATCH)/trim.out 2>&1; echo $$? > $(MISMATCH)/trim.rc
 	tclsh scripts/mismatch.tcl $(CONFIG) $(MISMATCH)/trim $(SAMPLES) "make mismatch" doc/mismatch.rst
+
+# Long records on the model, from the cards of the last whole run at every
+# corner, with the transistors' figures of that run beside them
+model-records: model
+	rm -rf build/model_records
+	tclsh scripts/model_records.tcl $(RUNS)/sukhet build/model_records "make model-records"
+
+# The trim on the model over draws from the spread of its cards on
+# fixed-seed mismatch samples at tt
+DRAWS := 1000
+MODEL_SAMPLES := build/model_samples
+model-trim: model
+	rm -rf $(MODEL_SAMPLES) && mkdir -p $(MODEL_SAMPLES)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples $(SAMPLES) -j 2 \
+		--out $(MODEL_SAMPLES)/runs > $(MODEL_SAMPLES)/runs.out 2>&1; echo $$? > $(MODEL_SAMPLES)/runs.rc
+	tclsh scripts/model_trim.tcl $(MODEL_SAMPLES)/runs $(MODEL_SAMPLES)/draws $(DRAWS) "make model-trim"
 
 ci:
 	.ci/run

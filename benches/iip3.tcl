@@ -51,16 +51,7 @@ proc twotone {session corner name} {
         v(xdut.logp) v(xdut.logn)
     }]
     set time [dict get $table time]
-    set if [sukhet::measure::difference [dict get $table v(ifp)] [dict get $table v(ifn)]]
-    set amplitude {}
-    foreach frequency {45e6 50e6 40e6 55e6} {
-        lappend amplitude [sukhet::measure::magnitude \
-            [sukhet::measure::tone $time $if $frequency $settle $stop]]
-    }
-    set result [sukhet::measure::iip3 [sukhet::measure::available_power_dbm $tone_emf 100] {*}$amplitude]
-    lassign $amplitude fund_low fund_high im3_low im3_high
-    dict set result im3_low_dbc [sukhet::measure::db20 [expr {$im3_low / $fund_low}]]
-    dict set result im3_high_dbc [sukhet::measure::db20 [expr {$im3_high / $fund_high}]]
+    set result [two_tone_iip3 $table $settle $stop $tone_emf]
 
     set lowest {}
     foreach side {p n} {

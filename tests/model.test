@@ -19,8 +19,8 @@ customMatch near near
 proc tanhCurve {isat gm {offset 1e-6}} {
     set xs {}
     set ys {}
-    for {set i -20} {$i <= 20} {incr i} {
-        set x [expr {$i * 0.005}]
+    for {set i -10} {$i <= 10} {incr i} {
+        set x [expr {$i * 0.01}]
         lappend xs $x
         lappend ys [expr {$isat * tanh($gm * $x / $isat) + $offset}]
     }

@@ -7,7 +7,7 @@ package require sukhet::measure
 
 namespace eval ::sukhet::bench {
     namespace export corner open_bench set_pins set_code set_temperature \
-        transient conversion_db devices_between
+        transient conversion_db two_tone_iip3 devices_between
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # gain setting, code 3, quad switching
@@ -124,6 +124,24 @@ proc ::sukhet::bench::conversion_db {session corner name} {
     variable step
     set table [transient $session $corner $name $step $stop {v(ifp) v(ifn) v(rfp) v(rfn)}]
     return [sukhet::measure::conversion_gain $table {*}$window]
+}
+
+# IIP3 from a two-tone table holding time, v(ifp) and v(ifn), for tones of
+# EMF peak EMF each from 100 Ohm at 900 and 905 MHz, so at 45 and 50 MHz
+# with IM3 at 40 and 55 MHz
+proc ::sukhet::bench::two_tone_iip3 {table tstart tstop emf} {
+    set time [dict get $table time]
+    set if [sukhet::measure::difference [dict get $table v(ifp)] [dict get $table v(ifn)]]
+    set amplitude {}
+    foreach frequency {45e6 50e6 40e6 55e6} {
+        lappend amplitude [sukhet::measure::magnitude \
+            [sukhet::measure::tone $time $if $frequency $tstart $tstop]]
+    }
+    set result [sukhet::measure::iip3 [sukhet::measure::available_power_dbm $emf 100] {*}$amplitude]
+    lassign $amplitude fund_low fund_high im3_low im3_high
+    dict set result im3_low_dbc [sukhet::measure::db20 [expr {$im3_low / $fund_low}]]
+    dict set result im3_high_dbc [sukhet::measure::db20 [expr {$im3_high / $fund_high}]]
+    return $result
 }
 
 # Instances of MODEL inside subcircuit CELL of a netlist whose gate is GATE

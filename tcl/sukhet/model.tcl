@@ -19,11 +19,13 @@ namespace eval ::sukhet::model {
         en0 ven0 en1 ven1 en2 ven2 sel vsel code0 vcode0 code1 vcode1 code2 vcode2
     }
 
-    # Pair gates swept 0.1 V either way at 5 mV, where a seventh-order fit
-    # holds the third-order term of a tanh within 0.1 % (tcltest). The quad
-    # gates are swept wider than the LO reaches them.
-    variable rf_sweep {-0.1 0.1 0.005}
-    variable lo_sweep {-0.4 0.4 0.01}
+    # Pair gates swept 0.1 V either way, where a seventh-order fit holds the
+    # third-order term of a tanh within 0.2 % (tcltest). The quad gates are
+    # swept past the LO's reach on them. Both sweeps are coarse, because
+    # signoff's ngspice runs each .dc point of the extracted core in about
+    # 0.1 s.
+    variable rf_sweep {-0.1 0.1 0.01}
+    variable lo_sweep {-0.3 0.3 0.03}
     variable lo_offset 0.01
     variable design_code 3
 }
@@ -232,16 +234,16 @@ proc ::sukhet::model::card {params} {
     return [join $lines \n]
 }
 
-# The model in the mixer's fixture, in a session of its own. It needs no
-# device models, so the kit's header is left out.
-proc ::sukhet::model::open_model {corner card title {file model_card.spice}} {
+# The model in the mixer's fixture, in a session of its own, with the
+# fixture's PARAMS. It needs no device models, so the kit's header is left
+# out.
+proc ::sukhet::model::open_model {corner card title {params {}}} {
     variable root
-    set dir [dict get $corner dir]
-    set cardFile [file join $dir $file]
+    set cardFile [file join [dict get $corner dir] model_card.spice]
     set out [open $cardFile w]
     puts $out $card
     close $out
-    return [sukhet::bench::open_bench $corner $title {} \
+    return [sukhet::bench::open_bench $corner $title $params \
         [list $cardFile [file join $root model sukhet_model.spice]]]
 }
 

@@ -1,0 +1,62 @@
+# Datasheet plots from the recorded tables in doc/data:
+#   gnuplot scripts/datasheet.gp
+set datafile separator ","
+set datafile commentschars "#"
+corners = "tt ss_cold ss_hot ff_cold ff_hot"
+colors = "#000000 #1f5fbf #bf1f1f #1f9f3f #cf7f00"
+set grid
+set key top left font ",9"
+cfix = 0.44
+switching = 3.92
+
+# CONVERSION GAIN OVER THE CODES
+set terminal pngcairo size 900,380 font "sans,10"
+set output "doc/plot_codes.png"
+set multiplot layout 1,2
+set xlabel "Tail code"
+set xrange [-0.3:7.3]
+set xtics 1
+set ylabel "Conversion gain (dB)"
+set title "Gain setting"
+plot for [i=1:5] "doc/data/sweep.csv" every ::1 using 2:(strcol(1) eq word(corners, i) ? $3 : NaN) \
+        with linespoints lc rgb word(colors, i) pt 7 ps 0.6 title word(corners, i), \
+     for [i=1:5] "doc/data/model_codes.csv" every ::1 \
+        using 3:(strcol(1) eq word(corners, i) && strcol(2) eq "gain" ? $4 : NaN) \
+        with lines dt 2 lc rgb word(colors, i) notitle
+set title "Linearity setting"
+set key bottom right
+plot for [i=1:5] "doc/data/sweep.csv" every ::1 using 2:(strcol(1) eq word(corners, i) ? $4 : NaN) \
+        with linespoints lc rgb word(colors, i) pt 7 ps 0.6 title word(corners, i), \
+     for [i=1:5] "doc/data/model_codes.csv" every ::1 \
+        using 3:(strcol(1) eq word(corners, i) && strcol(2) eq "linearity" ? $4 : NaN) \
+        with lines dt 2 lc rgb word(colors, i) notitle
+unset multiplot
+
+# TEST-MODE PREDICTION AGAINST CONVERSION GAIN
+set terminal pngcairo size 480,420 font "sans,10"
+set output "doc/plot_prediction.png"
+set title "Prediction against conversion gain, gain setting"
+set xlabel "Conversion gain (dB)"
+set ylabel "Test-mode gain - 3.92 dB - CFIX (dB)"
+set xrange [4:10]
+set yrange [4:10]
+set xtics 1
+set key top left
+plot x with lines lc rgb "#808080" title "equal", \
+     x + 0.5 with lines dt 3 lc rgb "#808080" title "+/- 0.5 dB", \
+     x - 0.5 with lines dt 3 lc rgb "#808080" notitle, \
+     for [i=1:5] "doc/data/sweep.csv" every ::1 \
+        using (strcol(1) eq word(corners, i) ? $3 : NaN):($5 - switching - cfix) \
+        with points lc rgb word(colors, i) pt 7 ps 0.8 title word(corners, i)
+
+# TWO-TONE SPECTRUM
+set terminal pngcairo size 640,360 font "sans,10"
+set output "doc/plot_spectrum.png"
+set title "Two tones of -20 dBm at 900 and 905 MHz, linearity setting, tt (model)"
+set xlabel "IF frequency (MHz)"
+set ylabel "Differential IF amplitude (dBV)"
+set xrange [0:120]
+set yrange [-140:0]
+set xtics 10
+unset key
+plot "doc/data/model_spectrum.csv" every ::1 using 1:(-140):(0):($2 + 140) with vectors nohead lc rgb "#1f5fbf"
