@@ -15,10 +15,14 @@ sim:
 test:
 	tclsh tests/all.tcl
 
-# Verilog-A model for the model bench
-model:
+# Verilog-A model for the model bench, compiled beside its target and then
+# moved, so a bench never reads a half-written file
+OSDI := build/model/sukhet.osdi
+model: $(OSDI)
+$(OSDI): model/sukhet.va
 	mkdir -p build/model
-	openvaf model/sukhet.va -o build/model/sukhet.osdi
+	openvaf model/sukhet.va -o $(OSDI).new
+	mv $(OSDI).new $(OSDI)
 
 # The logic bench's table of the model at tt, from the last whole run
 MODEL_LOG := $(RUNS)/sukhet/spec/model/tt/command.log
@@ -75,11 +79,14 @@ mismatch:
 		--out $(MISMATCH)/trim > $(MISMATCH)/trim.out 2>&1; echo $$? > $(MISMATCH)/trim.rc
 	tclsh scripts/mismatch.tcl $(CONFIG) $(MISMATCH)/trim $(SAMPLES) "make mismatch" doc/mismatch.rst
 
-# Long records on the model, from the cards of the last whole run at every
-# corner, with the transistors' figures of that run beside them
+# Long records on the model at every corner, with the transistors' IIP3 of
+# the last whole run (make signoff) beside them
+MODEL_RECORDS := build/model_records
 model-records: model
-	rm -rf build/model_records
-	tclsh scripts/model_records.tcl $(RUNS)/sukhet build/model_records "make model-records"
+	rm -rf $(MODEL_RECORDS) && mkdir -p $(MODEL_RECORDS)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(subst $(space),$(comma),$(CORNERS)) -j 2 \
+		--out $(MODEL_RECORDS)/runs > $(MODEL_RECORDS)/runs.out 2>&1; echo $$? > $(MODEL_RECORDS)/runs.rc
+	tclsh scripts/model_records.tcl $(MODEL_RECORDS)/runs $(RUNS)/sukhet $(MODEL_RECORDS)/work "make model-records"
 
 # The trim on the model over draws from the spread of its cards on
 # fixed-seed mismatch samples at tt
