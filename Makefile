@@ -6,7 +6,7 @@ RUNS := build/signoff
 STEPS := 40e-12 20e-12 10e-12 5e-12
 
 .PHONY: sim test signoff sweep iip3-step blocks crossings mismatch ci clean layout layout-png \
-	model model-tables model-records model-trim datasheet
+	model model-tables model-records model-trim datasheet code-step
 
 # Conversion gain at the design centre, typical corner
 sim:
@@ -97,6 +97,24 @@ model-trim: model
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples $(SAMPLES) -j 2 \
 		--out $(MODEL_SAMPLES)/runs > $(MODEL_SAMPLES)/runs.out 2>&1; echo $$? > $(MODEL_SAMPLES)/runs.rc
 	tclsh scripts/model_trim.tcl $(MODEL_SAMPLES)/runs $(MODEL_SAMPLES)/draws $(DRAWS) "make model-trim"
+
+# Code and POL steps through the sequencer in Icarus at the slow cold
+# corner, at the bench's time step and at half of it, two runs at once.
+# This bench prints no row, so any non-zero exit of signoff is a failed run.
+CODESTEP := build/codestep
+CODESTEP_HALF_STEP := 5e-9
+CODESTEP_CELLS := "sukhet_rfin", "sukhet_core", "sukhet_load", "sukhet_tail", "sukhet_loin", "sukhet_bias", "sukhet_ifbuf"
+code-step: model
+	rm -rf $(CODESTEP) && mkdir -p $(CODESTEP)
+	printf '%s\n' 'include = ["signoff/sukhet.toml"]' '' '[[bench]]' 'name = "codestep"' \
+		'command = "tclsh benches/codestep.tcl"' 'cell = [$(CODESTEP_CELLS)]' 'minutes = 15' > build/codestep.toml
+	$(SIGNOFF) validate build/codestep.toml
+	( $(SIGNOFF) sim build/codestep.toml codestep --corner ss_cold -j 1 --out $(CODESTEP)/run \
+		> $(CODESTEP)/run.out 2>&1; echo $$? > $(CODESTEP)/run.rc ) & \
+	( SUKHET_CODESTEP_STEP=$(CODESTEP_HALF_STEP) $(SIGNOFF) sim build/codestep.toml codestep --corner ss_cold -j 1 \
+		--out $(CODESTEP)/half > $(CODESTEP)/half.out 2>&1; echo $$? > $(CODESTEP)/half.rc ) & \
+	wait
+	tclsh scripts/code_step.tcl build/codestep.toml $(CODESTEP)/run $(CODESTEP)/half "make code-step" doc/code_step.rst
 
 ci:
 	.ci/run

@@ -529,5 +529,70 @@ test peak_after-1.6 {garbled value} -body {
     peak_after {0.0 1.0 2.0} {1.0 x 2.0} 0.0
 } -returnCodes error -match glob -result {*not a finite number*}
 
+# SETTLING
+
+# A 1 MHz tone whose amplitude settles from 1.1 to 1.0 with a 2 us time
+# constant after an edge at 1 us, sampled every 10 ns
+proc settlingTone {tau {scale 1.0}} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 10e-9}]
+        set envelope [expr {$t < 1e-6 ? 1.1 : 1.0 + 0.1 * exp(-($t - 1e-6) / $tau)}]
+        lappend times $t
+        lappend values [expr {$scale * $envelope * sin(2 * acos(-1) * 1e6 * $t)}]
+    }
+    return [list $times $values]
+}
+
+test period-amplitudes-1.1 {one-period amplitude of a steady tone, factor 2 told apart} -body {
+    lassign [settlingTone 1e-12 2.0] times values
+    set windows [period_amplitudes $times $values 1e6 2e-6 5e-6 1e-6]
+    list [llength $windows] [expr {abs([lindex $windows 0 1] - 2.0) < 1e-3}] \
+        [expr {abs([lindex $windows 0 0] - 2e-6) < 1e-15}]
+} -result {3 1 1}
+
+test period-amplitudes-1.2 {a window shorter than one period fails} -body {
+    lassign [settlingTone 1e-12] times values
+    period_amplitudes $times $values 1e6 2e-6 2.5e-6 1e-7
+} -returnCodes error -match glob -result {*shorter than one period*}
+
+test period-amplitudes-1.3 {unequal times and values fail} -body {
+    period_amplitudes {0 1e-6 2e-6} {0 1} 1e6 0 2e-6 1e-7
+} -returnCodes error -match glob -result {*3 times but 2 values*}
+
+test settling-1.1 {a 2 us exponential settles to 0.1 dB where its one-period mean does} -body {
+    lassign [settlingTone 2e-6] times values
+    set windows [period_amplitudes $times $values 1e6 1e-6 19e-6 0.1e-6]
+    set result [settling $windows 1e-6 0.1]
+    # mean of 1 + 0.1 exp(-t/tau) over [t, t + T] within 0.1 dB of 1
+    set tau 2e-6
+    set period 1e-6
+    set expected [expr {$tau * log(0.1 * $tau * (1 - exp(-$period / $tau)) / ($period * (10 ** (0.1 / 20) - 1)))}]
+    list [expr {abs([dict get $result settle] - $expected) < 0.1e-6}] [expr {abs([dict get $result final] - 1.0) < 1e-3}]
+} -result {1 1}
+
+test settling-1.2 {a tighter band takes longer} -body {
+    lassign [settlingTone 2e-6] times values
+    set windows [period_amplitudes $times $values 1e6 1e-6 19e-6 0.1e-6]
+    expr {[dict get [settling $windows 1e-6 0.01] settle] > [dict get [settling $windows 1e-6 0.1] settle] + 3e-6}
+} -result 1
+
+test settling-1.3 {windows out of order fail} -body {
+    settling {{2e-6 1.0} {1e-6 1.0} {3e-6 1.0}} 0 0.1
+} -returnCodes error -match glob -result {*do not increase*}
+
+test settling-1.4 {a window before the edge fails} -body {
+    settling {{0.5e-6 1.0} {1.5e-6 1.0}} 1e-6 0.1
+} -returnCodes error -match glob -result {*before the edge*}
+
+test settling-1.5 {a single window fails} -body {
+    settling {{1e-6 1.0}} 0 0.1
+} -returnCodes error -match glob -result {*two or more windows*}
+
+test settling-1.6 {a garbled amplitude fails} -body {
+    settling {{1e-6 1.0} {2e-6 nan}} 0 0.1
+} -returnCodes error -match glob -result {*not a finite number*}
+
 file delete -force $scratch
 cleanupTests

@@ -4,7 +4,8 @@ namespace eval ::sukhet::measure {
     namespace export read_table read_values tone magnitude phase db20 db10 \
         testmode_gain span_step prediction pick_code available_power_dbm \
         iip3 nf_dsb difference conversion_gain slope peak_after \
-        polyfit compression_current tanh_width parallel_rc
+        polyfit compression_current tanh_width parallel_rc period_amplitudes \
+        settling
 
     variable boltzmann 1.380649e-23
     variable switching_loss_db 3.92    ;# 20 log10(pi/2), switching function
@@ -486,6 +487,77 @@ proc ::sukhet::measure::slope {xs ys} {
         error "slope: every x is the same"
     }
     return [expr {$sxy / $sxx}]
+}
+
+# SETTLING
+
+# One-period amplitude of FREQ in VALUES, for windows that start every
+# STRIDE from TSTART and end at or before TSTOP: a list of {start amplitude}
+proc ::sukhet::measure::period_amplitudes {times values freq tstart tstop stride} {
+    set period [expr {1.0 / [Positive period_amplitudes frequency $freq]}]
+    set stride [Positive period_amplitudes stride $stride]
+    set tstart [Number period_amplitudes tstart $tstart]
+    set tstop [Number period_amplitudes tstop $tstop]
+    set count [llength $times]
+    if {$count != [llength $values]} {
+        error "period_amplitudes: $count times but [llength $values] values"
+    }
+    if {$tstop - $tstart < $period * (1.0 - 1e-9)} {
+        error "period_amplitudes: \[$tstart, $tstop\] is shorter than one period of $freq Hz"
+    }
+
+    # Each window is cut out with one sample either side, so that tone
+    # interpolates its edges from the record itself
+    set windows {}
+    set first 0
+    for {set index 0} 1 {incr index} {
+        set start [expr {$tstart + $index * $stride}]
+        set end [expr {$start + $period}]
+        if {$end > $tstop + 1e-9 * $period} {
+            break
+        }
+        while {$first + 1 < $count && [lindex $times $first+1] <= $start} {
+            incr first
+        }
+        set last $first
+        while {$last + 1 < $count && [lindex $times $last] < $end} {
+            incr last
+        }
+        set z [tone [lrange $times $first $last] \
+            [lrange $values $first $last] $freq $start $end]
+        lappend windows [list $start [magnitude $z]]
+    }
+    return $windows
+}
+
+# The last window's amplitude, and the time from EDGE to the start of the
+# first window from which every window is within TOLERANCE dB of the last
+proc ::sukhet::measure::settling {windows edge tolerance_db} {
+    set edge [Number settling edge $edge]
+    set tolerance [Positive settling tolerance $tolerance_db]
+    if {[llength $windows] < 2} {
+        error "settling: need two or more windows, got [llength $windows]"
+    }
+    set final [Positive settling "final amplitude" [lindex $windows end 1]]
+    set settled [lindex $windows end 0]
+    set previous ""
+    for {set index [expr {[llength $windows] - 1}]} {$index >= 0} {incr index -1} {
+        lassign [lindex $windows $index] start amplitude
+        set start [Number settling "window $index start" $start]
+        if {$previous ne "" && $start >= $previous} {
+            error "settling: window starts do not increase at window $index"
+        }
+        set previous $start
+        if {$start < $edge} {
+            error "settling: window $index starts before the edge at $edge"
+        }
+        set amplitude [Number settling "window $index amplitude" $amplitude]
+        if {$amplitude <= 0.0 || abs(20.0 * log10($amplitude / $final)) > $tolerance} {
+            break
+        }
+        set settled $start
+    }
+    return [dict create final $final settle [expr {$settled - $edge}]]
 }
 
 # MODEL FITS

@@ -85,6 +85,36 @@ build/layout, and `make layout-png` draws doc/layout.png with KLayout.
 | Core wiring capacitance (sukhet_core.wiring_fF) | 584 fF | `signoff run signoff/sukhet_core.toml` |
 | DRC (KLayout deck and Magic's full rules), LVS, extraction | pass | `signoff run signoff/sukhet_core.toml` |
 
+## Test sequencer
+
+rtl/sukhet_seq.sv drives the mixer's CODE, TEST and POL pins from the
+tester. While the tester holds test_in high, each rising edge of its strobe
+steps the code and the quad polarity, so the tester reads the test-mode
+gain of every code in both polarities with one strobe per reading. With
+test_in low it passes the programmed code with TEST and POL low.
+
+| Port | Direction | Function |
+|---|---|---|
+| strobe | in | tester strobe, the rising edge steps |
+| rst_n | in | asynchronous reset, active low |
+| test_in | in | test mode, from the tester |
+| code_in[2:0] | in | programmed trim code |
+| code[2:0] | out | CODE[2:0] of the mixer |
+| test | out | TEST of the mixer |
+| pol | out | POL of the mixer |
+
+| State | Entered by | code | test | pol |
+|---|---|---|---|---|
+| reset | rst_n low | code_in | 0 | 0 |
+| normal | test_in low | code_in | 0 | 0 |
+| step k (0 to 15) | test_in high, k strobes since the step was cleared | k / 2 | 1 | k mod 2 |
+
+The step is cleared by reset or by a strobe with test_in low, and after
+step 15 the next strobe returns to step 0. A test that is stopped part way
+and started again without a clearing strobe goes on from its old step, so
+the trim procedure gives a clearing strobe before raising test_in. Reset is
+released with the strobe low, because it has no synchroniser.
+
 ## Stability and start-up
 
 The mixer has no feedback amplifier and no self-biased block, so it has no
