@@ -1,6 +1,7 @@
 # Long records on the Verilog-A model, from the cards of a model bench run:
-#   tclsh scripts/model_records.tcl RUNS WORK COMMAND
+#   tclsh scripts/model_records.tcl RUNS TRANSISTORS WORK COMMAND
 # RUNS is a signoff run folder holding spec/model/CORNER for each corner,
+# TRANSISTORS a whole signoff run whose iip3 bench the model is set beside,
 # WORK a scratch folder. Writes doc/model_records.rst and the tables in
 # doc/data that the datasheet plots.
 set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
@@ -9,12 +10,13 @@ package require sukhet::trim
 package require sukhet::model
 source [file join $root scripts pages.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh scripts/model_records.tcl RUNS WORK COMMAND"
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh scripts/model_records.tcl RUNS TRANSISTORS WORK COMMAND"
     exit 2
 }
-lassign $argv runs work command
+lassign $argv runs transistors work command
 set runs [file normalize $runs]
+set transistors [file normalize $transistors]
 set work [file normalize $work]
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set codes {0 1 2 3 4 5 6 7}
@@ -144,7 +146,7 @@ sukhet::pages::write_lines [file join $root doc data model_spectrum.csv] $lines
 # PAGE
 set page {}
 lappend page "Model records" "=============" ""
-lappend page [sukhet::pages::paragraph "We ran these records on the Verilog-A model with `$command`. Each corner's parameters are the card that the model bench fitted at that corner from its block runs on the extracted core and schematic leaves. The model is compared with the transistors only in the model bench itself, at the trimmed code, so every figure below is the model's own."] ""
+lappend page [sukhet::pages::paragraph "We ran these records on the Verilog-A model with `$command`. That target runs the model bench at every corner, and each corner's parameters are the card that the bench fitted there from its block runs on the extracted core and schematic leaves. Every figure below is the model's own, except the transistors' IIP3, which comes from the iip3 bench of the last `signoff run signoff/sukhet.toml`."] ""
 lappend page "Conversion gain and IIP3 over the codes" "---------------------------------------" ""
 lappend page [sukhet::pages::paragraph "Conversion gain from 900 MHz to 45 MHz at -30 dBm, and IIP3 from two tones of -20 dBm at 900 and 905 MHz, referred to the available power of one tone."] ""
 foreach name $corners {
@@ -161,12 +163,12 @@ foreach name $corners {
     lappend page [sukhet::pages::rst_table {Code "Gain setting (dB)" "IIP3 (dBm)" "Linearity setting (dB)" "IIP3 (dBm)"} $rows] ""
 }
 lappend page "Against the transistors" "-----------------------" ""
-lappend page [sukhet::pages::paragraph "The model bench's error_db is the model's conversion gain less the transistors' at the trimmed code. The transistors' IIP3 is the iip3 bench's of the same run (linearity setting, trimmed code, schematic leaves and extracted core). The model's IIP3 comes from the transconductor's tanh compression alone, because the quad's and the V1 node's own IM3 are not in it, so it reads high."] ""
+lappend page [sukhet::pages::paragraph "The model bench's error_db is the model's conversion gain less the transistors' at the trimmed code. The transistors' IIP3 is the iip3 bench's (linearity setting, trimmed code, schematic leaves and extracted core). The model's IIP3 comes from the transconductor's tanh compression alone, because the quad's and the V1 node's own IM3 are not in it, so it reads high."] ""
 set rows {}
 foreach name $corners {
     set corner [dict get $records $name corner]
     set trimmedCode [expr {int([dict get $corner log code])}]
-    set iip3Log [sukhet::measure::read_values [file join $runs spec iip3 $name command.log] {code iip3_dbm}]
+    set iip3Log [sukhet::measure::read_values [file join $transistors spec iip3 $name command.log] {code iip3_dbm}]
     if {[dict get $iip3Log code] != $trimmedCode} {
         error "model_records: the iip3 bench trimmed $name to code [dict get $iip3Log code], the model bench to $trimmedCode"
     }
