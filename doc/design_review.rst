@@ -64,8 +64,11 @@ CI run), unless the row says otherwise.
      - moderate
      - Every binary leg is switched in its drain with its gate on the
        reference line (``sukhet_tail``).
-     - A transient that steps code and POL through the sequencer at ss_cold.
-       Not built yet, because the sequencer is not built. Listed as open.
+     - The code-step transient, ``make code-step`` (doc/code_step.rst): the
+       sequencer in Icarus through d_cosim steps the transistor mixer at
+       ss_cold from 0+ to 7- and back to 0+. Every step of the pass is
+       within 0.1 dB by 0.1 us after its strobe, and within 0.01 dB by 13 us
+       (code 3 to 4). The trim procedure waits 15 us after a code step.
    * - DR-6
      - The trim range is lopsided about code 4, and the step and span limits
        hold together only for a gain exponent between 0.55 and 0.7.
@@ -114,8 +117,9 @@ CI run), unless the row says otherwise.
        every bench simulates the extracted core. CI builds the layout with
        ``make layout`` before sign-off, and a missing layout fails the run.
      - The CI run notes only the other six leaves as simulated from their
-       netlists. The three trim rows are met on the extracted core.
-       model_agreement waits for the model.
+       netlists. The three trim rows are met on the extracted core, and the
+       model bench fits the model from block runs on the extracted core and
+       compares it with the extracted transistors (model_agreement).
    * - RV-1
      - The load carries the whole tail current, so at ss_hot OUT falls from
        1.28 to 0.87 V over the codes, the held quad leaves saturation, the

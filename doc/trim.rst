@@ -1,57 +1,87 @@
 Trim procedure
 ==============
 
-The trim sets the tail code at 27 C from test-mode measurements alone. It is
-one Tcl procedure, ``sukhet::trim::search``, which the trim, iip3 and noise
-benches each run in their own ngspice session.
+The tester sets the tail code of each part at 27 C from test-mode readings
+alone, with no RF source and no LO. The quad is held static in either
+polarity, so the mixer passes a 1 MHz tone straight from the RF pins to the
+IF pins with its conversion gain plus 3.92 dB (the switching function's
+2/pi) plus CFIX. The sequencer steps the code and the polarity on each
+strobe, so the tester needs only the strobe and test_in.
 
-Procedure
----------
+Set-up
+------
 
-* Set the gain setting (EN = 111, SEL_LIN = 0) and TEST = 1.
-* For each code from 0 to 7, measure the gain from the RF pins to the IF pins
-  at 1 MHz with POL = 0 and with POL = 1. The two gains have opposite signs,
-  so the test-mode gain is the mean of their magnitudes.
-* The prediction of each code is its test-mode gain in dB, less 3.92 dB for
-  the switching function, less CFIX.
-* Pick the code whose prediction is nearest 7.0 dB. A tie within 1e-9 dB goes
+* Supply 1.8 V, 27 C, IREF 100 uA sourced into the pin.
+* Gain setting: EN = 111, SEL_LIN = 0. EN must be set at least 50 us before
+  the first reading, because a newly enabled pair's coupling capacitor
+  charges through its bias resistor.
+* LO pins terminated in 50 Ohm each, with no LO.
+* RF: a 1 MHz sine from 50 Ohm per side (100 Ohm differential), at most
+  -30 dBm available (28.3 mV differential EMF peak), the level of the
+  code-step transient. That is well below the input 1 dB compression of the
+  gain setting, about -17 dBm in conversion on the model
+  (doc/model_records.rst).
+* IF: the next stage's 1 kOhm in parallel with 1 pF on each pin, or a
+  load that the tester corrects to it. The reading is the 1 MHz amplitude
+  of IFP - IFN over that of RFP - RFN, both at the pins.
+
+Strobes and readings
+--------------------
+
+#. Hold rst_n low with the strobe low, then release it. A strobe with
+   test_in low does as well, because it clears the step.
+#. Raise test_in. The sequencer gives code 0 with POL = 0 (step 0+).
+#. Wait 15 us, then read the gain over a whole number of 1 MHz periods.
+#. Give a strobe. After a strobe that changes the code (steps 1+ to 7+),
+   wait 15 us before reading. After one that changes POL alone (steps 0- to
+   7-), wait 1 us.
+#. Repeat until all 16 readings are taken, 0+, 0-, 1+ ... 7-.
+#. Lower test_in and program the chosen code on code_in. The outputs
+   follow code_in at once with TEST and POL low.
+
+The waits come from the code-step transient at ss_cold (doc/code_step.rst,
+``make code-step``), in which the sequencer in Icarus drives the transistor
+mixer through d_cosim. Every step of the pass is within 0.1 dB of its final
+gain by 0.1 us after its strobe. To 0.01 dB a code step takes up to 13 us
+(code 3 to 4) and a POL step 0.1 us, because pair 2's gate common mode
+follows VCMRF through its 2 MOhm bias resistors with a time constant of
+about 4 us. The waits above cover the 0.01 dB figures with some margin. The
+drain-switched tail legs show none of the mirror collapse that gate
+switching would give. The wrap from 7- back to 0+ takes 8.9 us to 0.1 dB,
+and the procedure never reads after it.
+
+Arithmetic
+----------
+
+For each code the tester has two gains, g+ and g-, of opposite sign.
+
+* Test-mode gain: T = 20 log10((abs(g+) + abs(g-)) / 2), in dB.
+* Prediction: P = T - 3.92 dB - CFIX, with CFIX = 0.44 dB.
+* Choice: the code whose P lies nearest 7.0 dB. A tie within 1e-9 dB goes
   to the lower code.
-* Return to TEST = 0 and POL = 0 at the chosen code.
 
-In test mode the held-high quad gate is pulled to VDD and the held-low gate
-to VSS. The switching quad's gate peak lies a little below VDD in the gain
-setting (0.07 to 0.37 V at code 7 over the corners), so the static quad has
-at least the headroom of the switching one.
-
-The benches measure by .ac, so they need no settling time. The wait from a
-tester strobe to the measurement is not stated yet, because the code-step
-transient through the sequencer is not built.
+The benches run the same arithmetic through one Tcl procedure,
+``sukhet::trim::search``, on .ac readings, so they need no waits.
 
 CFIX
 ----
 
 CFIX is a positive loss, test-mode gain less 3.92 dB less conversion gain,
-taken at typical and code 3 on the extracted core. The committed constant
-is **0.44 dB**, in ``tcl/sukhet/trim.tcl``. It comes from the trim bench at
-tt in ``signoff run signoff/sukhet.toml`` with the core extracted from its
-layout, which printed ``cfix_db = 0.4355``. The schematic core had given
-0.19 dB. The trim bench prints the same quantity at every corner, for
-comparison only, since CFIX is never refitted per corner.
+taken once at typical and code 3 on the extracted core. The committed
+constant is 0.44 dB, in ``tcl/sukhet/trim.tcl``. It comes from the trim
+bench at tt in ``signoff run signoff/sukhet.toml`` with the core extracted
+from its layout, which printed ``cfix_db = 0.4355``. The schematic core had
+given 0.19 dB. CFIX is never refitted per corner.
 
-====== ======== =========== ======= ==========
-Corner CFIX at  Trimmed     Gain at Prediction
-       code 3   code        27 C    error
-       (dB)                 (dB)    (dB)
-====== ======== =========== ======= ==========
-tt     0.44     3           6.98    -0.005
-ss     0.48     2           7.19    0.040
-ff     0.36     5           6.99    -0.063
-====== ======== =========== ======= ==========
+Figures at every corner
+-----------------------
 
-The ss_cold and ss_hot corners share their 27 C trim, and so do ff_cold and
-ff_hot. The table is from the CI run, ``signoff run signoff/sukhet.toml``,
-with the core extracted. Held at the corner's own temperature the trimmed
-gain is 8.29 dB at ss_cold, 6.28 dB at ss_hot, 8.05 dB at ff_cold and
-6.10 dB at ff_hot. Under 30 fixed-seed mismatch samples at tt the trim
-picks code 3 in 29 samples and code 4 in one, and the trimmed gain has a
-sigma of 0.13 dB (doc/mismatch.rst, ``make mismatch``).
+.. generated corners begin
+
+.. generated corners end
+
+Under 30 fixed-seed mismatch samples at tt the trim picks code 3 in 29
+samples and code 4 in one, and the trimmed gain has a sigma of 0.13 dB
+(doc/mismatch.rst, ``make mismatch``). The same trim run on the Verilog-A
+model over draws from the spread of its parameters is in
+doc/model_trim.rst (``make model-trim``).
