@@ -247,6 +247,54 @@ Silent failures
    a message. ``make layout`` checks that the .mag was written, and the
    picture script exits 1 on an error.
 
+Model, sequencer and flow
+-------------------------
+
+Slow block runs under signoff
+   The model bench's block runs first swept the pair and quad gates with
+   .dc. Under signoff they took about 8 s per code at tt against 0.5 s by
+   hand, and at ff_cold over 2 min per code, so the bench ran out of time
+   there. signoff's .spiceinit sets ngbehavior=hsa, under which every .dc
+   point is solved afresh. At tt that costs an operating point per point,
+   and at ff_cold each of them fails Newton and gmin stepping and needs
+   source stepping. The sweeps are now slow transients on a 10 us ramp
+   (``benches/model/blocks.spice``), which carry each point over from the
+   last. At tt they give the same gm and isat to 1e-6 and VSW within 1 %,
+   and at ff_cold they take about 7 s per code.
+
+Two compiles of the model at once
+   ``make model-records`` and ``make model-trim`` started together each
+   compiled the model, and signoff found no OSDI file while the other
+   compile was writing it, so every run of one target failed. The model is
+   now a file target, compiled beside its target and then moved.
+
+Model gain above the transistors
+   The model reads 0.28 dB above the extracted transistors at tt and code 3.
+   It carries no share of the RF current lost to the V1 nodes at 900 MHz. A
+   one-off block run with the quad held showed the core's output current
+   1.6 dB lower at 900 MHz than at 1 MHz, but that includes the quad drains'
+   capacitance, which sees the IF and not the RF when the quad switches, so
+   no RF pole was fitted from it. The agreement row is met without one.
+
+Model IIP3 above the transistors
+   The model's compression is the transconductor's tanh alone, fitted to the
+   third-order term of the pair's DC characteristic with the quad held. The
+   quad's own IM3 and the V1 swing are not in it, so its IIP3 reads well
+   above the iip3 bench's (doc/model_records.rst). The long records of IIP3
+   and P1dB are the transconductor's, and say so.
+
+Reset in the co-simulation
+   With rst_n held low from time zero, Icarus inside d_cosim saw no falling
+   edge, so the step stayed unknown and the outputs sat at mid-rail once
+   test_in rose. The code-step bench starts rst_n high and pulls it low at
+   100 ns. The logic bench starts rst_n low in plain Icarus, where the
+   reset takes, and checks every output for unknowns.
+
+Unknown outputs in Icarus
+   ``$isunknown`` read true for a known 0 in both Icarus versions on the
+   build machine (13.0 and 12.0), so the logic bench tests for unknowns
+   with a reduction XOR compared against 1'bx.
+
 Departures from the architecture
 --------------------------------
 
@@ -261,9 +309,12 @@ Departures from the architecture
   from VCMRF to VDD.
 * The LO coupling capacitor divides the LO with the quad gates to about
   0.26 V on each gate, so the LO gate peak stays near VDD.
-* A sweep bench records the conversion gain at every code in both settings.
-  It has no row, so ``signoff run`` leaves it out, and ``make sweep`` runs it
-  at tt and ss_hot.
+* A sweep bench records the conversion gain at every code in both settings,
+  and the test-mode gain of the gain setting. It has no row, so
+  ``signoff run`` leaves it out, and ``make sweep`` runs it at every corner.
+* The model covers the two settings as fitted. Another combination of EN
+  scales its transconductance by the enabled units, which no block run
+  checks.
 
 Kit checks
 ----------

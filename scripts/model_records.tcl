@@ -32,12 +32,7 @@ proc run_corner {runs work name} {
     if {![regexp -line {^\.param vdd=(\S+)$} $header -> vdd] || ![regexp -line {^\.temp (\S+)$} $header -> temp]} {
         error "run_corner: no supply or temperature in $dir/header.spice"
     }
-    set scratch [file join $work $name]
-    file mkdir $scratch
-    set channel [open [file join $scratch .spiceinit] w]
-    puts $channel "set num_threads=1"
-    puts $channel "osdi [file join $::root build model sukhet.osdi]"
-    close $channel
+    set scratch [sukhet::model::model_folder [file join $work $name]]
     return [dict create name $name dir $scratch vdd $vdd temp $temp \
         card [sukhet::measure::ReadFile run_corner [file join $dir model_card.spice]] \
         log [sukhet::measure::read_values [file join $dir command.log] {code error_db}]]

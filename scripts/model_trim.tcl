@@ -96,11 +96,7 @@ proc card_text {params} {
 }
 
 # TRIM OF EACH DRAW
-file mkdir $work
-set channel [open [file join $work .spiceinit] w]
-puts $channel "set num_threads=1"
-puts $channel "osdi [file join $root build model sukhet.osdi]"
-close $channel
+sukhet::model::model_folder $work
 set corner [dict create name tt dir $work vdd $vdd temp 27]
 cd $work
 set results {}

@@ -25,10 +25,18 @@ RCC0 c0s c0 1k
 RCC1 c1s c1 1k
 RCC2 c2s c2 1k
 
+* SWEEPS
+* A unit ramp from -1 to 1 over 10 us, which the sweeps scale. They are slow
+* transients rather than .dc, because signoff's ngspice solves every .dc
+* point afresh, and at ff_cold each one then needs source stepping.
+VRAMP ramp 0 pwl(0 -1 10u 1)
+
 * PAIR GATES
-* VRF is the differential gate voltage. A disabled pair's gates sit at VSS,
-* where its shunt holds them in the mixer.
-VRF rfd 0 dc 0 ac 0
+* RFD is the differential gate voltage, VRF plus VRFSPAN times the ramp. A
+* disabled pair's gates sit at VSS, where its shunt holds them in the mixer.
+VRF rfdc 0 dc 0 ac 0
+VRFSPAN rfspan 0 dc 0
+BRFD rfd 0 v = v(rfdc) + v(rfspan) * v(ramp)
 BG1P g1p 0 v = v(en0s) / {vdd} * (v(vcmrf) + 0.5 * v(rfd))
 BG1N g1n 0 v = v(en0s) / {vdd} * (v(vcmrf) - 0.5 * v(rfd))
 BG2P g2p 0 v = v(en1s) / {vdd} * (v(vcmrf) + 0.5 * v(rfd))
@@ -37,9 +45,10 @@ BG3P g3p 0 v = v(en2s) / {vdd} * (v(vcmrf) + 0.5 * v(rfd))
 BG3N g3n 0 v = v(en2s) / {vdd} * (v(vcmrf) - 0.5 * v(rfd))
 
 * QUAD GATES
-* VLO is the differential gate voltage about VCMLO, or the quad is held at
-* the rails as the test-mode switches hold it.
-VLO lod 0 dc 0
+* LOD is the differential gate voltage about VCMLO, VLOSPAN times the ramp,
+* or the quad is held at the rails as the test-mode switches hold it.
+VLOSPAN lospan 0 dc 0
+BLOD lod 0 v = v(lospan) * v(ramp)
 VHELD held 0 dc {held}
 BLGP logp 0 v = v(held) * v(vdd) + (1 - v(held)) * (v(vcmlo) + 0.5 * v(lod))
 BLGN logn 0 v = (1 - v(held)) * (v(vcmlo) - 0.5 * v(lod))

@@ -8,7 +8,7 @@ package require sukhet::bench
 
 namespace eval ::sukhet::model {
     namespace export settings open_blocks code_params setting_params \
-        pin_params card open_model
+        pin_params card open_model model_folder
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     variable settings {
@@ -21,12 +21,13 @@ namespace eval ::sukhet::model {
 
     # Pair gates swept 0.1 V either way, where a seventh-order fit holds the
     # third-order term of a tanh within 0.2 % (tcltest). The quad gates are
-    # swept past the LO's reach on them. Both sweeps are coarse, because
-    # signoff's ngspice runs each .dc point of the extracted core in about
-    # 0.1 s.
-    variable rf_sweep {-0.1 0.1 0.01}
-    variable lo_sweep {-0.3 0.3 0.03}
+    # swept past the LO's reach on them. Each sweep is the 10 us ramp of
+    # blocks.spice, slow enough to be static.
+    variable rf_span 0.1
+    variable lo_span 0.3
     variable lo_offset 0.01
+    variable ramp 10e-6
+    variable ramp_step 50e-9
     variable design_code 3
 }
 
@@ -56,11 +57,13 @@ proc ::sukhet::model::SetBlock {session vdd args} {
     }
 }
 
-proc ::sukhet::model::Sweep {session corner name source range vectors} {
-    set data [file join [dict get $corner dir] $name.dat]
-    sukhet::spice::command $session "dc $source [join $range]"
-    sukhet::spice::command $session "wrdata $data [join $vectors]"
-    return [sukhet::measure::read_table $data]
+# One ramp of blocks.spice, with the gate voltage that it swept at each point
+proc ::sukhet::model::Sweep {session corner name span} {
+    variable ramp
+    variable ramp_step
+    set table [sukhet::bench::transient $session $corner $name $ramp_step $ramp {i(viop) i(vion)}]
+    dict set table swept [lmap t [dict get $table time] {expr {$span * (2.0 * $t / $ramp - 1.0)}}]
+    return $table
 }
 
 # Differential core current, the quad's drains less each other
@@ -72,39 +75,51 @@ proc ::sukhet::model::CoreCurrent {table} {
 # with the quad held, and the quad's switching voltage with it switching
 proc ::sukhet::model::code_params {session corner setting code} {
     variable settings
-    variable rf_sweep
-    variable lo_sweep
+    variable rf_span
+    variable lo_span
     variable lo_offset
+    variable ramp
     set vdd [dict get $corner vdd]
     SetBlock $session $vdd {*}[dict get $settings $setting pins] \
         code0 [expr {$code & 1}] code1 [expr {($code >> 1) & 1}] code2 [expr {($code >> 2) & 1}]
 
     # HELD QUAD, PAIR GATES SWEPT
     sukhet::spice::command $session "alter vheld dc = 1"
-    sukhet::spice::command $session "alter vlo dc = 0"
-    set table [Sweep $session $corner rf_${setting}_$code vrf $rf_sweep {i(viop) i(vion)}]
-    set fit [sukhet::measure::polyfit [dict get $table v-sweep] [CoreCurrent $table] 7]
+    sukhet::spice::command $session "alter vlospan dc = 0"
+    sukhet::spice::command $session "alter vrf dc = 0"
+    sukhet::spice::command $session "alter vrfspan dc = $rf_span"
+    set table [Sweep $session $corner rf_${setting}_$code $rf_span]
+    set fit [sukhet::measure::polyfit [dict get $table swept] [CoreCurrent $table] 7]
     set a1 [lindex $fit 1]
     set isat [sukhet::measure::compression_current $a1 [lindex $fit 3]]
-    sukhet::spice::command $session "op"
-    set itail [expr {-[sukhet::spice::value $session "i(viop) + i(vion)"]}]
+    set itail [expr {-[sukhet::measure::Interpolate [dict get $table time] \
+        [lmap p [dict get $table i(viop)] n [dict get $table i(vion)] {expr {$p + $n}}] \
+        [expr {0.5 * $ramp}]]}]
 
     # SWITCHING QUAD, QUAD GATES SWEPT
     # The pair gates are offset either way and the two sweeps subtracted,
     # so the quad's own offset drops out.
     sukhet::spice::command $session "alter vheld dc = 0"
+    sukhet::spice::command $session "alter vrfspan dc = 0"
+    sukhet::spice::command $session "alter vlospan dc = $lo_span"
     set curves {}
     foreach sign {1 -1} {
         sukhet::spice::command $session "alter vrf dc = [expr {$sign * $lo_offset}]"
-        set table [Sweep $session $corner lo_${setting}_${code}_$sign vlo $lo_sweep {i(viop) i(vion)}]
-        lappend curves [CoreCurrent $table]
+        set table [Sweep $session $corner lo_${setting}_${code}_$sign $lo_span]
+        lappend curves [dict get $table time] [CoreCurrent $table]
     }
     sukhet::spice::command $session "alter vrf dc = 0"
+    sukhet::spice::command $session "alter vlospan dc = 0"
     sukhet::spice::command $session "alter vheld dc = 1"
-    set switching [lmap high [lindex $curves 0] low [lindex $curves 1] {
-        expr {($high - $low) / (2.0 * $lo_offset * $a1)}
+
+    # The two ramps take their own time points, so the second is read at
+    # the first's
+    lassign $curves times high lowTimes low
+    set switching [lmap t $times value $high {
+        expr {($value - [sukhet::measure::Interpolate $lowTimes $low $t]) / (2.0 * $lo_offset * $a1)}
     }]
-    set vsw [sukhet::measure::tanh_width [dict get $table v-sweep] $switching]
+    set swept [lmap t $times {expr {$lo_span * (2.0 * $t / $ramp - 1.0)}}]
+    set vsw [sukhet::measure::tanh_width $swept $switching]
 
     return [dict create gm [expr {abs($a1)}] isat $isat itail $itail vsw $vsw]
 }
@@ -245,6 +260,22 @@ proc ::sukhet::model::open_model {corner card title {params {}}} {
     close $out
     return [sukhet::bench::open_bench $corner $title $params \
         [list $cardFile [file join $root model sukhet_model.spice]]]
+}
+
+# A run folder for model sessions outside signoff. ngspice reads .spiceinit
+# from the folder that it starts in, and this one loads the compiled model.
+proc ::sukhet::model::model_folder {dir} {
+    variable root
+    set osdi [file join $root build model sukhet.osdi]
+    if {![file readable $osdi]} {
+        error "model_folder: no compiled model at $osdi (make model)"
+    }
+    file mkdir $dir
+    set channel [open [file join $dir .spiceinit] w]
+    puts $channel "set num_threads=1"
+    puts $channel "osdi $osdi"
+    close $channel
+    return $dir
 }
 
 package provide sukhet::model 1.0
