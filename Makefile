@@ -116,6 +116,17 @@ code-step: model
 	wait
 	tclsh scripts/code_step.tcl build/codestep.toml $(CODESTEP)/run $(CODESTEP)/half "make code-step" doc/code_step.rst
 
+# The datasheet's generated tables from the last whole run (make signoff),
+# and its plots from the recorded tables in doc/data and the built layout.
+# gnuplot comes from Debian's packages.
+DATASHEET_RUN ?= $(RUNS)/sukhet
+datasheet: layout-png
+	command -v gnuplot > /dev/null || { \
+		if [ "$$(id -u)" -eq 0 ]; then apt-get update -q && apt-get install -y -q gnuplot-nox; \
+		else sudo apt-get update -q && sudo apt-get install -y -q gnuplot-nox; fi; }
+	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) "signoff run signoff/sukhet.toml"
+	gnuplot scripts/datasheet.gp
+
 ci:
 	.ci/run
 

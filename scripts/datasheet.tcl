@@ -32,25 +32,25 @@ foreach line [split [sukhet::measure::ReadFile datasheet [file join $run spec va
     dict lappend values $row [list $where [sukhet::measure::Number datasheet "$row at $where" $value] $unit]
 }
 
-# Label, row, netlist. Typical is the tt figure, minimum and maximum are
-# over the corners that the row covers.
+# Label, row, netlist and format. Typical is the tt figure, minimum and
+# maximum are over the corners that the row covers.
 set characteristics {
-    {"Conversion gain, gain setting, code 3" conversion_gain_every_corner "extracted core"}
-    {"Trimmed conversion gain at 27 C" trimmed_gain "extracted core"}
-    {"Trimmed gain held over -40 to 85 C" trimmed_gain_over_temperature "extracted core"}
-    {"Untrimmed conversion gain at 27 C, code 3" untrimmed_gain "extracted core"}
-    {"Test-mode prediction error, trimmed code" prediction_error "extracted core"}
-    {"Trim span, code 7 over code 0" trim_span "extracted core"}
-    {"Largest trim step" trim_step "extracted core"}
-    {"Gain over linearity setting, trimmed code" gain_span_stretch "extracted core"}
-    {"IIP3, linearity setting, trimmed code" iip3 "extracted core"}
-    {"DSB noise figure estimate, trimmed code" noise_figure "extracted core"}
-    {"Supply power, linearity setting, code 7" supply_power "extracted core"}
-    {"Model less transistors, conversion gain, trimmed code" model_agreement "model and extracted core"}
+    {"Conversion gain, gain setting, code 3" conversion_gain_every_corner "extracted core" %.2f}
+    {"Trimmed conversion gain at 27 C" trimmed_gain "extracted core" %.2f}
+    {"Trimmed gain held over -40 to 85 C" trimmed_gain_over_temperature "extracted core" %.2f}
+    {"Untrimmed conversion gain at 27 C, code 3" untrimmed_gain "extracted core" %.2f}
+    {"Test-mode prediction error, trimmed code" prediction_error "extracted core" %+.3f}
+    {"Trim span, code 7 over code 0" trim_span "extracted core" %.2f}
+    {"Largest trim step" trim_step "extracted core" %.2f}
+    {"Gain over linearity setting, trimmed code" gain_span_stretch "extracted core" %.2f}
+    {"IIP3, linearity setting, trimmed code" iip3 "extracted core" %.2f}
+    {"DSB noise figure estimate, trimmed code" noise_figure "extracted core" %.2f}
+    {"Supply power, linearity setting, code 7" supply_power "extracted core" %.2f}
+    {"Model less transistors, conversion gain, trimmed code" model_agreement "model and extracted core" %+.2f}
 }
 set rows {}
 foreach entry $characteristics {
-    lassign $entry label row netlist
+    lassign $entry label row netlist form
     if {![dict exists $values $row]} {
         error "datasheet: the run has no figure for $row"
     }
@@ -59,11 +59,11 @@ foreach entry $characteristics {
     set typical -
     foreach figure $figures {
         if {[lindex $figure 0] eq "tt"} {
-            set typical [format %.2f [lindex $figure 1]]
+            set typical [format $form [lindex $figure 1]]
         }
     }
-    lappend rows [list $label [format %.2f [tcl::mathfunc::min {*}$numbers]] $typical \
-        [format %.2f [tcl::mathfunc::max {*}$numbers]] [lindex $figures 0 2] $netlist]
+    lappend rows [list $label [format $form [tcl::mathfunc::min {*}$numbers]] $typical \
+        [format $form [tcl::mathfunc::max {*}$numbers]] [lindex $figures 0 2] $netlist]
 }
 set offset [dict get $values if_offset]
 lappend rows [list "Test-mode IF offset, 3-sigma of 30 samples" - \
