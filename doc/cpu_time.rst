@@ -21,7 +21,17 @@ codes       9.4       test-mode .ac at eight codes, operating points, a
 conversion  27.1      one conversion transient, operating point
 offset      41.9      30 mismatch samples, two operating points each
 power       27.1      one conversion transient, operating point
+model       111.8     block runs at 16 codes, the whole mixer's pin runs,
+                      trim search and one conversion transient, then the
+                      model's trim and 17 transients
+logic       1.3       Icarus compile and run of the sequencer testbench
+flow        75.8      the stock OpenROAD flow on the sequencer, two cores
 =========== ========= ===================================================
+
+The model, logic and flow benches were timed later, with
+``/usr/bin/time`` around ``signoff sim`` at tt, while other runs shared the
+machine. The flow's figure counts both of its cores. The model bench runs
+at tt only in ``signoff run``, because its row is typical alone.
 
 The sweep bench (``make sweep`` only) was not timed again after the core
 was drawn. On the schematic core it took 110 s at tt.

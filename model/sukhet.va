@@ -161,8 +161,8 @@ module sukhet_va(RFP, RFN, LOP, LON, IFP, IFN, IREF, EN0, EN1, EN2, SEL_LIN,
         cin = (1 - lin) * cin_g + lin * cin_l;
         clo = (1 - lin) * clo_g + lin * clo_l;
 
-        // Pairs other than those of the setting scale gm by their enabled.
-        // The two settings themselves are fitted, so there this is 1.
+        // Another EN than the setting's scales gm by the enabled units. This
+        // is not fitted, and for the two settings themselves it is 1.
         enabled = (en0 + 2 * en1 + 2 * en2) / ((1 - lin) * 5 + lin * 1);
         gm = gm * enabled;
         isat = isat * enabled;
