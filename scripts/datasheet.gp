@@ -10,7 +10,7 @@ cfix = 0.44
 switching = 3.92
 
 # CONVERSION GAIN OVER THE CODES
-set terminal pngcairo size 900,380 font "sans,10"
+set terminal pngcairo noenhanced size 900,380 font "sans,10"
 set output "doc/plot_codes.png"
 set multiplot layout 1,2
 set xlabel "Tail code"
@@ -33,7 +33,7 @@ plot for [i=1:5] "doc/data/sweep.csv" every ::1 using 2:(strcol(1) eq word(corne
 unset multiplot
 
 # TEST-MODE PREDICTION AGAINST CONVERSION GAIN
-set terminal pngcairo size 480,420 font "sans,10"
+set terminal pngcairo noenhanced size 480,420 font "sans,10"
 set output "doc/plot_prediction.png"
 set title "Prediction against conversion gain, gain setting"
 set xlabel "Conversion gain (dB)"
@@ -50,7 +50,7 @@ plot x with lines lc rgb "#808080" title "equal", \
         with points lc rgb word(colors, i) pt 7 ps 0.8 title word(corners, i)
 
 # TWO-TONE SPECTRUM
-set terminal pngcairo size 640,360 font "sans,10"
+set terminal pngcairo noenhanced size 640,360 font "sans,10"
 set output "doc/plot_spectrum.png"
 set title "Two tones of -20 dBm at 900 and 905 MHz, linearity setting, tt (model)"
 set xlabel "IF frequency (MHz)"

@@ -52,8 +52,11 @@ for such runs, because six leaves are not drawn.
 | Pair 1 margin at the RF peak, trimmed code (own row) | at least 0.1 V | 0.119 V | ss_hot | CI run, iip3 | extracted core | met |
 | Pair 1 margin at the RF peak, code 7 (own row) | at least 0.1 V | 0.024 V | ss_hot | CI run, iip3 | extracted core | open, missed at ss |
 | Replica mirror margin, linearity, code 7 (own row) | at least 0 V | 0.079 V | ss_hot | CI run, power | extracted core | met |
-| Model against extracted gain | +/- 1 dB | none | | not built | | open |
-| Sequencer bench, routing and slack | 0 failures, 0 violations, no negative slack | none | | not built | | open |
+| Model less extracted transistors, conversion gain, trimmed code | +/- 1 dB | +0.27 dB | tt | CI run, model | model and extracted core | met |
+| Sequencer testbench, mismatches and unknown outputs | 0 | 0 | | CI run, logic | RTL in Icarus | met |
+| Sequencer routed, violations | 0 | 0 | | CI run, flow | sky130hd, slow and fast | met |
+| Sequencer setup slack, 5% derate | at least 0 ns | 2.745 ns | slow | CI run, flow | sky130hd, slow and fast | met |
+| Sequencer hold slack, 5% derate | at least 0 ns | 0.327 ns | fast | CI run, flow | sky130hd, slow and fast | met |
 
 The noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench takes the .noise factor at 45 MHz with the quad held static and
@@ -66,6 +69,12 @@ code in both settings at tt and ss_hot is in doc/code_sweep.rst
 (`make sweep`), the trim under 30 mismatch samples in doc/mismatch.rst
 (`make mismatch`), and every open item with its reason in signoff/pending,
 which CI prints.
+
+The datasheet is doc/datasheet.rst, and the tester's trim procedure, with
+the waits from the code-step transient through the sequencer at ss_cold
+(doc/code_step.rst, `make code-step`), is doc/trim.rst. The Verilog-A
+model's long records are doc/model_records.rst (`make model-records`) and
+doc/model_trim.rst (`make model-trim`).
 
 ## Core layout
 
@@ -125,9 +134,12 @@ divider. No fix of the corners added a loop.
 
 ## Set-up and use
 
-The project needs ngspice, Magic, netgen, KLayout, the SKY130 PDK under
-`PDK_ROOT`, Tcl 8.6 with tcltest, make, and `signoff`, the project's
-sign-off command. Two commands check that the set-up works:
+The project needs ngspice, Magic, netgen, KLayout, OpenVAF, Icarus
+Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the
+SKY130 PDK under `PDK_ROOT`, Tcl 8.6 with tcllib and tcltest, make, and
+`signoff`, the project's sign-off command. `make datasheet` installs
+gnuplot from Debian's packages when it is missing. Two commands check that
+the set-up works:
 
 ```
 make sim     # conversion bench at tt, code 3, gain setting
@@ -139,12 +151,18 @@ make test    # tcltest cases of the measurement package
 | `make layout` | the core layout from layout/sukhet_core.tcl into build/layout |
 | `make layout-png` | doc/layout.png from the built layout, with KLayout |
 | `make signoff` | `signoff run signoff/sukhet.toml`, every bench at every corner |
-| `make sweep` | conversion gain at all eight codes in both settings at tt and ss_hot, into doc/code_sweep.rst |
+| `make sweep` | conversion gain at all eight codes in both settings, and the test-mode gain, at every corner, into doc/code_sweep.rst and doc/data/sweep.csv |
 | `make iip3-step` | the two-tone bench at four time steps at tt, into doc/iip3_step.rst |
 | `make blocks` | the block benches in benches/blocks at tt, by hand |
 | `make crossings` | each block's shortest bench and the codes, trim and iip3 benches at the corner crossings, into doc/crossings.rst |
 | `make mismatch` | the trim bench at tt with 30 fixed-seed mismatch samples, into doc/mismatch.rst |
-| `make ci` | `.ci/run`: the tests, the layout, and the sign-off runs of the core and of the whole mixer |
+| `make model` | the Verilog-A model compiled by OpenVAF into build/model |
+| `make model-records` | the model bench at every corner, then conversion gain and IIP3 over the codes, P1dB and a 1 us two-tone spectrum on the model, into doc/model_records.rst and doc/data |
+| `make model-trim` | the model bench on 30 mismatch samples at tt, then the trim on the model over 1000 draws of their spread, into doc/model_trim.rst |
+| `make model-tables` | the logic bench's table of the model at tt, from the last whole run |
+| `make code-step` | the sequencer in Icarus through d_cosim driving the mixer at ss_cold, into doc/code_step.rst |
+| `make datasheet` | the generated tables of doc/datasheet.rst and doc/trim.rst from the last whole run, and the datasheet's plots |
+| `make ci` | `.ci/run`: the tests, the layout and the model, and the sign-off runs of the core and of the whole mixer |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, and the design is
@@ -155,10 +173,12 @@ not signed off.
 | Path | Contents |
 |---|---|
 | cells/ | one subcircuit for each block, and the top level `sukhet.spice` with the estimated wire loads |
+| model/ | the Verilog-A model and the subcircuit that puts it in the transistors' place |
+| rtl/ | the test sequencer |
 | layout/ | the Magic script that draws the core |
-| benches/ | decks and Tcl command benches for each row, the test fixture, block benches |
-| tcl/sukhet/ | the measurement, ngspice session, bench and trim packages |
+| benches/ | decks and command benches for each row, the test fixture, block benches, the model's block fixture, the sequencer's testbench and its flow |
+| tcl/sukhet/ | the measurement, ngspice session, bench, trim and model packages |
 | tests/ | tcltest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, trim procedure, code sweep, corner crossings, trim under mismatch, time step and CPU time |
-| scripts/ | the generators of the recorded pages in doc/ and of the layout picture |
+| doc/ | datasheet and its plots, design review, design notes, trim procedure, code sweep, code steps, model records, corner crossings, trim under mismatch, time step and CPU time; doc/data holds the recorded tables that the plots read |
+| scripts/ | the generators of the recorded pages in doc/, of the datasheet's tables and plots, of the logic bench's table and of the layout picture |
