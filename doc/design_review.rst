@@ -135,8 +135,10 @@ CI run), unless the row says otherwise.
        0 and 7 (at ss_hot OUT 1.36 and 1.11 V, 0.75 and 0.56 mA), and the
        row held_quad_margin holds the margin at code 7 at 0.1 V or more
        (lowest 0.162 V, ss_hot). ``make sweep`` records the conversion gain
-       over the codes at tt and ss_hot, rising at every code
-       (doc/code_sweep.rst).
+       over the codes at every corner (doc/code_sweep.rst). It rises at
+       every code in the gain setting, and in the linearity setting
+       everywhere but from code 6 to 7 at ss_hot, where it falls by
+       0.003 dB.
    * - RV-2
      - The first trim step reaches 0.925 dB at ff_cold, where the exponent
        is highest.

@@ -65,7 +65,7 @@ in the linearity setting at code 7 at ss, and the design notes record three
 attempts at them. At the corner crossings (`make crossings`,
 doc/crossings.rst) pair 1's margin and the held quad's margin miss at three
 crossings, and every other printed row is met. The conversion gain at every
-code in both settings at tt and ss_hot is in doc/code_sweep.rst
+code in both settings at every corner is in doc/code_sweep.rst
 (`make sweep`), the trim under 30 mismatch samples in doc/mismatch.rst
 (`make mismatch`), and every open item with its reason in signoff/pending,
 which CI prints.
