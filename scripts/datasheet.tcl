@@ -86,7 +86,7 @@ set perSetting {
     {af "" "" "Follower open-circuit gain" "held quad at 1 MHz, IF over OUT, corrected for the load"}
     {ro _ohm "Ohm" "Follower output resistance" "test current into IFP at 1 MHz"}
     {vsh _mv "mV" "Follower level shift" "operating point of the same run"}
-    {divider "" "" "RF pins to pair gates, unit-weighted" "whole mixer, test mode, 1 MHz"}
+    {divider "" "" "RF pins to pair gates, unit-weighted, folded into gm" "whole mixer, test mode, 1 MHz"}
     {alo "" "" "LO pins to quad gates" "whole mixer, 855 MHz"}
     {rin _kohm "kOhm" "RF pin load per side, resistance" "whole mixer, 900 MHz"}
     {cin _ff "fF" "RF pin load per side, capacitance" "whole mixer, 900 MHz"}
