@@ -33,6 +33,8 @@ set transistor_gain [conversion_db $session $corner transistors]
 sukhet::spice::close_session $session
 
 # MODEL AT THE SAME CODE
+# The model's own trim reads the parameters of this corner, so away from tt
+# it trims at the corner's temperature and not at 27 C.
 set model [sukhet::model::open_model $corner [sukhet::model::card $params] \
     "Sukhet model bench, the Verilog-A model in the same fixture"]
 set model_code [dict get [sukhet::trim::search $model $vdd] code]
