@@ -262,6 +262,23 @@ Slow block runs under signoff
    last. At tt they give the same gm and isat to 1e-6 and VSW within 1 %,
    and at ff_cold they take about 7 s per code.
 
+Mismatch draws of the block runs
+   On 30 mismatch samples at tt the model bench's error_db spread from 0.00
+   to 0.93 dB, and the model's test-mode gain missed the transistors' by up
+   to 0.7 dB, against 0.003 dB without mismatch. A sample draws each
+   device's mismatch in the order of the netlist, and the block fixture
+   held fewer leaves in another order, so its devices were not those of the
+   whole mixer (11 mV apart in the threshold of one quad finger). The
+   block fixture now holds every leaf in the top level's order, and the
+   same finger agrees within 0.05 mV, the rest being its bias. On the worst
+   sample error_db fell from 0.93 to 0.29 dB.
+
+LO pin conductance under mismatch
+   Six of the 30 samples stopped in the model bench, because the LO pin's
+   load read a conductance of about -1.3 uS at 855 MHz, which the parallel
+   RC fit refuses. The model takes only the pin's capacitance, so the bench
+   now reads that alone from the susceptance.
+
 Two compiles of the model at once
    ``make model-records`` and ``make model-trim`` started together each
    compiled the model, and signoff found no OSDI file while the other

@@ -122,6 +122,26 @@ test parallel-rc-garbled {a missing imaginary part fails} -body {
     sukhet::measure::parallel_rc {300} 45e6
 } -returnCodes error -match glob -result {*must be a list*}
 
+test shunt-capacitance-known {130 fF behind a large resistance at 855 MHz} -body {
+    set w [expr {2 * acos(-1) * 855e6}]
+    set y [list 1e-6 [expr {$w * 130e-15}]]
+    set size [expr {[lindex $y 0] ** 2 + [lindex $y 1] ** 2}]
+    set z [list [expr {[lindex $y 0] / $size}] [expr {-[lindex $y 1] / $size}]]
+    expr {abs([sukhet::measure::shunt_capacitance $z 855e6] - 130e-15) < 1e-20}
+} -result 1
+
+test shunt-capacitance-negative-conductance {a slightly negative conductance still gives the capacitance} -body {
+    set w [expr {2 * acos(-1) * 855e6}]
+    set y [list -1.3e-6 [expr {$w * 130e-15}]]
+    set size [expr {[lindex $y 0] ** 2 + [lindex $y 1] ** 2}]
+    set z [list [expr {[lindex $y 0] / $size}] [expr {-[lindex $y 1] / $size}]]
+    expr {abs([sukhet::measure::shunt_capacitance $z 855e6] - 130e-15) < 1e-20}
+} -result 1
+
+test shunt-capacitance-inductive {an inductive load fails} -body {
+    sukhet::measure::shunt_capacitance {10 300} 855e6
+} -returnCodes error -match glob -result {*not capacitive*}
+
 # MODEL CARD
 
 test card-parameters {every parameter of both settings is on the card, the divider applied to gm} -body {

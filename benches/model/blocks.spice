@@ -54,13 +54,22 @@ BLGP logp 0 v = v(held) * v(vdd) + (1 - v(held)) * (v(vcmlo) + 0.5 * v(lod))
 BLGN logn 0 v = (1 - v(held)) * (v(vcmlo) - 0.5 * v(lod))
 
 * LEAVES
+* Every leaf of the top level, in its order, so that a mismatch sample
+* draws the same devices as in the whole mixer. The input and LO blocks
+* drive gate nodes of their own and load VCMRF and VCMLO as in the mixer,
+* the LO block's hold following VHELD.
+XRFIN rfinp rfinn rg1p rg1n rg2p rg2n rg3p rg3n vcmrf en0 en1 en2 vdd 0 sukhet_rfin
 XCORE g1p g1n g2p g2n g3p g3n tail logp logn coutp coutn rgp rgn rlp rln en0 en1 en2 sel vdd 0 sukhet_core
 VIOP coutp outp dc 0
 VION coutn outn dc 0
 XLOAD rgp rgn rlp rln outp outn 0 sukhet_load
 XTAIL iref tail c0 c1 c2 vdd 0 sukhet_tail
+XLOIN loinp loinn hlogp hlogn vcmlo hold 0 vdd 0 sukhet_loin
+BHOLD hold 0 v = v(held) * v(vdd)
 XBIAS iref c0 c1 c2 en0 en1 en2 sel vcmrf vcmlo vdd 0 sukhet_bias
 XIFBUF outp outn ifp ifn iref vdd 0 sukhet_ifbuf
+RLOINP loinp 0 50
+RLOINN loinn 0 50
 
 * WIRE LOADS OF THE TOP LEVEL
 CW_TAIL tail 0 6f

@@ -4,8 +4,8 @@ namespace eval ::sukhet::measure {
     namespace export read_table read_values tone magnitude phase db20 db10 \
         testmode_gain span_step prediction pick_code available_power_dbm \
         iip3 nf_dsb difference conversion_gain slope peak_after \
-        polyfit compression_current tanh_width parallel_rc period_amplitudes \
-        settling
+        polyfit compression_current tanh_width parallel_rc shunt_capacitance \
+        period_amplitudes settling
 
     variable boltzmann 1.380649e-23
     variable switching_loss_db 3.92    ;# 20 log10(pi/2), switching function
@@ -694,6 +694,23 @@ proc ::sukhet::measure::parallel_rc {z freq} {
     }
     return [list [expr {1.0 / $conductance}] \
                  [expr {$susceptance / (2.0 * acos(-1.0) * $freq)}]]
+}
+
+# Capacitance of an impedance {re im} at a frequency in Hz, from its
+# susceptance alone. A nearly lossless load can read a conductance of either
+# sign within rounding, so only the capacitance is taken.
+proc ::sukhet::measure::shunt_capacitance {z freq} {
+    lassign [Complex shunt_capacitance impedance $z] re im
+    set freq [Positive shunt_capacitance frequency $freq]
+    set size [expr {$re * $re + $im * $im}]
+    if {$size == 0.0} {
+        error "shunt_capacitance: zero impedance"
+    }
+    set capacitance [expr {-$im / $size / (2.0 * acos(-1.0) * $freq)}]
+    if {$capacitance <= 0.0} {
+        error "shunt_capacitance: the impedance is not capacitive ($re, $im)"
+    }
+    return $capacitance
 }
 
 package provide sukhet::measure 1.0

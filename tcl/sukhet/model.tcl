@@ -207,7 +207,7 @@ proc ::sukhet::model::pin_params {session corner setting} {
     sukhet::spice::command $session "ac lin 1 855meg 855meg"
     set alo [sukhet::measure::magnitude [sukhet::spice::complex $session \
         "(v(xdut.logp) - v(xdut.logn)) / (v(lop) - v(lon))"]]
-    set lo [sukhet::measure::parallel_rc \
+    set clo [sukhet::measure::shunt_capacitance \
         [sukhet::spice::complex $session "v(lop) / ((v(losp) - v(lop)) / 50)"] 855e6]
     sukhet::spice::command $session "alter vlop acmag = 0"
     sukhet::spice::command $session "alter vlon acmag = 0"
@@ -215,7 +215,7 @@ proc ::sukhet::model::pin_params {session corner setting} {
 
     sukhet::bench::set_pins $session $vdd en0 1 en1 1 en2 1 sel 0
     return [dict create divider $divider rin [lindex $rf 0] cin [lindex $rf 1] \
-        alo $alo clo [lindex $lo 1]]
+        alo $alo clo $clo]
 }
 
 # The .model card of the fitted mixer. PARAMS holds, per setting, the dicts
