@@ -162,14 +162,14 @@ trimmed code.
 ============= ================================================================================== ============== ==== ===================================================================
 Parameter     Meaning                                                                            Value at tt    Unit Block run
 ============= ================================================================================== ============== ==== ===================================================================
-gm_g0 to 7    Transconductance from the RF pins, dI/dV of the quad's output currents (gain)      9.597 to 15.51 mS   held quad, pair gates swept, first-order term, times the RF divider
-gm_l0 to 7    Transconductance from the RF pins, dI/dV of the quad's output currents (linearity) 3.354 to 3.847 mS   held quad, pair gates swept, first-order term, times the RF divider
-isat_g0 to 7  Compression current of isat tanh(gm v / isat) (gain)                               1.416 to 2.848 mA   same sweep, from its third-order term
-isat_l0 to 7  Compression current of isat tanh(gm v / isat) (linearity)                          2.332 to 5.217 mA   same sweep, from its third-order term
-itail_g0 to 7 Tail current, the DC of both quad outputs (gain)                                   1.238 to 2.353 mA   operating point of the same run
-itail_l0 to 7 Tail current, the DC of both quad outputs (linearity)                              1.24 to 2.335  mA   operating point of the same run
-vsw_g0 to 7   Switching voltage of tanh(VLO / VSW) at the quad gates (gain)                      121.9 to 150.8 mV   quad gates swept about VCMLO with the pair gates offset both ways
-vsw_l0 to 7   Switching voltage of tanh(VLO / VSW) at the quad gates (linearity)                 123.3 to 150.8 mV   quad gates swept about VCMLO with the pair gates offset both ways
+gm_g0 to 7    Transconductance from the RF pins, dI/dV of the quad's output currents (gain)      9.594 to 15.51 mS   held quad, pair gates swept, first-order term, times the RF divider
+gm_l0 to 7    Transconductance from the RF pins, dI/dV of the quad's output currents (linearity) 3.353 to 3.847 mS   held quad, pair gates swept, first-order term, times the RF divider
+isat_g0 to 7  Compression current of isat tanh(gm v / isat) (gain)                               1.415 to 2.847 mA   same sweep, from its third-order term
+isat_l0 to 7  Compression current of isat tanh(gm v / isat) (linearity)                          2.33 to 5.216  mA   same sweep, from its third-order term
+itail_g0 to 7 Tail current, the DC of both quad outputs (gain)                                   1.238 to 2.352 mA   same sweep, at zero gate voltage
+itail_l0 to 7 Tail current, the DC of both quad outputs (linearity)                              1.239 to 2.333 mA   same sweep, at zero gate voltage
+vsw_g0 to 7   Switching voltage of tanh(VLO / VSW) at the quad gates (gain)                      121.8 to 150.7 mV   quad gates swept about VCMLO with the pair gates offset both ways
+vsw_l0 to 7   Switching voltage of tanh(VLO / VSW) at the quad gates (linearity)                 123.2 to 150.8 mV   quad gates swept about VCMLO with the pair gates offset both ways
 rl_g          Load per side, switch and follower input included (gain)                           369.6          Ohm  test current into OUTP at 45 MHz
 rl_l          Load per side, switch and follower input included (linearity)                      353.3          Ohm  test current into OUTP at 45 MHz
 cl_g          Load capacitance per side (gain)                                                   211.6          fF   same run
@@ -177,7 +177,7 @@ cl_l          Load capacitance per side (linearity)                             
 af_g          Follower open-circuit gain (gain)                                                  0.8789         -    held quad at 1 MHz, IF over OUT, corrected for the load
 af_l          Follower open-circuit gain (linearity)                                             0.8793         -    held quad at 1 MHz, IF over OUT, corrected for the load
 ro_g          Follower output resistance (gain)                                                  86.97          Ohm  test current into IFP at 1 MHz
-ro_l          Follower output resistance (linearity)                                             86.31          Ohm  test current into IFP at 1 MHz
+ro_l          Follower output resistance (linearity)                                             86.3           Ohm  test current into IFP at 1 MHz
 vsh_g         Follower level shift (gain)                                                        514.9          mV   operating point of the same run
 vsh_l         Follower level shift (linearity)                                                   516            mV   operating point of the same run
 divider_g     RF pins to pair gates, unit-weighted, folded into gm (gain)                        0.9047         -    whole mixer, test mode, 1 MHz

@@ -21,13 +21,13 @@ tt (1.80 V, 27 C, trimmed code 3)
 ==== ================= ========== ====================== ==========
 Code Gain setting (dB) IIP3 (dBm) Linearity setting (dB) IIP3 (dBm)
 ==== ================= ========== ====================== ==========
-0    5.09              -8.23      -4.35                  3.93
-1    5.90              -8.00      -4.09                  4.96
+0    5.09              -8.23      -4.36                  3.92
+1    5.90              -8.00      -4.09                  4.95
 2    6.62              -7.78      -3.87                  5.92
 3    7.25              -7.56      -3.69                  6.79
-4    7.84              -7.33      -3.54                  7.63
-5    8.34              -7.12      -3.42                  8.35
-6    8.79              -6.91      -3.32                  9.01
+4    7.83              -7.33      -3.54                  7.63
+5    8.33              -7.12      -3.42                  8.35
+6    8.79              -6.91      -3.32                  9.00
 7    9.20              -6.71      -3.24                  9.57
 ==== ================= ========== ====================== ==========
 
@@ -39,12 +39,12 @@ Code Gain setting (dB) IIP3 (dBm) Linearity setting (dB) IIP3 (dBm)
 ==== ================= ========== ====================== ==========
 0    7.13              -8.92      -3.53                  4.57
 1    7.90              -8.67      -3.30                  5.59
-2    8.59              -8.42      -3.11                  6.53
+2    8.59              -8.42      -3.11                  6.52
 3    9.18              -8.17      -2.96                  7.33
 4    9.75              -7.92      -2.83                  8.05
-5    10.22             -7.69      -2.73                  8.62
-6    10.66             -7.46      -2.65                  9.06
-7    11.05             -7.22      -2.59                  9.36
+5    10.22             -7.69      -2.73                  8.63
+6    10.66             -7.46      -2.65                  9.07
+7    11.04             -7.23      -2.59                  9.38
 ==== ================= ========== ====================== ==========
 
 ss_hot (1.62 V, 85 C, trimmed code 2)
@@ -54,13 +54,13 @@ ss_hot (1.62 V, 85 C, trimmed code 2)
 Code Gain setting (dB) IIP3 (dBm) Linearity setting (dB) IIP3 (dBm)
 ==== ================= ========== ====================== ==========
 0    5.04              -7.41      -4.54                  5.00
-1    5.86              -7.17      -4.30                  5.98
+1    5.85              -7.17      -4.30                  5.98
 2    6.59              -6.94      -4.10                  6.85
-3    7.22              -6.71      -3.96                  7.57
-4    7.81              -6.48      -3.86                  8.07
-5    8.29              -6.27      -3.80                  8.35
-6    8.74              -6.07      -3.77                  8.30
-7    9.12              -6.05      -3.78                  7.99
+3    7.21              -6.71      -3.96                  7.57
+4    7.80              -6.48      -3.86                  8.08
+5    8.29              -6.27      -3.80                  8.37
+6    8.74              -6.07      -3.77                  8.33
+7    9.12              -6.05      -3.77                  8.05
 ==== ================= ========== ====================== ==========
 
 ff_cold (1.98 V, -40 C, trimmed code 5)
@@ -69,14 +69,14 @@ ff_cold (1.98 V, -40 C, trimmed code 5)
 ==== ================= ========== ====================== ==========
 Code Gain setting (dB) IIP3 (dBm) Linearity setting (dB) IIP3 (dBm)
 ==== ================= ========== ====================== ==========
-0    5.04              -9.09      -4.20                  2.42
+0    5.04              -9.09      -4.20                  2.43
 1    5.85              -8.88      -3.91                  3.44
 2    6.56              -8.68      -3.68                  4.38
 3    7.19              -8.48      -3.48                  5.25
-4    7.77              -8.28      -3.30                  6.75
-5    8.28              -8.08      -3.16                  7.48
-6    8.74              -7.89      -3.04                  8.16
-7    9.16              -7.70      -2.94                  8.77
+4    7.77              -8.28      -3.30                  6.09
+5    8.28              -8.08      -3.16                  7.57
+6    8.74              -7.89      -3.04                  8.32
+7    9.16              -7.70      -2.94                  9.03
 ==== ================= ========== ====================== ==========
 
 ff_hot (1.98 V, 85 C, trimmed code 5)
@@ -85,13 +85,13 @@ ff_hot (1.98 V, 85 C, trimmed code 5)
 ==== ================= ========== ====================== ==========
 Code Gain setting (dB) IIP3 (dBm) Linearity setting (dB) IIP3 (dBm)
 ==== ================= ========== ====================== ==========
-0    2.87              -7.50      -5.28                  2.97
+0    2.87              -7.50      -5.28                  2.96
 1    3.72              -7.31      -4.96                  3.93
-2    4.47              -7.13      -4.70                  4.86
-3    5.13              -6.95      -4.49                  5.74
+2    4.47              -7.13      -4.70                  4.85
+3    5.13              -6.95      -4.49                  5.73
 4    5.74              -6.77      -4.32                  6.54
-5    6.27              -6.59      -4.18                  7.29
-6    6.76              -6.41      -4.06                  7.97
+5    6.27              -6.59      -4.18                  7.28
+6    6.75              -6.41      -4.06                  7.97
 7    7.19              -6.25      -3.97                  8.59
 ==== ================= ========== ====================== ==========
 
@@ -108,11 +108,11 @@ reads high.
 ======= ==== ============= ================ ===================== ===============
 Corner  Code error_db (dB) Model IIP3 (dBm) Transistor IIP3 (dBm) Difference (dB)
 ======= ==== ============= ================ ===================== ===============
-tt      3    +0.27         6.79             4.94                  +1.86
-ss_cold 2    +0.30         6.53             4.61                  +1.91
+tt      3    +0.27         6.79             4.94                  +1.85
+ss_cold 2    +0.29         6.52             4.61                  +1.91
 ss_hot  2    +0.31         6.85             4.93                  +1.92
-ff_cold 5    +0.22         7.48             4.76                  +2.72
-ff_hot  5    +0.17         7.29             5.35                  +1.94
+ff_cold 5    +0.22         7.57             4.76                  +2.81
+ff_hot  5    +0.17         7.28             5.35                  +1.94
 ======= ==== ============= ================ ===================== ===============
 
 Input 1 dB compression
@@ -124,7 +124,7 @@ available power.
 ========= ==================== ================
 Setting   Gain at -40 dBm (dB) Input P1dB (dBm)
 ========= ==================== ================
-gain      7.31                 -17.5
+gain      7.30                 -17.5
 linearity -3.69                -2.2
 ========= ==================== ================
 

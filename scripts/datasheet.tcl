@@ -77,7 +77,7 @@ set model [sukhet::measure::read_values $log {error_db code}]
 set parameters {
     {gm   _ms  "mS"  "Transconductance from the RF pins, dI/dV of the quad's output currents" "held quad, pair gates swept, first-order term, times the RF divider"}
     {isat _ma  "mA"  "Compression current of isat tanh(gm v / isat)" "same sweep, from its third-order term"}
-    {itail _ma "mA"  "Tail current, the DC of both quad outputs" "operating point of the same run"}
+    {itail _ma "mA"  "Tail current, the DC of both quad outputs" "same sweep, at zero gate voltage"}
     {vsw  _mv  "mV"  "Switching voltage of tanh(VLO / VSW) at the quad gates" "quad gates swept about VCMLO with the pair gates offset both ways"}
 }
 set perSetting {
