@@ -149,11 +149,13 @@ smoothly about VDD/2. Its equations are:
 The settings are fitted as a whole. Another combination of EN scales gm
 and isat by its enabled units, which is not fitted. The model bench
 (``benches/model.tcl``) fits every parameter at its own corner from block
-runs through the corner's device models, on the extracted core: the core,
-tail, bias, load and followers with the pair and quad gates driven about
-the bias generator's own VCMRF and VCMLO and the core's outputs brought out
-through ammeters (``benches/model/blocks.spice``), and the whole mixer in
-its fixture for the dividers and pin loads. It then runs the model in the
+runs through the corner's device models, on the extracted core: every leaf
+of the mixer in the top level's order, so that a mismatch sample draws the
+same devices, with the pair and quad gates driven about the bias
+generator's own VCMRF and VCMLO and the core's outputs brought out through
+ammeters (``benches/model/blocks.spice``), and the whole mixer in its
+fixture for the dividers and pin loads. The gate sweeps are slow ramps in
+a transient. It then runs the model in the
 same fixture through OSDI and compares it with the transistors at the
 trimmed code.
 
