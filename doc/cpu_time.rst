@@ -21,7 +21,7 @@ codes       9.4       test-mode .ac at eight codes, operating points, a
 conversion  27.1      one conversion transient, operating point
 offset      41.9      30 mismatch samples, two operating points each
 power       27.1      one conversion transient, operating point
-model       111.8     block runs at 16 codes, the whole mixer's pin runs,
+model       106.9     block runs at 16 codes, the whole mixer's pin runs,
                       trim search and one conversion transient, then the
                       model's trim and 17 transients
 logic       1.3       Icarus compile and run of the sequencer testbench
@@ -37,6 +37,9 @@ The sweep bench (``make sweep`` only) was not timed again after the core
 was drawn. On the schematic core it took 110 s at tt.
 
 The whole CI, ``.ci/run`` in a fresh clone with an empty HOME (the tcltest
-cases, ``make layout``, then ``signoff run`` on signoff/sukhet_core.toml and
-on signoff/sukhet.toml, planted faults included), took 4 min 7 s of wall
-time and 22.6 min of CPU time.
+cases, ``make layout`` and ``make model``, then ``signoff run`` on
+signoff/sukhet_core.toml and on signoff/sukhet.toml, the four planted
+faults of the mixer included), took 8 min 8 s of wall time and 37.5 min of
+CPU time on the last run, while three other ngspice runs shared the
+machine. Before the model, logic and flow benches were added it took
+4 min 7 s and 22.6 min.
