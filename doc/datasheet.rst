@@ -48,13 +48,13 @@ Every control pin is a plain 1.8 V CMOS input, buffered inside its block.
 Settings and control codes
 --------------------------
 
-========== ===== ======= ===================================================
-Setting    EN    SEL_LIN Use
-========== ===== ======= ===================================================
-gain       111   0       default, trimmed to 7 dB
-linearity  001   1       IIP3 and supply power
-test       as set as set TEST = 1, POL 0 then 1, gain read at 1 MHz
-========== ===== ======= ===================================================
+========== ====== ======= ==================================================
+Setting    EN     SEL_LIN Use
+========== ====== ======= ==================================================
+gain       111    0       default, trimmed to 7 dB
+linearity  001    1       IIP3 and supply power
+test       as set as set  TEST = 1, POL 0 then 1, gain read at 1 MHz
+========== ====== ======= ==================================================
 
 The tail current is IBASE (1 + r CODE) with r = 5/41, so each code step
 adds about 0.5 to 0.85 dB of gain in the gain setting. A change of EN takes
