@@ -87,13 +87,6 @@ proc draw {} {
     }
     return $params
 }
-proc card_text {params} {
-    set lines [list ".model sukhet_fitted sukhet_va"]
-    dict for {name value} $params {
-        lappend lines [format "+ %s=%.6e" $name $value]
-    }
-    return [join $lines \n]
-}
 
 # TRIM OF EACH DRAW
 sukhet::model::model_folder $work
@@ -102,7 +95,7 @@ cd $work
 set results {}
 for {set index 0} {$index < $draws} {incr index} {
     set params [expr {$index == 0 ? $mean : [draw]}]
-    set session [sukhet::model::open_model $corner [card_text $params] "Sukhet model, trim draw $index"]
+    set session [sukhet::model::open_model $corner [sukhet::model::card_text $params] "Sukhet model, trim draw $index"]
     set trim [sukhet::trim::search $session $vdd]
     set code [dict get $trim code]
     set gain [sukhet::bench::conversion_db $session $corner draw]

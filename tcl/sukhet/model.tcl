@@ -8,7 +8,7 @@ package require sukhet::bench
 
 namespace eval ::sukhet::model {
     namespace export settings open_blocks code_params setting_params \
-        pin_params card open_model model_folder
+        pin_params card card_text open_model model_folder
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     variable settings {
@@ -49,9 +49,13 @@ proc ::sukhet::model::open_blocks {corner} {
     return $session
 }
 
-proc ::sukhet::model::SetBlock {session vdd args} {
+# The block fixture's control pins for a setting and a code
+proc ::sukhet::model::SetPoint {session vdd setting code} {
+    variable settings
     variable block_sources
-    foreach {pin level} $args {
+    set levels [dict merge [dict get $settings $setting pins] [list \
+        code0 [expr {$code & 1}] code1 [expr {($code >> 1) & 1}] code2 [expr {($code >> 2) & 1}]]]
+    foreach {pin level} $levels {
         sukhet::spice::command $session \
             "alter [dict get $block_sources $pin] dc = [expr {$level * $vdd}]"
     }
@@ -74,14 +78,11 @@ proc ::sukhet::model::CoreCurrent {table} {
 # Transconductance, compression and tail current of the core at one code,
 # with the quad held, and the quad's switching voltage with it switching
 proc ::sukhet::model::code_params {session corner setting code} {
-    variable settings
     variable rf_span
     variable lo_span
     variable lo_offset
     variable ramp
-    set vdd [dict get $corner vdd]
-    SetBlock $session $vdd {*}[dict get $settings $setting pins] \
-        code0 [expr {$code & 1}] code1 [expr {($code >> 1) & 1}] code2 [expr {($code >> 2) & 1}]
+    SetPoint $session [dict get $corner vdd] $setting $code
 
     # HELD QUAD, PAIR GATES SWEPT
     sukhet::spice::command $session "alter vheld dc = 1"
@@ -106,7 +107,7 @@ proc ::sukhet::model::code_params {session corner setting code} {
     foreach sign {1 -1} {
         sukhet::spice::command $session "alter vrf dc = [expr {$sign * $lo_offset}]"
         set table [Sweep $session $corner lo_${setting}_${code}_$sign $lo_span]
-        lappend curves [dict get $table time] [CoreCurrent $table]
+        lappend curves [dict get $table swept] [dict get $table time] [CoreCurrent $table]
     }
     sukhet::spice::command $session "alter vrf dc = 0"
     sukhet::spice::command $session "alter vlospan dc = 0"
@@ -114,11 +115,10 @@ proc ::sukhet::model::code_params {session corner setting code} {
 
     # The two ramps take their own time points, so the second is read at
     # the first's
-    lassign $curves times high lowTimes low
+    lassign $curves swept times high lowSwept lowTimes low
     set switching [lmap t $times value $high {
         expr {($value - [sukhet::measure::Interpolate $lowTimes $low $t]) / (2.0 * $lo_offset * $a1)}
     }]
-    set swept [lmap t $times {expr {$lo_span * (2.0 * $t / $ramp - 1.0)}}]
     set vsw [sukhet::measure::tanh_width $swept $switching]
 
     return [dict create gm [expr {abs($a1)}] isat $isat itail $itail vsw $vsw]
@@ -126,12 +126,8 @@ proc ::sukhet::model::code_params {session corner setting code} {
 
 # Load, follower and their DC levels at the design code, with the quad held
 proc ::sukhet::model::setting_params {session corner setting} {
-    variable settings
     variable design_code
-    set vdd [dict get $corner vdd]
-    set code $design_code
-    SetBlock $session $vdd {*}[dict get $settings $setting pins] \
-        code0 [expr {$code & 1}] code1 [expr {($code >> 1) & 1}] code2 [expr {($code >> 2) & 1}]
+    SetPoint $session [dict get $corner vdd] $setting $design_code
     sukhet::spice::command $session "alter vheld dc = 1"
     sukhet::spice::command $session "op"
     set outDc [sukhet::spice::value $session "v(outp)"]
@@ -213,7 +209,7 @@ proc ::sukhet::model::pin_params {session corner setting} {
     sukhet::spice::command $session "alter vlon acmag = 0"
     sukhet::spice::command $session "alter vrf1 acmag = 1"
 
-    sukhet::bench::set_pins $session $vdd en0 1 en1 1 en2 1 sel 0
+    sukhet::bench::set_pins $session $vdd {*}[dict get $settings gain pins]
     return [dict create divider $divider rin [lindex $rf 0] cin [lindex $rf 1] \
         alo $alo clo $clo]
 }
@@ -242,6 +238,11 @@ proc ::sukhet::model::card {params} {
             lappend values ${name}_$suffix [dict get $pins $name]
         }
     }
+    return [card_text $values]
+}
+
+# The .model card of a flat list of parameter names and values
+proc ::sukhet::model::card_text {values} {
     set lines [list ".model sukhet_fitted sukhet_va"]
     foreach {name value} $values {
         lappend lines [format "+ %s=%.6e" $name $value]
