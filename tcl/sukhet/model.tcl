@@ -42,11 +42,7 @@ proc ::sukhet::model::open_blocks {corner} {
     puts $out ".include [file join $root benches model blocks.spice]"
     puts $out ".end"
     close $out
-    set session [sukhet::spice::open_session $deck]
-    foreach line {"set wr_singlescale" "set wr_vecnames" "option numdgt=9"} {
-        sukhet::spice::command $session $line
-    }
-    return $session
+    return [sukhet::spice::open_session $deck]
 }
 
 # The block fixture's control pins for a setting and a code
