@@ -681,33 +681,31 @@ proc ::sukhet::measure::tanh_width {xs ys} {
 
 # Parallel R and C of an impedance {re im} at a frequency in Hz.
 proc ::sukhet::measure::parallel_rc {z freq} {
-    lassign [Complex parallel_rc impedance $z] re im
-    set freq [Positive parallel_rc frequency $freq]
-    set size [expr {$re * $re + $im * $im}]
-    if {$size == 0.0} {
-        error "parallel_rc: zero impedance"
-    }
-    set conductance [expr {$re / $size}]
-    set susceptance [expr {-$im / $size}]
+    lassign [Admittance parallel_rc $z $freq] conductance capacitance
     if {$conductance <= 0.0} {
         error "parallel_rc: conductance $conductance is not positive"
     }
-    return [list [expr {1.0 / $conductance}] \
-                 [expr {$susceptance / (2.0 * acos(-1.0) * $freq)}]]
+    return [list [expr {1.0 / $conductance}] $capacitance]
+}
+
+# Conductance and capacitance of an impedance {re im} at a frequency in Hz
+proc ::sukhet::measure::Admittance {caller z freq} {
+    lassign [Complex $caller impedance $z] re im
+    set freq [Positive $caller frequency $freq]
+    set size [expr {$re * $re + $im * $im}]
+    if {$size == 0.0} {
+        error "$caller: zero impedance"
+    }
+    return [list [expr {$re / $size}] [expr {-$im / $size / (2.0 * acos(-1.0) * $freq)}]]
 }
 
 # Capacitance of an impedance {re im} at a frequency in Hz, from its
 # susceptance alone. A nearly lossless load can read a conductance of either
 # sign within rounding, so only the capacitance is taken.
 proc ::sukhet::measure::shunt_capacitance {z freq} {
-    lassign [Complex shunt_capacitance impedance $z] re im
-    set freq [Positive shunt_capacitance frequency $freq]
-    set size [expr {$re * $re + $im * $im}]
-    if {$size == 0.0} {
-        error "shunt_capacitance: zero impedance"
-    }
-    set capacitance [expr {-$im / $size / (2.0 * acos(-1.0) * $freq)}]
+    set capacitance [lindex [Admittance shunt_capacitance $z $freq] 1]
     if {$capacitance <= 0.0} {
+        lassign $z re im
         error "shunt_capacitance: the impedance is not capacitive ($re, $im)"
     }
     return $capacitance
