@@ -39,6 +39,6 @@ was drawn. On the schematic core it took 110 s at tt.
 The whole CI, ``.ci/run`` in a fresh clone with an empty HOME (the tcltest
 cases, ``make layout`` and ``make model``, then ``signoff run`` on
 signoff/sukhet_core.toml and on signoff/sukhet.toml, the four planted
-faults of the mixer included), took 7 min 15 s of wall time and 38.8 min
+faults of the mixer included), took 6 min 41 s of wall time and 36.0 min
 of CPU time on the last run, with the machine otherwise idle. Before the
 model, logic and flow benches were added it took 4 min 7 s and 22.6 min.
