@@ -5,8 +5,8 @@ XRFIN RFP RFN G1P G1N G2P G2N G3P G3N VCMRF EN0 EN1 EN2 VDD VSS sukhet_rfin
 XCORE G1P G1N G2P G2N G3P G3N TAIL LOGP LOGN OUTP OUTN RGP RGN RLP RLN EN0 EN1 EN2 SEL_LIN VDD VSS sukhet_core
 XLOAD RGP RGN RLP RLN OUTP OUTN VSS sukhet_load
 XTAIL IREF TAIL CODE0 CODE1 CODE2 VDD VSS sukhet_tail
-XLOIN LOP LON LOGP LOGN VCMLO TEST POL VDD VSS sukhet_loin
-XBIAS IREF CODE0 CODE1 CODE2 EN0 EN1 EN2 SEL_LIN VCMRF VCMLO VDD VSS sukhet_bias
+XLOIN LOP LON LOGP LOGN VCMLO VHOLD TEST POL VDD VSS sukhet_loin
+XBIAS IREF CODE0 CODE1 CODE2 EN0 EN1 EN2 SEL_LIN VCMRF VCMLO VHOLD VDD VSS sukhet_bias
 XIFBUF OUTP OUTN IFP IFN IREF VDD VSS sukhet_ifbuf
 
 * ESTIMATED WIRE LOADS
@@ -30,5 +30,6 @@ CW_RLP RLP VSS 3f     ; 30 um, switch to RL head
 CW_RLN RLN VSS 3f     ; 30 um
 CW_VCMRF VCMRF VSS 20f ; 200 um, bias to the six gate resistors
 CW_VCMLO VCMLO VSS 15f ; 150 um, bias to loin
+CW_VHOLD VHOLD VSS 15f ; 150 um, beside VCMLO
 CW_IREF IREF VSS 15f  ; 150 um, mirror line to bias and follower sinks
 .ends sukhet

@@ -1,4 +1,4 @@
-.subckt sukhet_bias IREF CODE0 CODE1 CODE2 EN0 EN1 EN2 SEL_LIN VCMRF VCMLO VDD VSS
+.subckt sukhet_bias IREF CODE0 CODE1 CODE2 EN0 EN1 EN2 SEL_LIN VCMRF VCMLO VHOLD VDD VSS
 
 * CONTROL BUFFERS
 XCODE0INVN code0_b CODE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static load
@@ -33,13 +33,13 @@ XSELBUFP sel_lin_on sel_lin_b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29
 * TAIL REPLICA
 * A 1/16 copy of the tail DAC on the shared reference line, switched in the
 * drain like the tail itself.
-XREPBASE dac_base IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10.25 l=0.5 ad=2.9725 as=2.9725 pd=21.08 ps=21.08 ; 1/16 of the 164 um base leg
+XREPBASE dac_base IREF VSS VSS sky130_fd_pr__nfet_01v8 w=41 l=0.5 ad=11.89 as=11.89 pd=82.58 ps=82.58 ; 1/16 of the 656 um base leg
 XREPBASESW mirror_gate VDD dac_base VSS sky130_fd_pr__nfet_01v8 w=5.125 l=0.15 ad=1.48625 as=1.48625 pd=10.83 ps=10.83 ; 1/16 of the base switch, always on
-XREPLEG0 dac_leg0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.5 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; 1/16 of the 20 um leg
+XREPLEG0 dac_leg0 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/16 of the 80 um leg
 XREPLEG0SW mirror_gate code0_on dac_leg0 VSS sky130_fd_pr__nfet_01v8 w=0.625 l=0.15 ad=0.18125 as=0.18125 pd=1.83 ps=1.83 ; 1/16 of the leg switch
-XREPLEG1 dac_leg1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.5 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 1/16 of the 40 um leg
+XREPLEG1 dac_leg1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 1/16 of the 160 um leg
 XREPLEG1SW mirror_gate code1_on dac_leg1 VSS sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; 1/16 of the leg switch
-XREPLEG2 dac_leg2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 1/16 of the 80 um leg
+XREPLEG2 dac_leg2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 1/16 of the 320 um leg
 XREPLEG2SW mirror_gate code2_on dac_leg2 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 1/16 of the leg switch
 
 * CURRENT MIRROR
@@ -57,26 +57,43 @@ XREP2SW VCMRF en1_on rep2_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 a
 XREP2 rep2_drain VCMRF SREP VSS sky130_fd_pr__nfet_01v8 w=9 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 1/8 of the 72 um pair 2 side
 XREP3SW VCMRF en2_on rep3_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the pair 2 switch
 XREP3 rep3_drain VCMRF SREP VSS sky130_fd_pr__nfet_01v8 w=9 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 1/8 of the 72 um pair 3 side
-* SREP is fed from a divider so that it moves about 90 mV over the codes, not
-* 190 mV. Every tail leg runs at the same density, so its VDSAT does not grow
-* with code and a rising SREP would only take headroom from the load.
-XRSREPLO SREP VSS VSS sky130_fd_pr__res_high_po w=1 l=3.0 ; about 1.3 kOhm, sets the code slope
-XRSREPHI VDD SREP VSS sky130_fd_pr__res_high_po w=1 l=49 ; about 16 kOhm, 0.13 V offset, 0.1 mA
+* SREP is fed from a stiff divider so that it moves about 16 mV over the
+* codes. Every tail leg runs at the same density, so the tail needs the same
+* drain level at every code, and any rise of SREP with the code is taken
+* from pair 1 and the quad at code 7.
+XRSREPLO SREP VSS VSS sky130_fd_pr__res_high_po w=2 l=0.5 ; about 280 Ohm, sets the code slope
+XRSREPHI VDD SREP VSS sky130_fd_pr__res_high_po w=1 l=8 ; about 3 kOhm, 0.14 V offset, 0.5 mA
 
 * LO COMMON MODE
-* Both taps hold VCMLO low enough that the LO peak on the quad gates stays
-* near or below VDD. The linearity tap is the highest that does so at tt,
-* and it still keeps pair 1 in saturation at the trimmed code.
-XDIVLOW VCMRF tap_low VSS sky130_fd_pr__res_high_po w=0.35 l=30.3 ; about 30 kOhm, gain tap 0.30 of the way to VDD
-XDIVMID tap_low tap_high VSS sky130_fd_pr__res_high_po w=0.35 l=8.1 ; about 8 kOhm, linearity tap 0.38 of the way
-XDIVTOP tap_high VDD VSS sky130_fd_pr__res_high_po w=0.35 l=62.6 ; about 63 kOhm, 100 kOhm in all, stiff against the 1 uA test-mode draw
-XLOWSW VCMLO sel_lin_on tap_low VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries no DC current
-XHIGHSW VCMLO sel_lin_b tap_high VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries no DC current
+* VCMLO is a diode replica of the quad at its LO-crossing density, stacked on
+* pair 1's gate level less a threshold plus the saturation margin. The
+* follower XLF sits at VCMRF less a threshold, XRMA and XRMB add the margin
+* (XRMB is shorted in the gain setting), and XQREP adds the quad's VGS, so
+* V1 at the crossing tracks VCMRF - VTH + margin.
+XMIRRORLO VCMLO mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 1/4 of the replica current, ITAIL/64
+XQREP VCMLO VCMLO v1_replica v1_replica sky130_fd_pr__nfet_01v8_lvt w=9.375 l=0.15 ad=2.71875 as=2.71875 pd=19.33 ps=19.33 ; 1/16 of one 150 um quad device, at its ITAIL/4 crossing current
+XRMA v1_replica margin_tap VSS sky130_fd_pr__res_high_po w=1 l=20 ; about 6.9 kOhm, gain setting margin at ITAIL/64
+XRMB margin_tap level VSS sky130_fd_pr__res_high_po w=1 l=3.5 ; about 1.5 kOhm, extra for the two-tone peak in the linearity setting
+XRMSW margin_tap sel_lin_b level VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; shorts XRMB in the gain setting
+XLF VDD VCMRF level VSS sky130_fd_pr__nfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; pair 1's device type and length, near weak inversion so VGS sits close to VTH
+XLFS level IREF VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; two tail units, 67 uA, always above the stack current
+
+* HOLD LEVEL AND CEILING
+* A constant current through XRH sets VHOLD one gate amplitude above VCMLO,
+* and XHSINK takes the same current back out of VCMLO. Where VCMLO plus that
+* amplitude reaches VDD, XHSRC runs out of headroom, XHSINK pulls the stack
+* down, and VCMLO stops near VDD less the gate amplitude. XHSINK is 8 %
+* narrower than XHREF because it sits at about 0.4 V more VDS.
+XHREF hold_ref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 33 uA, long for a flat output
+XHREFP hold_ref hold_ref VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 ; wide, so its copy still conducts 30 mV below VDD
+XHSRC VHOLD hold_ref VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 ; matches XHREFP
+XRH VHOLD VCMLO VSS sky130_fd_pr__res_high_po w=1 l=21.5 ; about 7.4 kOhm, 0.24 V at 33 uA, the settled gate amplitude
+XHSINK VCMLO IREF VSS VSS sky130_fd_pr__nfet_01v8 w=18.4 l=1 ad=5.336 as=5.336 pd=37.38 ps=37.38 ; same current as XHREF at VCMLO
 
 * DECOUPLING
 XCRF0 VCMRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; largest generated MIM, 1.8 pF
 XCRF1 VCMRF VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; second half of 3.6 pF
-XCLO0 VCMLO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; largest generated MIM, 1.8 pF
-XCLO1 VCMLO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; second half of 3.6 pF
+XCLO VCMLO VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; largest generated MIM, 1.8 pF
+XCHOLD VHOLD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; 1.8 pF, holds the lifted gate against the LO in test mode
 
 .ends sukhet_bias

@@ -38,12 +38,14 @@ XH2N G2N E1B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XH3P G3P E2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as pair 1
 XH3N G3N E2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; as pair 1
 
-* SWITCHING QUAD, LVT
-* Low threshold keeps V1 high enough for pair 1 in the linearity setting at ss with VCMLO below VDD.
-XQ1 OUTP LOGP V1P VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58   ; low VGS leaves pair 1 its margin under a VCMLO that keeps the LO peak inside VDD
-XQ2 OUTN LOGN V1P VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58   ; matches XQ1
-XQ3 OUTN LOGP V1N VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58   ; matches XQ1
-XQ4 OUTP LOGN V1N VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58   ; matches XQ1
+* SWITCHING QUAD, LVT IN ISOLATED P-WELLS
+* Each half sits in its own p-well over deep n-well at VDD, with the body on
+* its common source, so the quad's VGS carries no body effect. The wells'
+* junction capacitance to the deep n-well comes with the extraction.
+XQ1 OUTP LOGP V1P V1P sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58   ; 150 um keeps the VGS at the LO crossing near 0.57 V at ss_hot
+XQ2 OUTN LOGN V1P V1P sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58   ; matches XQ1, same well
+XQ3 OUTN LOGP V1N V1N sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58   ; matches XQ1, well of V1N
+XQ4 OUTP LOGN V1N V1N sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58   ; matches XQ3
 
 * LOAD SWITCHES
 * Triode at full VSG, about 30 Ohm at ss and 85 C.

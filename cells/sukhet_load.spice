@@ -2,8 +2,8 @@
 
 * GAIN SETTING
 * 3 um wide so that head mismatch stays inside the offset budget.
-XRGP RGP OUTP VSS sky130_fd_pr__res_high_po w=3 l=1.95  ; about 300 Ohm, 0.3 V at code 7
-XRGN RGN OUTN VSS sky130_fd_pr__res_high_po w=3 l=1.95  ; matches XRGP
+XRGP RGP OUTP VSS sky130_fd_pr__res_high_po w=3 l=2.15  ; about 370 Ohm, 0.45 V at code 7
+XRGN RGN OUTN VSS sky130_fd_pr__res_high_po w=3 l=2.15  ; matches XRGP
 
 * LINEARITY SETTING
 XRLP RLP OUTP VSS sky130_fd_pr__res_high_po w=3 l=1.8   ; about 320 Ohm, lower gain and swing

@@ -1,8 +1,8 @@
-.subckt sukhet_loin LOP LON LOGP LOGN VCMLO TEST POL VDD VSS
+.subckt sukhet_loin LOP LON LOGP LOGN VCMLO VHOLD TEST POL VDD VSS
 
 * LO COUPLING AND GATE BIAS
-XCCP LOP LOGP sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ about 0.25 pF, divides with the quad gates to about 0.26 V of LO on each gate
-XCCN LON LOGN sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ matches XCCP
+XCCP LOP LOGP sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ about 0.35 pF, divides with the 150 um quad gates to about 0.2 V of LO peak on each gate
+XCCN LON LOGN sky130_fd_pr__cap_mim_m3_1 w=13 l=13 $ matches XCCP
 XRBP LOGP VCMLO VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ about 1 MOhm, test-mode draw on VCMLO below 1 uA
 XRBN LOGN VCMLO VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ matches XRBP
 
@@ -37,10 +37,10 @@ XUPNC pullup_logn_b test_buf nand_logn VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 XUPND nand_logn pol_buf VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ doubled for the series stack
 
 * HOLD SWITCHES
-* The high gate goes to VDD, near the LO peak of VCMLO plus 0.4 V, so the
-* static quad has the headroom that it has at the peak when switching.
+* The high gate goes to VHOLD, the LO peak in operation, so the held quad
+* keeps the VDS that it has at the peak when switching.
 XHOLDP LOGP pulldown_logp VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds against 1 MOhm, small drain load on the LO node
 XHOLDN LOGN pulldown_logn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XHOLDP
-XLIFTP LOGP pullup_logp_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds against 1 MOhm, small drain load on the LO node
-XLIFTN LOGN pullup_logn_b VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XLIFTP
+XLIFTP LOGP pullup_logp_b VHOLD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds against 1 MOhm, small drain load on the LO node
+XLIFTN LOGN pullup_logn_b VHOLD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XLIFTP
 .ends sukhet_loin

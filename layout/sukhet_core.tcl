@@ -2,7 +2,7 @@
 # Finger width and length in um, and the number of fingers
 set size(unit)         {6 0.2 6}        ;# transconductor unit, W = 36
 set size(unit_dummy)   {6 0.2 2}
-set size(quad)         {5 0.15 20}      ;# switching quad, W = 100
+set size(quad)         {5 0.15 30}      ;# switching quad, W = 150
 set size(quad_dummy)   {5 0.15 2}
 set size(switch)       {7.5 0.15 20}    ;# load switch, W = 150
 set size(switch_dummy) {7.5 0.15 2}
@@ -17,14 +17,17 @@ set size(res)          {sky130_fd_pr__res_high_po_5p73 0.51} ;# the generator is
 
 # KINDS
 # Device, the way out (up or down) of its outer stripes, inner stripes and gate, the side of
-# the gate strap, and the way out of the guard ring's tie.
+# the gate strap, and the way out of the guard ring's tie. The quad's right well takes the flipped
+# kinds, so that no two gate wires meet in the channel between the quad rows.
 array set kind {
     gm              {nfet_01v8     down up   down right down}
     gm_dummy        {nfet_01v8     down down down right down}
     quad_low        {nfet_01v8_lvt down up   up   right down}
-    quad_low_dummy  {nfet_01v8_lvt down down down right down}
-    quad_high       {nfet_01v8_lvt up   down down left  up}
-    quad_high_dummy {nfet_01v8_lvt up   up   up   left  up}
+    quad_low_flip   {nfet_01v8_lvt down up   up   left  down}
+    quad_high       {nfet_01v8_lvt up   down down left  down}
+    quad_high_flip  {nfet_01v8_lvt up   down down right down}
+    quad_dummy      {nfet_01v8_lvt down down down left  down}
+    quad_dummy_flip {nfet_01v8_lvt down down down right down}
     switch          {pfet_01v8     down up   down right down}
     switch_dummy    {pfet_01v8     down down down right down}
     ctl_n           {nfet_01v8     up   down up   right down}
@@ -55,16 +58,16 @@ set group(gm) {
     DM1   gm_dummy        unit_dummy   {VSS VSS VSS}
 }
 set group(quad_low) {
-    DQ0   quad_low_dummy  quad_dummy   {VSS VSS VSS}
+    DQ0   quad_dummy      quad_dummy   {V1P V1P V1P}
     XQ1   quad_low        quad         {OUTP V1P LOGP}
-    XQ4   quad_low        quad         {OUTP V1N LOGN}
-    DQ1   quad_low_dummy  quad_dummy   {VSS VSS VSS}
+    XQ4   quad_low_flip   quad         {OUTP V1N LOGN}
+    DQ1   quad_dummy_flip quad_dummy   {V1N V1N V1N}
 }
 set group(quad_high) {
-    DQ2   quad_high_dummy quad_dummy   {VSS VSS VSS}
+    DQ2   quad_dummy      quad_dummy   {V1P V1P V1P}
     XQ2   quad_high       quad         {OUTN V1P LOGN}
-    XQ3   quad_high       quad         {OUTN V1N LOGP}
-    DQ3   quad_high_dummy quad_dummy   {VSS VSS VSS}
+    XQ3   quad_high_flip  quad         {OUTN V1N LOGP}
+    DQ3   quad_dummy_flip quad_dummy   {V1N V1N V1N}
 }
 set group(switch) {
     DP0   switch_dummy    switch_dummy {VDD VDD VDD}
@@ -95,6 +98,14 @@ set group(ctl_p) {
     XBSP  ctl_p           drive_p      {SL VDD SLB}
 }
 
+# WELLS
+# Isolated p-wells over deep n-well at VDD: the body net of each and the instances that it holds.
+# A device in a well has its guard ring on the well's net, and a dummy there is tied to it.
+set wells {
+    V1P {DQ0 XQ1 DQ2 XQ2}
+    V1N {XQ4 DQ1 XQ3 DQ3}
+}
+
 # FLOOR PLAN
 # Rows and channels from the bottom up. A channel lists its metal 2 tracks, and nets that share
 # a track are listed from left to right. A row's groups sit at the left edge or on the main axis.
@@ -104,11 +115,11 @@ set plan {
     R1 {{left ctl_n} {centre res}}
     C1 {{E0B VSS} {E1B TAIL} {E2B S1P} {SLB S1N} SL EN0 EN1 EN2 SEL_LIN G1P G1N G2P G2N G3P G3N}
     R2 {{left ctl_p} {centre gm}}
-    C2 {{VDD V1P} V1N OUTP VSS}
+    C2 {{VDD V1P} V1N OUTP}
     R3 {{centre quad_low}}
     C3 {V1P V1N LOGP LOGN}
     R4 {{centre quad_high}}
-    C4 {OUTN VSS VDD SL SLB}
+    C4 {OUTN VDD SL SLB}
     R5 {{centre switch}}
     C5 {RGP RGN RLP RLN}
 }
@@ -116,6 +127,15 @@ set ports {G1P G1N G2P G2N G3P G3N TAIL LOGP LOGN OUTP OUTN RGP RGN RLP RLN EN0 
 set pitch 0.8         ;# between tracks 0.4 um wide
 set overlap 0.53      ;# neighbours share one side of their guard rings
 set gap 3             ;# from the control group to the main rows
+
+# The n-well around and between the p-wells overlaps the deep n-well by 1.03 um and encloses
+# it by 0.4 um. Its tap ring runs along its middle.
+set nwell_width 1.43
+set dnwell_inside 1.03
+set nwell_tap [expr {$nwell_width / 2}]
+
+# Channels taller than their tracks. The switches' n-well keeps 4.5 um from the deep n-well.
+array set least_height {C4 5.6}
 
 # Offsets from a device's bounding box to its guard ring, and from the ring to the outer
 # stripes and to the gate contacts, as the kit's generator draws them.
@@ -141,6 +161,18 @@ proc cut {layer x y} {
 proc bounds {name} {
     select cell $name
     return [box values]
+}
+
+proc enclose {boxes} {
+    lassign [lindex $boxes 0] x0 y0 x1 y1
+    foreach box $boxes {
+        lassign $box left bottom right top
+        set x0 [expr {min($x0, $left)}]
+        set y0 [expr {min($y0, $bottom)}]
+        set x1 [expr {max($x1, $right)}]
+        set y1 [expr {max($y1, $top)}]
+    }
+    return [list $x0 $y0 $x1 $y1]
 }
 
 # A vertical wire from (x, y) to the net's track in a channel, with its via there
@@ -184,14 +216,35 @@ proc put {name xc yc} {
     move [grid [expr {$xc - ($x0 + $x1) / 2}]] [grid [expr {$yc - ($y0 + $y1) / 2}]]
 }
 
+proc well_of {instance} {
+    global wells
+    foreach {net members} $wells {
+        if {$instance in $members} {
+            return $net
+        }
+    }
+    return ""
+}
+
+# Neighbours in different wells share no guard ring and have the n-well between them
+proc parting {previous instance} {
+    global overlap nwell_width
+    if {$previous eq "" || [well_of $previous] eq [well_of $instance]} {
+        return 0
+    }
+    return [expr {$overlap + $nwell_width}]
+}
+
 proc span {name} {
     global group dim overlap
     set width [expr {-$overlap}]
     set height 0
+    set previous ""
     foreach {instance kind_name size_name nets} $group($name) {
         lassign $dim($instance) w h
-        set width [expr {$width + $w - $overlap}]
+        set width [expr {$width + [parting $previous $instance] + $w - $overlap}]
         set height [expr {max($height, $h)}]
+        set previous $instance
     }
     return [list $width $height]
 }
@@ -211,7 +264,10 @@ proc wire_mos {name kind_name size_name nets below above} {
     set right [expr {$x1 - $ring}]
     set first [expr {$left + $to_stripe}]
     set step [expr {($right - $to_stripe - $first) / $nf}]
-    set body [expr {[string match nfet* $type] ? "VSS" : "VDD"}]
+    set body [well_of $name]
+    if {$body eq ""} {
+        set body [expr {[string match nfet* $type] ? "VSS" : "VDD"}]
+    }
 
     # SOURCE AND DRAIN STRAPS
     # Outer and inner stripes are strapped on metal 2 at two heights, a single finger's at its middle.
@@ -311,7 +367,11 @@ foreach {band content} $plan {
             }
             incr index
         }
-        set y [expr {$y + 1.0 + ($index - 1) * $pitch}]
+        set height [expr {1.0 + ($index - 1) * $pitch}]
+        if {[info exists least_height($band)]} {
+            set height [expr {max($height, $least_height($band))}]
+        }
+        set y [expr {$y + $height}]
         continue
     }
     set height 0
@@ -321,14 +381,54 @@ foreach {band content} $plan {
     foreach part $content {
         lassign $part where name
         set x [expr {$where eq "left" ? 0 : $axis - [lindex [span $name] 0] / 2}]
+        set previous ""
         foreach {instance kind_name size_name nets} $group($name) {
             lassign $dim($instance) w h
+            set x [expr {$x + [parting $previous $instance]}]
             put $instance [expr {$x + $w / 2}] [expr {$y + $height / 2}]
             set x [expr {$x + $w - $overlap}]
             set row($instance) $band
+            set previous $instance
         }
     }
     set y [expr {$y + $height}]
+}
+
+# WELLS
+# Each p-well is the box of its devices, and one deep n-well takes them all. The n-well fills the
+# rest, with a tap ring around each p-well that is tied to VDD in the channel above it.
+set holes {}
+set tie_channels {}
+foreach {net members} $wells {
+    lappend holes [enclose [lmap instance $members {bounds $instance}]]
+    set top [tcl::mathfunc::max {*}[lmap instance $members {lsearch $bands $row($instance)}]]
+    lappend tie_channels [lindex $bands [expr {$top + 1}]]
+}
+lassign [enclose $holes] x0 y0 x1 y1
+foreach layer {dnwell nwell} grow [list $dnwell_inside $nwell_width] {
+    rect $layer [expr {$x0 - $grow}] [expr {$y0 - $grow}] [expr {$x1 + $grow}] [expr {$y1 + $grow}]
+}
+foreach hole $holes {
+    box values {*}[lmap value $hole {grid $value}]
+    erase nwell
+    paint pwell
+}
+
+# The tap rings of two p-wells coincide in the n-well between them. Their contacts stop short
+# of the corners, where the tap and li must enclose them.
+set inner [expr {$nwell_tap - 0.085}]
+set outer [expr {$nwell_tap + 0.085}]
+foreach hole $holes channel $tie_channels {
+    lassign $hole x0 y0 x1 y1
+    foreach layer {nsd locali nsc} trim {0 0 0.35} {
+        rect $layer [expr {$x0 - $outer + $trim}] [expr {$y0 - $outer}] [expr {$x1 + $outer - $trim}] [expr {$y0 - $inner}]
+        rect $layer [expr {$x0 - $outer + $trim}] [expr {$y1 + $inner}] [expr {$x1 + $outer - $trim}] [expr {$y1 + $outer}]
+        rect $layer [expr {$x0 - $outer}] [expr {$y0 - $outer + $trim}] [expr {$x0 - $inner}] [expr {$y1 + $outer - $trim}]
+        rect $layer [expr {$x1 + $inner}] [expr {$y0 - $outer + $trim}] [expr {$x1 + $outer}] [expr {$y1 + $outer - $trim}]
+    }
+    set xc [expr {($x0 + $x1) / 2}]
+    cut mcon $xc [expr {$y1 + $nwell_tap}]
+    drop m1 $xc [expr {$y1 + $nwell_tap}] $channel VDD
 }
 
 # TERMINALS
@@ -367,7 +467,7 @@ set risers [list \
     SLB {C1 C4}       -3 \
     V1P {C2 C3}       [expr {$axis - $edge - 1}] \
     V1N {C2 C3}       [expr {$axis + $edge + 1}] \
-    VSS {C0 C1 C2 C4} [expr {$axis + $edge + 2}]]
+    VSS {C0 C1}       [expr {$axis + $edge + 2}]]
 foreach {net channels x} $risers {
     set ys {}
     foreach channel $channels {
