@@ -3,9 +3,11 @@ package require sukhet::trim
 namespace import sukhet::bench::*
 
 # Two tones of -20 dBm available each, at 900 and 905 MHz. 200 ns holds
-# whole periods of both tones, the LO and the four IF products.
+# whole periods of both tones, the LO and the four IF products. The LO gate
+# bias is settled over the first 80 ns.
 set tone_emf 0.0894427
-set settle 20e-9
+set bias_settle 80e-9
+set settle 100e-9
 set length 200e-9
 
 # IM3 moves less than 0.2 dB when this step is halved
@@ -35,7 +37,7 @@ foreach side {p n} {
 # Two-tone transient at the pins as they stand: IIP3, pair 1's saturation
 # margin at the RF peak (VD - VG + VTH at its lowest) and the LO gate peak.
 proc twotone {session corner name} {
-    global settle length step tone_emf pair1
+    global bias_settle settle length step tone_emf pair1
     sukhet::spice::command $session "op"
     set thresholds {}
     dict for {side fingers} $pair1 {
@@ -49,7 +51,7 @@ proc twotone {session corner name} {
     set table [transient $session $corner $name $step $stop {
         v(ifp) v(ifn) v(xdut.xcore.v1p) v(xdut.g1p) v(xdut.xcore.v1n) v(xdut.g1n)
         v(xdut.logp) v(xdut.logn)
-    }]
+    } $bias_settle]
     set time [dict get $table time]
     set result [two_tone_iip3 $table $settle $stop $tone_emf]
 

@@ -78,7 +78,11 @@ variable benches {
     iip3 {
         blocks {}
         figures {code iip3_dbm iip3_low_dbm iip3_high_dbm im3_low_dbc im3_high_dbc
-            pair_margin_v vcmlo_margin_v step_ps}
+            pair_margin_v vcmlo_margin_v step_ps pair_margin_c7_v lo_headroom_c7_v}
+    }
+    power {
+        blocks {}
+        figures {power_mw lo_headroom_v replica_margin_v}
     }
 }
 

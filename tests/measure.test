@@ -595,4 +595,31 @@ test settling-1.6 {a garbled amplitude fails} -body {
 } -returnCodes error -match glob -result {*not a finite number*}
 
 file delete -force $scratch
+
+# TIME AVERAGE
+
+test average_after-1.1 {ramp averaged over its second half} -body {
+    format %.6f [sukhet::measure::average_after {0 1 2 3 4} {0 1 2 3 4} 2]
+} -result 3.000000
+
+test average_after-1.2 {uneven steps weigh by time} -body {
+    format %.6f [sukhet::measure::average_after {0 1 3} {5 1 1} 1]
+} -result 1.000000
+
+test average_after-1.3 {a square wave of unequal halves} -body {
+    format %.6f [sukhet::measure::average_after {0 1 1 4} {2 2 -1 -1} 0]
+} -result -0.250000
+
+test average_after-1.4 {one point after the start} -body {
+    sukhet::measure::average_after {0 1 2} {1 2 3} 2
+} -returnCodes error -match glob -result {*fewer than two points*}
+
+test average_after-1.5 {garbled value} -body {
+    sukhet::measure::average_after {0 1 2} {1 x 3} 0
+} -returnCodes error -match glob -result {*average_after*}
+
+test average_after-1.6 {time running backwards} -body {
+    sukhet::measure::average_after {0 2 1} {1 1 1} 0
+} -returnCodes error -match glob -result {*time falls*}
+
 cleanupTests

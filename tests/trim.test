@@ -232,4 +232,31 @@ test devices_between-1.7 {ends not a pair} -body {
         sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP}
 } -returnCodes error -match glob -result {*two nets*}
 
+# CAPACITORS BY CONNECTION
+
+test capacitors_between-1.1 {nets in either order, other nets and cells left out} -body {
+    sukhet::bench::capacitors_between [file join $cases core_extracted.spice] \
+        sukhet_core V1P VDD
+} -result {cw0 1.5e-14 cw1 2.5e-15}
+
+test capacitors_between-1.2 {the other well} -body {
+    sukhet::bench::capacitors_between [file join $cases core_extracted.spice] \
+        sukhet_core vdd V1N
+} -result {cw2 4e-15}
+
+test capacitors_between-1.3 {no capacitor between the nets} -body {
+    sukhet::bench::capacitors_between [file join $cases core_extracted.spice] \
+        sukhet_core OUTP VDD
+} -result {}
+
+test capacitors_between-1.4 {a value with a unit suffix} -body {
+    sukhet::bench::capacitors_between [file join $cases core_cap_garbled.spice] \
+        sukhet_core V1P VDD
+} -returnCodes error -match glob -result {*cw0 has no plain value*}
+
+test capacitors_between-1.5 {no such subcircuit} -body {
+    sukhet::bench::capacitors_between [file join $cases core_extracted.spice] \
+        nokit_core V1P VDD
+} -returnCodes error -match glob -result {*no subcircuit nokit_core*}
+
 cleanupTests

@@ -30,7 +30,7 @@ RSEL sel_lin_drive sel_lin 1k
 VTAIL 0 tail -0.30
 XTAIL iref tail code0 code1 code2 vdd 0 sukhet_tail
 
-XBIAS iref code0 code1 code2 en0 en1 en2 sel_lin vcmrf vcmlo vdd 0 sukhet_bias
+XBIAS iref code0 code1 code2 en0 en1 en2 sel_lin vcmrf vcmlo vhold vdd 0 sukhet_bias
 
 .control
 set num_threads=1

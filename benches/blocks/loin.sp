@@ -17,9 +17,11 @@ VEMFN emfn 0 PWL(0 0 {edge/2} {-emf} {tlo/2-edge/2} {-emf} {tlo/2+edge/2} {emf} 
 RSRCP emfp lop 50
 RSRCN emfn lon 50
 
-* GATE BIAS LINE
-VCMLO vcmlo_src 0 1.38
-RCMLO vcmlo_src vcmlo 100k
+* GATE BIAS AND HOLD LINES
+VCMLO vcmlo_src 0 1.30
+RCMLO vcmlo_src vcmlo 5k
+VHOLD vhold_src 0 1.58
+RHOLD vhold_src vhold 9k
 
 * CONTROLS
 VTEST test_src 0 PWL(0 0 30n 0 {30n+edge} {vdd})
@@ -28,14 +30,15 @@ VPOL pol_src 0 PWL(0 0 50n 0 {50n+edge} {vdd})
 RPOL pol_src pol 1k
 
 * QUAD GATE LOAD
+* Body on the source, as in the quad's isolated wells.
 VQD quad_drain 0 1.3
-VQS quad_source 0 0.65
-XQ1 quad_drain logp quad_source 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XQ2 quad_drain logp quad_source 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XQ3 quad_drain logn quad_source 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XQ4 quad_drain logn quad_source 0 sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+VQS quad_source 0 0.72
+XQ1 quad_drain logp quad_source quad_source sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XQ2 quad_drain logp quad_source quad_source sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XQ3 quad_drain logn quad_source quad_source sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58
+XQ4 quad_drain logn quad_source quad_source sky130_fd_pr__nfet_01v8_lvt w=150 l=0.15 ad=43.5 as=43.5 pd=300.58 ps=300.58
 
-XTOP lop lon logp logn vcmlo test pol vdd 0 sukhet_loin
+XTOP lop lon logp logn vcmlo vhold test pol vdd 0 sukhet_loin
 
 .control
 set num_threads=1

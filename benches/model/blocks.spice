@@ -46,11 +46,11 @@ BG3N g3n 0 v = v(en2s) / {vdd} * (v(vcmrf) - 0.5 * v(rfd))
 
 * QUAD GATES
 * LOD is the differential gate voltage about VCMLO, VLOSPAN times the ramp,
-* or the quad is held at the rails as the test-mode switches hold it.
+* or the quad is held at VHOLD and VSS as the test-mode switches hold it.
 VLOSPAN lospan 0 dc 0
 BLOD lod 0 v = v(lospan) * v(ramp)
 VHELD held 0 dc {held}
-BLGP logp 0 v = v(held) * v(vdd) + (1 - v(held)) * (v(vcmlo) + 0.5 * v(lod))
+BLGP logp 0 v = v(held) * v(vhold) + (1 - v(held)) * (v(vcmlo) + 0.5 * v(lod))
 BLGN logn 0 v = (1 - v(held)) * (v(vcmlo) - 0.5 * v(lod))
 
 * LEAVES
@@ -64,9 +64,9 @@ VIOP coutp outp dc 0
 VION coutn outn dc 0
 XLOAD rgp rgn rlp rln outp outn 0 sukhet_load
 XTAIL iref tail c0 c1 c2 vdd 0 sukhet_tail
-XLOIN loinp loinn hlogp hlogn vcmlo hold 0 vdd 0 sukhet_loin
+XLOIN loinp loinn hlogp hlogn vcmlo vhold hold 0 vdd 0 sukhet_loin
 BHOLD hold 0 v = v(held) * v(vdd)
-XBIAS iref c0 c1 c2 en0 en1 en2 sel vcmrf vcmlo vdd 0 sukhet_bias
+XBIAS iref c0 c1 c2 en0 en1 en2 sel vcmrf vcmlo vhold vdd 0 sukhet_bias
 XIFBUF outp outn ifp ifn iref vdd 0 sukhet_ifbuf
 RLOINP loinp 0 50
 RLOINN loinn 0 50
@@ -79,6 +79,7 @@ CW_OUTP outp 0 10f
 CW_OUTN outn 0 10f
 CW_VCMRF vcmrf 0 20f
 CW_VCMLO vcmlo 0 15f
+CW_VHOLD vhold 0 15f
 CW_IREF iref 0 15f
 
 * TEST CURRENTS FOR THE LOAD AND FOLLOWER IMPEDANCES

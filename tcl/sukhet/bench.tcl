@@ -7,7 +7,8 @@ package require sukhet::measure
 
 namespace eval ::sukhet::bench {
     namespace export corner open_bench set_pins set_code set_temperature \
-        transient conversion_db two_tone_iip3 devices_between
+        transient conversion_db two_tone_iip3 devices_between \
+        capacitors_between
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # gain setting, code 3, quad switching
@@ -24,6 +25,9 @@ namespace eval ::sukhet::bench {
     variable window {22.2222222e-9 44.4444444e-9}
     variable stop 44.5e-9
     variable step 5e-12
+
+    # LO gate bias resistors while the gate bias settles
+    variable settle_resistance 20e3
 }
 
 proc ::sukhet::bench::corner {} {
@@ -106,15 +110,46 @@ proc ::sukhet::bench::set_temperature {session temp} {
 }
 
 # Transient with the pins as they stand, its VECTORS written to NAME.dat in
-# the run folder and read back as a table
-proc ::sukhet::bench::transient {session corner name step stop vectors} {
+# the run folder and read back as a table. With SETTLE the LO gate bias
+# resistors are 20 kOhm up to that time and then restored.
+proc ::sukhet::bench::transient {session corner name step stop vectors {settle 0}} {
     set data [file join [dict get $corner dir] $name.dat]
-    sukhet::spice::command $session "tran $step $stop 0 $step"
+    if {$settle > 0} {
+        settled_tran $session $step $stop $settle
+    } else {
+        sukhet::spice::command $session "tran $step $stop 0 $step"
+    }
     sukhet::spice::command $session "set wr_singlescale"
     sukhet::spice::command $session "set wr_vecnames"
     sukhet::spice::command $session "option numdgt=9"
     sukhet::spice::command $session "wrdata $data [join $vectors]"
     return [sukhet::measure::read_table $data]
+}
+
+# The LO gates' DC level starts some 60 mV off VCMLO, because the gate
+# capacitance is nonlinear, and relaxes through the 1 MOhm bias resistors in
+# about 0.65 us. Up to SETTLE the resistors are 20 kOhm, far above the gate
+# node's 0.3 kOhm at 855 MHz, so the coupling capacitors take their settled
+# charge within a few tens of ns while the LO on the gates is unchanged.
+# The transient then goes on with the resistors as drawn.
+proc ::sukhet::bench::settled_tran {session step stop settle} {
+    variable settle_resistance
+    if {![string is double -strict $settle] || $settle <= 0 || $settle >= $stop} {
+        error "settled_tran: settle time $settle is not inside the run to $stop"
+    }
+    set drawn {}
+    foreach side {p n} {
+        set resistor r.xdut.xloin.xrb$side.rbody
+        dict set drawn $resistor [sukhet::spice::value $session "@$resistor\[resistance\]"]
+        sukhet::spice::command $session "alter $resistor resistance = $settle_resistance"
+    }
+    sukhet::spice::command $session "stop when time > $settle"
+    sukhet::spice::command $session "tran $step $stop 0 $step"
+    dict for {resistor value} $drawn {
+        sukhet::spice::command $session "alter $resistor resistance = $value"
+    }
+    sukhet::spice::command $session "delete all"
+    sukhet::spice::command $session "resume"
 }
 
 # Conversion gain by transient, with the pins as they stand
@@ -154,9 +189,54 @@ proc ::sukhet::bench::devices_between {netlist cell model gate ends} {
     if {[llength $ends] != 2} {
         error "devices_between: ends must be two nets, got \"$ends\""
     }
-    # join continuation lines
+    set found {}
+    set gate [string tolower $gate]
+    set ends [lsort [string tolower $ends]]
+    foreach words [CellInstances devices_between $netlist $cell] {
+        if {![string match x* [lindex $words 0]] || [llength $words] < 6} {
+            continue
+        }
+        lassign $words name drain instanceGate source
+        if {[lindex $words 5] ne [string tolower $model]} {
+            continue
+        }
+        if {$instanceGate eq $gate && [lsort [list $drain $source]] eq $ends} {
+            lappend found $name
+        }
+    }
+    if {![llength $found]} {
+        error "devices_between: no $model in $cell with gate $gate between [join $ends { and }]"
+    }
+    return $found
+}
+
+# Capacitors of subcircuit CELL of a netlist between net A and net B, as a
+# dict of lower-case instance name and capacitance in farads. The extraction
+# writes plain numbers, and a value with a unit suffix is refused.
+proc ::sukhet::bench::capacitors_between {netlist cell a b} {
+    set nets [lsort [string tolower [list $a $b]]]
+    set found {}
+    foreach words [CellInstances capacitors_between $netlist $cell] {
+        if {![string match c* [lindex $words 0]] || [llength $words] < 4} {
+            continue
+        }
+        lassign $words name first second value
+        if {[lsort [list $first $second]] ne $nets} {
+            continue
+        }
+        if {![string is double -strict $value] || $value < 0} {
+            error "capacitors_between: $name has no plain value: $value"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Instances of subcircuit CELL, each as its list of lower-case words, with
+# continuation lines joined
+proc ::sukhet::bench::CellInstances {caller netlist cell} {
     set lines {}
-    foreach line [split [sukhet::measure::ReadFile devices_between $netlist] \n] {
+    foreach line [split [sukhet::measure::ReadFile $caller $netlist] \n] {
         if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
             lset lines end "[lindex $lines end] $rest"
         } else {
@@ -166,9 +246,7 @@ proc ::sukhet::bench::devices_between {netlist cell model gate ends} {
 
     set inside 0
     set seen 0
-    set found {}
-    set gate [string tolower $gate]
-    set ends [lsort [string tolower $ends]]
+    set instances {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {![llength $words]} {
@@ -184,24 +262,14 @@ proc ::sukhet::bench::devices_between {netlist cell model gate ends} {
             set inside 0
             continue
         }
-        if {!$inside || ![string match x* $first] || [llength $words] < 6} {
-            continue
-        }
-        lassign $words name drain instanceGate source
-        if {[lindex $words 5] ne [string tolower $model]} {
-            continue
-        }
-        if {$instanceGate eq $gate && [lsort [list $drain $source]] eq $ends} {
-            lappend found $name
+        if {$inside && ![string match {[*.]*} $first]} {
+            lappend instances $words
         }
     }
     if {!$seen} {
-        error "devices_between: no subcircuit $cell in $netlist"
+        error "$caller: no subcircuit $cell in $netlist"
     }
-    if {![llength $found]} {
-        error "devices_between: no $model in $cell with gate $gate between [join $ends { and }]"
-    }
-    return $found
+    return $instances
 }
 
 package provide sukhet::bench 1.0

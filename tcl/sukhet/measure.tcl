@@ -467,6 +467,37 @@ proc ::sukhet::measure::peak_after {times values tstart} {
     return $peak
 }
 
+# Time average from tstart to the last point, by the trapezoid rule.
+proc ::sukhet::measure::average_after {times values tstart} {
+    set times [NumberList average_after times $times]
+    set values [NumberList average_after values $values]
+    if {[llength $times] != [llength $values]} {
+        error "average_after: [llength $times] times and [llength $values] values"
+    }
+    set area 0.0
+    set first {}
+    set last {}
+    foreach t $times x $values {
+        if {$t < $tstart} {
+            continue
+        }
+        if {$last ne ""} {
+            lassign $last t0 x0
+            if {$t < $t0} {
+                error "average_after: time falls from $t0 to $t"
+            }
+            set area [expr {$area + 0.5 * ($x + $x0) * ($t - $t0)}]
+        } else {
+            set first $t
+        }
+        set last [list $t $x]
+    }
+    if {$last eq "" || [lindex $last 0] <= $first} {
+        error "average_after: fewer than two points at or after $tstart"
+    }
+    return [expr {$area / ([lindex $last 0] - $first)}]
+}
+
 # Least-squares slope of ys against xs.
 proc ::sukhet::measure::slope {xs ys} {
     set xs [NumberList slope xs $xs]
