@@ -6,10 +6,11 @@ RUNS := build/signoff
 STEPS := 40e-12 20e-12 10e-12 5e-12
 
 .PHONY: sim test signoff sweep iip3-step blocks crossings mismatch ci clean layout layout-png \
-	model model-tables model-records model-trim datasheet code-step
+	model model-tables model-records model-trim datasheet code-step lo-drive
 
-# Conversion gain at the design centre, typical corner
-sim:
+# Conversion gain at the design centre, typical corner. The bench
+# simulates the drawn core, so the layout and the model are built first.
+sim: layout model
 	$(SIGNOFF) sim $(CONFIG) conversion --corner tt
 
 test:
@@ -46,6 +47,18 @@ sweep:
 		$(foreach corner,$(CORNERS),$(corner) $(SWEEP)/spec/sweep/$(corner)/command.log) > doc/data/sweep.csv.new
 	mv doc/code_sweep.rst.new doc/code_sweep.rst
 	mv doc/data/sweep.csv.new doc/data/sweep.csv
+
+# Conversion gain against LO drive at every corner
+LODRIVE := build/lodrive
+lo-drive: layout
+	rm -rf $(LODRIVE)
+	$(SIGNOFF) sim $(CONFIG) lodrive --corner $(subst $(space),$(comma),$(CORNERS)) -j 5 --out $(LODRIVE)
+	tclsh scripts/record.tcl lodrive "make lo-drive" \
+		$(foreach corner,$(CORNERS),$(corner) $(LODRIVE)/spec/lodrive/$(corner)/command.log) > doc/lo_drive.rst.new
+	tclsh scripts/record.tcl lodrive-data "make lo-drive" \
+		$(foreach corner,$(CORNERS),$(corner) $(LODRIVE)/spec/lodrive/$(corner)/command.log) > doc/data/lo_drive.csv.new
+	mv doc/lo_drive.rst.new doc/lo_drive.rst
+	mv doc/data/lo_drive.csv.new doc/data/lo_drive.csv
 
 # IIP3 at each time step in turn, typical corner
 iip3-step:
