@@ -209,8 +209,8 @@ proc write_page {configPath folder command output} {
         "resistors and capacitors, ff with low) and the supply with the process." \
         "The crossings below are the pairings that the specification's ranges of" \
         "1.62 to 1.98 V and -40 to 85 C allow and that the locked corners lack." \
-        "We run each block's shortest bench and the codes, trim and iip3 benches" \
-        "at every crossing, and at tt for comparison." ""
+        "We run each block's shortest bench and the codes, trim, iip3 and power" \
+        "benches at every crossing, and at tt for comparison." ""
 
     set cornerRows {}
     foreach name $corners {
@@ -245,7 +245,7 @@ proc write_page {configPath folder command output} {
         "The rfin, core and load blocks have no bench of their own, so the" \
         "conversion deck stands for them. The block decks run under signoff" \
         "with the kit's models and the cells' schematics in place of their own" \
-        "includes. The codes, trim and iip3 benches run the whole mixer." ""
+        "includes. The codes, trim, iip3 and power benches run the whole mixer." ""
 
     lappend lines "Rows" "----" ""
     lappend lines [sukhet::pages::paragraph "Each cell holds the verdict and\
