@@ -175,8 +175,11 @@ proc lodrive_page {command logs} {
     puts "Conversion gain from 900 MHz RF to 45 MHz IF in the gain setting at"
     puts "code 3, with the LO trapezoid's EMF per side set from 9 dB below to 3 dB"
     puts "above the nominal 0.4 V peak, and VDD less the LO peak on the quad gates."
-    puts "The core is extracted from its layout and the other leaves are"
-    puts "schematics. The lowest gain at the weakest drive is at $worst."
+    puts "The gain is taken over the second IF period, as in the conversion"
+    puts "bench, and the gate peak over four LO periods after the gates' bias"
+    puts "has settled. The core is extracted from its layout and the other"
+    puts "leaves are schematics. The lowest gain at the weakest drive is at"
+    puts "$worst."
     puts ""
     set corners [dict keys $runs]
     set rule [join [concat [list ========== =========] [lrepeat [llength $corners] ===============]]]
