@@ -42,36 +42,36 @@ Steps
 ==== ========= ==================== ==== === =================== ================= ============== =============== =============
 Step Event     Change               Code POL Test-mode gain (dB) First period (dB) To 0.1 dB (us) To 0.01 dB (us) Gate lag (mV)
 ==== ========= ==================== ==== === =================== ================= ============== =============== =============
-0    test_in   test_in, code 3 to 0 0    0   11.17               -0.014            0.0            12.6            15.4
-1    strobe 1  POL 0 to 1           0    1   11.17               -0.076            0.0            0.1             0.0
-2    strobe 2  code 0 to 1          1    0   11.91               -0.113            0.1            10.7            10.6
-3    strobe 3  POL 0 to 1           1    1   11.91               -0.077            0.0            0.1             0.0
-4    strobe 4  code 1 to 2          2    0   12.58               -0.119            0.1            11.6            13.3
-5    strobe 5  POL 0 to 1           2    1   12.58               -0.078            0.0            0.1             0.0
-6    strobe 6  code 2 to 3          3    0   13.15               -0.107            0.1            9.9             10.2
-7    strobe 7  POL 0 to 1           3    1   13.15               -0.079            0.0            0.1             0.0
-8    strobe 8  code 3 to 4          4    0   13.69               -0.126            0.1            13.0            19.9
-9    strobe 9  POL 0 to 1           4    1   13.69               -0.080            0.0            0.1             0.0
-10   strobe 10 code 4 to 5          5    0   14.14               -0.102            0.1            8.6             9.7
-11   strobe 11 POL 0 to 1           5    1   14.14               -0.081            0.0            0.1             0.0
-12   strobe 12 code 5 to 6          6    0   14.55               -0.105            0.1            9.5             12.2
-13   strobe 13 POL 0 to 1           6    1   14.55               -0.083            0.0            0.1             0.0
-14   strobe 14 code 6 to 7          7    0   14.90               -0.099            0.0            7.5             9.4
-15   strobe 15 POL 0 to 1           7    1   14.90               -0.084            0.0            0.1             0.0
-16   strobe 16 code 7 to 0, wrap    0    0   11.17               +0.138            8.9            21.9            85.6
+0    test_in   test_in, code 3 to 0 0    0   11.29               -0.012            0.0            10.4            8.5
+1    strobe 1  POL 0 to 1           0    1   11.29               -0.621            0.1            0.1             0.1
+2    strobe 2  code 0 to 1          1    0   12.04               -0.640            0.1            8.1             6.1
+3    strobe 3  POL 0 to 1           1    1   12.04               -0.544            0.1            0.1             0.1
+4    strobe 4  code 1 to 2          2    0   12.71               -0.568            0.1            9.0             7.2
+5    strobe 5  POL 0 to 1           2    1   12.71               -0.467            0.1            0.1             0.1
+6    strobe 6  code 2 to 3          3    0   13.29               -0.490            0.1            7.0             5.5
+7    strobe 7  POL 0 to 1           3    1   13.29               -0.420            0.1            0.1             0.1
+8    strobe 8  code 3 to 4          4    0   13.82               -0.445            0.1            8.1             7.0
+9    strobe 9  POL 0 to 1           4    1   13.82               -0.367            0.1            0.1             0.1
+10   strobe 10 code 4 to 5          5    0   14.28               -0.388            0.1            5.9             5.1
+11   strobe 11 POL 0 to 1           5    1   14.28               -0.335            0.1            0.1             0.1
+12   strobe 12 code 5 to 6          6    0   14.71               -0.359            0.1            6.7             6.2
+13   strobe 13 POL 0 to 1           6    1   14.71               -0.302            0.1            0.1             0.1
+14   strobe 14 code 6 to 7          7    0   15.08               -0.321            0.1            4.6             4.8
+15   strobe 15 POL 0 to 1           7    1   15.08               -0.280            0.1            0.1             0.1
+16   strobe 16 code 7 to 0, wrap    0    0   11.29               -0.113            5.2            18.6            42.4
 ==== ========= ==================== ==== === =================== ================= ============== =============== =============
 
-The longest time to 0.1 dB after a strobe is 8.9 us, at step 16. Within
+The longest time to 0.1 dB after a strobe is 5.2 us, at step 16. Within
 the pass from 0+ to 7-, code steps take at most 0.1 us and POL steps at
-most 0.0 us, and the wrap from 7- to 0+ takes 8.9 us. To 0.01 dB, code
-steps take up to 13.0 us, POL steps up to 0.1 us and the wrap 21.9 us.
+most 0.1 us, and the wrap from 7- to 0+ takes 5.2 us. To 0.01 dB, code
+steps take up to 9.0 us, POL steps up to 0.1 us and the wrap 18.6 us.
 
 Time step
 ---------
 
 The run above takes a 10 ns time step. The same run at 5 ns moves the
 final gain of any step by at most 0.0003 dB, its time to 0.1 dB by at
-most 0.0 us and its time to 0.01 dB by at most 0.2 us.
+most 0.2 us and its time to 0.01 dB by at most 0.1 us.
 
 This page is generated by ``make code-step`` with scripts/code_step.tcl from
 ``signoff sim`` of the codestep bench (benches/codestep.tcl) at ss_cold, core
