@@ -21,14 +21,14 @@ tt (1.80 V, 27 C, trimmed code 3)
 ==== ================= ========== ====================== ==========
 Code Gain setting (dB) IIP3 (dBm) Linearity setting (dB) IIP3 (dBm)
 ==== ================= ========== ====================== ==========
-0    5.09              -8.23      -4.36                  3.92
-1    5.90              -8.00      -4.09                  4.95
-2    6.62              -7.78      -3.87                  5.92
-3    7.25              -7.56      -3.69                  6.79
-4    7.83              -7.33      -3.54                  7.63
-5    8.33              -7.12      -3.42                  8.35
-6    8.79              -6.91      -3.32                  9.00
-7    9.20              -6.71      -3.24                  9.57
+0    5.29              -8.17      -4.56                  3.86
+1    6.10              -7.94      -4.27                  4.86
+2    6.81              -7.72      -4.02                  5.79
+3    7.44              -7.50      -3.82                  6.64
+4    8.01              -7.29      -3.64                  7.43
+5    8.52              -7.08      -3.49                  8.16
+6    8.99              -6.88      -3.35                  8.83
+7    9.41              -6.69      -3.24                  9.46
 ==== ================= ========== ====================== ==========
 
 ss_cold (1.62 V, -40 C, trimmed code 2)
@@ -37,14 +37,14 @@ ss_cold (1.62 V, -40 C, trimmed code 2)
 ==== ================= ========== ====================== ==========
 Code Gain setting (dB) IIP3 (dBm) Linearity setting (dB) IIP3 (dBm)
 ==== ================= ========== ====================== ==========
-0    7.13              -8.92      -3.53                  4.57
-1    7.90              -8.67      -3.30                  5.59
-2    8.59              -8.42      -3.11                  6.52
-3    9.18              -8.17      -2.96                  7.33
-4    9.75              -7.92      -2.83                  8.05
-5    10.22             -7.69      -2.73                  8.63
-6    10.66             -7.46      -2.65                  9.07
-7    11.04             -7.23      -2.59                  9.38
+0    7.25              -8.92      -3.66                  4.31
+1    8.02              -8.68      -3.40                  5.33
+2    8.72              -8.45      -3.18                  6.27
+3    9.33              -8.22      -2.99                  7.12
+4    9.88              -8.00      -2.83                  7.91
+5    10.38             -7.78      -2.71                  8.60
+6    10.83             -7.58      -2.60                  9.24
+7    11.24             -7.38      -2.50                  9.79
 ==== ================= ========== ====================== ==========
 
 ss_hot (1.62 V, 85 C, trimmed code 2)
@@ -53,14 +53,14 @@ ss_hot (1.62 V, 85 C, trimmed code 2)
 ==== ================= ========== ====================== ==========
 Code Gain setting (dB) IIP3 (dBm) Linearity setting (dB) IIP3 (dBm)
 ==== ================= ========== ====================== ==========
-0    5.04              -7.41      -4.54                  5.00
-1    5.85              -7.17      -4.30                  5.98
-2    6.59              -6.94      -4.10                  6.85
-3    7.21              -6.71      -3.96                  7.57
-4    7.80              -6.48      -3.86                  8.08
-5    8.29              -6.27      -3.80                  8.37
-6    8.74              -6.07      -3.77                  8.33
-7    9.12              -6.05      -3.77                  8.05
+0    5.20              -7.31      -4.61                  4.82
+1    6.02              -7.09      -4.33                  5.81
+2    6.75              -6.87      -4.09                  6.71
+3    7.39              -6.66      -3.91                  7.52
+4    7.98              -6.46      -3.75                  8.26
+5    8.50              -6.27      -3.63                  8.88
+6    8.97              -6.09      -3.54                  9.40
+7    9.40              -5.90      -3.46                  9.73
 ==== ================= ========== ====================== ==========
 
 ff_cold (1.98 V, -40 C, trimmed code 5)
@@ -69,14 +69,14 @@ ff_cold (1.98 V, -40 C, trimmed code 5)
 ==== ================= ========== ====================== ==========
 Code Gain setting (dB) IIP3 (dBm) Linearity setting (dB) IIP3 (dBm)
 ==== ================= ========== ====================== ==========
-0    5.04              -9.09      -4.20                  2.43
-1    5.85              -8.88      -3.91                  3.44
-2    6.56              -8.68      -3.68                  4.38
-3    7.19              -8.48      -3.48                  5.25
-4    7.77              -8.28      -3.30                  6.09
-5    8.28              -8.08      -3.16                  7.57
-6    8.74              -7.89      -3.04                  8.32
-7    9.16              -7.70      -2.94                  9.03
+0    5.30              -9.09      -4.48                  2.53
+1    6.09              -8.88      -4.18                  3.63
+2    6.80              -8.66      -3.92                  4.56
+3    7.42              -8.46      -3.71                  5.42
+4    7.98              -8.26      -3.53                  6.22
+5    8.49              -8.06      -3.37                  6.98
+6    8.95              -7.87      -3.23                  7.51
+7    9.37              -7.68      -3.10                  8.15
 ==== ================= ========== ====================== ==========
 
 ff_hot (1.98 V, 85 C, trimmed code 5)
@@ -85,14 +85,14 @@ ff_hot (1.98 V, 85 C, trimmed code 5)
 ==== ================= ========== ====================== ==========
 Code Gain setting (dB) IIP3 (dBm) Linearity setting (dB) IIP3 (dBm)
 ==== ================= ========== ====================== ==========
-0    2.87              -7.50      -5.28                  2.96
-1    3.72              -7.31      -4.96                  3.93
-2    4.47              -7.13      -4.70                  4.85
-3    5.13              -6.95      -4.49                  5.73
-4    5.74              -6.77      -4.32                  6.54
-5    6.27              -6.59      -4.18                  7.28
-6    6.75              -6.41      -4.06                  7.97
-7    7.19              -6.25      -3.97                  8.59
+0    3.22              -7.45      -5.54                  3.16
+1    4.04              -7.25      -5.21                  4.10
+2    4.77              -7.05      -4.94                  4.98
+3    5.42              -6.86      -4.71                  5.79
+4    6.01              -6.67      -4.51                  6.55
+5    6.54              -6.49      -4.34                  7.27
+6    7.02              -6.31      -4.20                  7.94
+7    7.46              -6.13      -4.07                  8.56
 ==== ================= ========== ====================== ==========
 
 Against the transistors
@@ -108,11 +108,11 @@ reads high.
 ======= ==== ============= ================ ===================== ===============
 Corner  Code error_db (dB) Model IIP3 (dBm) Transistor IIP3 (dBm) Difference (dB)
 ======= ==== ============= ================ ===================== ===============
-tt      3    +0.27         6.79             4.94                  +1.85
-ss_cold 2    +0.29         6.52             4.61                  +1.91
-ss_hot  2    +0.31         6.85             4.93                  +1.92
-ff_cold 5    +0.22         7.57             4.76                  +2.81
-ff_hot  5    +0.17         7.28             5.35                  +1.94
+tt      3    +0.43         6.64             4.88                  +1.75
+ss_cold 2    +0.46         6.27             4.31                  +1.97
+ss_hot  2    +0.57         6.71             4.83                  +1.89
+ff_cold 5    +0.32         6.98             5.10                  +1.87
+ff_hot  5    +0.35         7.27             5.58                  +1.68
 ======= ==== ============= ================ ===================== ===============
 
 Input 1 dB compression
@@ -124,8 +124,8 @@ available power.
 ========= ==================== ================
 Setting   Gain at -40 dBm (dB) Input P1dB (dBm)
 ========= ==================== ================
-gain      7.30                 -17.5
-linearity -3.69                -2.2
+gain      7.49                 -17.5
+linearity -3.82                -2.4
 ========= ==================== ================
 
 Two-tone spectrum
@@ -134,5 +134,5 @@ Two-tone spectrum
 Two tones of -20 dBm at 900 and 905 MHz, tt, linearity setting, code 3,
 1 us after 0.2 us of settling, in 1 MHz bins
 (doc/data/model_spectrum.csv). The wanted tones lie at 45 and 50 MHz and
-IM3 at 40 and 55 MHz, IM3 -54.1 and -53.5 dBc, so IIP3 is 6.74 dBm.
+IM3 at 40 and 55 MHz, IM3 -53.8 and -53.2 dBc, so IIP3 is 6.59 dBm.
 
