@@ -6,7 +6,7 @@ corners = "tt ss_cold ss_hot ff_cold ff_hot"
 colors = "#000000 #1f5fbf #bf1f1f #1f9f3f #cf7f00"
 set grid
 set key top left font ",9"
-cfix = 0.44
+cfix = 0.58
 switching = 3.92
 
 # CONVERSION GAIN OVER THE CODES
@@ -60,3 +60,18 @@ set yrange [-140:0]
 set xtics 10
 unset key
 plot "doc/data/model_spectrum.csv" every ::1 using 1:(-140):(0):($2 + 140) with vectors nohead lc rgb "#1f5fbf"
+
+# CONVERSION GAIN AGAINST LO DRIVE
+set terminal pngcairo noenhanced size 560,380 font "sans,10"
+set output "doc/plot_lo_drive.png"
+set title "Conversion gain against LO drive, gain setting, code 3"
+set xlabel "LO EMF per side, relative to 0.4 V peak (dB)"
+set ylabel "Conversion gain (dB)"
+set xrange [-9.5:3.5]
+set autoscale y
+set xtics 3
+set key bottom right
+plot "doc/data/lo_drive.csv" every ::1 using 3:(strcol(1) eq "tt" ? $5 : NaN) \
+        with linespoints lc rgb "#000000" pt 7 ps 0.6 title "tt", \
+     "doc/data/lo_drive.csv" every ::1 using 3:(strcol(1) ne "tt" && $2 == 1 ? $5 : NaN) \
+        with linespoints lc rgb "#bf1f1f" pt 7 ps 0.6 title "worst corner"
