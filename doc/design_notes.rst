@@ -169,12 +169,12 @@ Untrimmed spread
 Linearity setting at code 7
 ---------------------------
 
-Two rows of the project's own are still missed at ss, in the linearity
-setting at code 7 only: the LO gate peak must stay at or below VDD
-(lo_gate_headroom_linearity), and pair 1 must keep 0.1 V of saturation
-margin at the RF peak (pair1_margin_code7). At the trimmed code pair 1 keeps
-0.14 V or more at every corner. The figures below are VDD less the LO gate
-peak at code 7, then pair 1's margin at code 7, in volts.
+Two rows of the project's own were missed at ss in the linearity setting at
+code 7 until Revision 3 of the plan: the LO gate peak must stay at or below
+VDD (lo_gate_headroom_linearity), and pair 1 must keep 0.1 V of saturation
+margin at the RF peak (pair1_margin_code7). Both are now met at every corner
+and crossing. The figures below are VDD less the LO gate peak at code 7,
+then pair 1's margin at code 7, in volts.
 
 ========================= ========= ========= ========= ========= =========
 Attempt                   tt        ss_cold   ss_hot    ff_cold   ff_hot
@@ -184,29 +184,134 @@ Attempt                   tt        ss_cold   ss_hot    ff_cold   ff_hot
 2, quad 80 um, 0.34 pF,   -0.189    -0.241    -0.238    -0.133    -0.133
 tap 0.75                  0.287     0.155     0.078     0.518     0.444
 3, quad 100 um, 0.25 pF,  +0.016    -0.104    -0.120    +0.154    +0.141
-tap 0.38 (committed)      0.158     0.085     0.024     0.301     0.251
+tap 0.38                  0.158     0.085     0.024     0.301     0.251
+4, Revision 3 (committed) +0.182    +0.059    +0.033    +0.444    +0.394
+                          0.233     0.152     0.131     0.233     0.243
 ========================= ========= ========= ========= ========= =========
 
 * Attempts 1 and 2 were one-off runs of the power deck with the RF tone at
   the peak of the two IIP3 tones, taking VTH from pair 1 itself, on the
   schematic. They are not kept.
-* Attempt 3 is the CI run (``signoff run signoff/sukhet.toml``) with the
-  core extracted. Its pair 1 margin comes from the iip3 bench's second
-  two-tone transient at code 7.
-* A tail with units twice as wide was also tried with attempt 3. It changed
-  neither figure by more than 0.02 V, because the replica's source divider,
-  not the tail's VDSAT, sets VCMRF.
+* Attempt 3 is the CI run of the earlier drawn core, measured before the
+  LO gates' bias had settled. Attempt 4 is ``signoff run
+  signoff/sukhet.toml`` on the core drawn with the isolated wells, measured
+  after the gate bias has settled (headroom from the power deck, margin
+  from the iip3 bench's second two-tone transient at code 7).
 
-The two rows pull against each other. VCMLO is divided from VCMRF to VDD,
-so it cannot go below VCMRF. At ss and code 7 the replica puts VCMRF near
-1.41 V, and with the 0.26 V LO swing the gate peak then exceeds 1.62 V by
-about 0.05 V even at a tap of zero. Pair 1's margin is VCMLO less the
-quad's VGS less VCMRF plus pair 1's VTH, less the RF swing, so it needs
-VCMLO well above VCMRF. A one-off schematic run with the quad's body tied to
-V1, as an isolated p-well would give, raised pair 1's margin at ss_hot and
-code 7 to 0.116 V and left the gate peak where it was. The isolated well,
-which the architecture names for a margin under 100 mV, is not drawn, so
-both rows stay on the pending list with the figures of attempt 3.
+The two rows pulled against each other while VCMLO was divided from VCMRF
+to VDD, because VCMLO could not go below VCMRF, and at ss and code 7 the
+replica put VCMRF near 1.41 V. Revision 3 writes the stack at the LO
+crossing, where the two gates of a side meet at VCMLO and V1 is lowest.
+
+The stack at ss_hot (1.62 V, 85 C), linearity setting, code 7
+-------------------------------------------------------------
+
+============================== =========== ===========
+Level                          Attempt 3   Revision 3
+============================== =========== ===========
+TAIL                           0.293 V     0.185 V
+Degeneration drop              0.135 V     0.131 V
+Pair 1 VGS                     0.995 V     0.966 V
+V1 at the LO crossing          0.786 V     0.788 V
+Quad VGS at the crossing       0.709 V     0.585 V
+VCMLO                          1.495 V     1.373 V
+LO amplitude on the gate       0.254 V     0.214 V
+VDD                            1.62 V      1.62 V
+VDD less the LO gate peak      -0.120 V    +0.033 V
+Pair 1 margin at the RF peak   0.024 V     0.131 V
+============================== =========== ===========
+
+The Revision 3 column is the power deck and the iip3 bench of
+``signoff run signoff/sukhet.toml`` with the core extracted, after the LO
+gates' bias has settled. The attempt 3 column comes from a one-off probe
+deck of the old schematic at the same point (single RF tone at the
+two-tone peak, gate bias not settled), which is not kept, except the last
+two lines, which are from its CI run. The LO amplitude is the gate peak
+less VCMLO, so it is about 0.06 V larger before the bias settles. The
+relief came from these places:
+
+* The quad sits in two isolated p-wells with its body on V1, which removes
+  its body effect. With the quad widened from 100 to 150 um its VGS at the
+  crossing fell by 0.12 V. The well alone gave about 0.11 V in a probe run.
+* TAIL fell by 0.11 V. The tail units grew from 4 to 16 um, which brings
+  the base leg's VDSAT at ss_hot from 0.18 to about 0.12 V, and the SREP
+  divider was made stiff and low (about 280 Ohm and 3 kOhm), so SREP moves
+  about 16 mV over the codes instead of 90 mV. The base leg keeps 0.038 V
+  over VDSAT at ss_hot and code 0 and 0.054 V at code 7 (probe runs), and
+  trim_span and trim_step hold at every corner.
+* VCMLO has its own generator (below), no longer tied to sit above VCMRF.
+* The degeneration stays at 100 Ohm. Cutting it to 62 Ohm bought 0.04 V at
+  code 7 and cost 2.3 dB of IIP3 at ss_cold (3.75 to 1.44 dBm in
+  schematic runs of the iip3 bench at ss_cold and ss_hot), which would have
+  lost the IIP3 stretch row, so the lower TAIL was taken instead.
+* The LO amplitude on the gate is not lowered. The wider quad needs a
+  coupling capacitor of 0.35 pF to keep about 0.27 V on the gate, and the
+  gain setting keeps 0.2 V or more of headroom at code 7.
+
+VCMLO generator
+---------------
+
+VCMLO is the top of a stack carried by ITAIL/64 from the replica's PMOS
+mirror. From the bottom, a source follower (XLF, pair 1's device type and
+length, near weak inversion) puts the level at VCMRF less about a threshold,
+two resistors add the saturation margin (the second one shorted in the gain
+setting), and a diode-connected LVT device in an isolated well, 1/16 of a
+quad device at the crossing current, adds the quad's VGS. V1 at the
+crossing then follows VCMRF - VTH + margin over process, supply,
+temperature, code and setting.
+
+A constant current of about 33 uA from a PMOS mirror flows through XRH
+from VHOLD into VCMLO, and an NMOS sink takes it back out of VCMLO. VHOLD
+is the hold level of test mode, one settled gate amplitude (0.24 V) above
+VCMLO. When VCMLO plus that amplitude reaches VDD, the PMOS source runs out
+of headroom, the sink pulls the stack down, and VCMLO stops near VDD less
+the gate amplitude. This is the ceiling. It is soft, over a few tens of mV,
+so the margin resistors are sized to put the stack near the ceiling at ss.
+
+Failures met on the way:
+
+Triode-edge level
+   The first generator took its level from a copy of the half pair fed
+   with 80 % of its saturation current, so its drain sat at the edge of
+   triode. A clamp that stole 11 uA of the 55 uA stack current moved VCMLO
+   by 0.12 V at ss_hot, because a triode device near saturation changes its
+   VDS steeply with its current. In the follower stack that replaced it a
+   change of current moves only the margin resistors' drop and the
+   replica's weak-inversion VGS.
+
+PMOS clamp at ss_cold
+   A separate clamp, a PMOS from VCMLO whose gate was set by a diode copy
+   below VDD less an I R drop, left its reference sink with 0.08 V of VDS
+   at ss_cold, where the PMOS threshold is near 1 V, so the reference
+   current fell by 30 % and the ceiling moved with temperature the wrong
+   way. The hold source's own headroom serves as the ceiling instead.
+
+Reference current bins
+   A 0.72 um sink mirrored from the 24 um reference diode gave a current
+   20 % lower at -40 C than at 85 C, because the two sit in different
+   model bins. The generator's constant currents now come from devices of
+   8 um or more.
+
+Gate bias not settled in the benches
+   The LO gates' DC level starts about 65 mV above VCMLO, because the
+   quad's gate capacitance is nonlinear, and relaxes through the 1 MOhm
+   bias resistors in about 0.65 us. The benches measured in the first
+   50 to 220 ns, so the first sizing read pair 1's margin at code 7 as
+   0.148 V at ss_hot where it settles near 0.09 V, and read the gate peak
+   about 0.05 V too high. The power deck, the iip3 bench, the codes
+   bench's LO peak and the lodrive bench now hold the bias resistors at
+   20 kOhm for 80 ns and then restore them, and the margin resistors and
+   XRH were sized again on the settled figures. The conversion bench and
+   the trim still measure in the first IF periods, where the gain at tt
+   and code 3 reads 0.04 dB above its settled value (a 1.45 us run of the
+   review).
+
+Hold source and sink apart
+   With 0.5 um devices the hold source gave 27.7 uA and its sink took
+   33.7 uA at ss_cold, linearity, code 0, because they sit at different
+   VDS. The difference came out of the quad replica and lowered VCMLO by
+   about 50 mV. The pair is now 1 um long and the sink 8 % narrower, and
+   they agree within 7 %.
 
 Drawing the core
 ----------------
@@ -286,8 +391,10 @@ Two compiles of the model at once
    now a file target, compiled beside its target and then moved.
 
 Model gain above the transistors
-   The model reads 0.28 dB above the extracted transistors at tt and code 3.
-   It carries no share of the RF current lost to the V1 nodes at 900 MHz. A
+   The model reads 0.43 dB above the extracted transistors at tt and code 3
+   (0.28 dB before the quad moved into its wells, whose capacitance takes a
+   further share of the RF current at V1). It carries no share of the RF
+   current lost to the V1 nodes at 900 MHz. A
    one-off block run with the quad held showed the core's output current
    1.6 dB lower at 900 MHz than at 1 MHz, but that includes the quad drains'
    capacitance, which sees the IF and not the RF when the quad switches, so
@@ -315,17 +422,13 @@ Unknown outputs in Icarus
 Departures from the architecture
 --------------------------------
 
-* The quad stays in the common p-well. At the trimmed code pair 1 keeps
-  0.14 V or more, but at code 7 in the linearity setting at ss it keeps less
-  than the 100 mV at which the architecture moves the quad to an isolated
-  well. That move is not made (see the linearity setting above).
 * The leg ratio r is 5/41 = 0.122, not 0.157, and the units are 36 um by
-  0.2 um.
-* CFIX is 0.44 dB, taken from the extracted core (doc/trim.rst).
-* The gain setting's VCMLO tap is 0.30 and the linearity tap 0.38 of the way
-  from VCMRF to VDD.
-* The LO coupling capacitor divides the LO with the quad gates to about
-  0.26 V on each gate, so the LO gate peak stays near VDD.
+  0.2 um. The tail units are 16 um by 0.5 um.
+* CFIX is 0.58 dB, taken from the extracted core (doc/trim.rst).
+* The LO coupling capacitor divides the LO with the 150 um quad gates to
+  about 0.21 V of settled amplitude on each gate at ss_hot.
+* The ceiling of the VCMLO generator is the headroom of its hold source,
+  not a separate clamp (see the VCMLO generator above).
 * A sweep bench records the conversion gain at every code in both settings,
   and the test-mode gain of the gain setting. It has no row, so
   ``signoff run`` leaves it out, and ``make sweep`` runs it at every corner.

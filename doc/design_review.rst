@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work by working concrete cases through
-it at the worst corners, and the first whole mixer was reviewed again from
-its netlists, benches and sign-off run. Each finding below changed the plan
-or the circuit. The table gives the failing case, its severity, the fix (or
+it at the worst corners, the first whole mixer was reviewed again from its
+netlists, benches and sign-off run, and so was the drawn core with its model
+and sequencer. The circuit of the plan's Revision 3 (the isolated quad
+wells and the VCMLO generator) was then given to one more reviewer who had
+no part in it, with the specification and the revised plan. Each finding
+below changed the plan, the circuit or a bench. The table gives the failing case, its severity, the fix (or
 the reason for none) and the test or run that covers it, with the state of
 the design today. Figures are from ``signoff run signoff/sukhet.toml`` with
 the core extracted from its layout and the other leaves as schematics (the
@@ -38,8 +41,9 @@ CI run), unless the row says otherwise.
        VCMRF to VDD with the tap set by SEL_LIN, and source degeneration on
        pair 1.
      - The iip3 bench prints pair 1's margin at the RF peak at the trimmed
-       code (lowest 0.119 V, ss_hot, row pair1_margin_trimmed) and at code 7
-       (row pair1_margin_code7, missed at ss, see RV-4).
+       code (row pair1_margin_trimmed, lowest 0.165 V at ss_hot) and at
+       code 7 (row pair1_margin_code7, lowest 0.131 V at ss_hot), both met
+       at every corner and crossing since Revision 3 (RV-8).
    * - DR-3
      - The IF follower and its sink run out of headroom at ss_cold and
        code 7, so the top codes lose gain and the span shrinks.
@@ -47,8 +51,8 @@ CI run), unless the row says otherwise.
      - LVT follower with L = 0.5 um and a headroom stack that leaves the
        sink its VDSAT plus 0.1 V. The lower RG of RV-1 keeps OUT 0.3 V or
        more below VDD at code 7.
-     - The codes bench prints the sink margin at code 7: 0.29 V at ss_cold
-       and 0.24 V at ss_hot. trim_span and trim_step are met at every
+     - The codes bench prints the sink margin at code 7: 0.34 V at ss_cold
+       and 0.32 V at ss_hot. trim_span and trim_step are met at every
        corner.
    * - DR-4
      - IIP3 has no margin at the cold corners, where the trim picks a low code
@@ -56,8 +60,8 @@ CI run), unless the row says otherwise.
      - serious
      - Pair 1 carries res_high_po degeneration, and IIP3 is budgeted at
        ss_cold at the lowest code that the trim picks, quad included.
-     - The iip3 row at every corner: lowest 4.61 dBm, at ss_cold and code 2.
-       At the crossings the lowest is 3.75 dBm (doc/crossings.rst).
+     - The iip3 row at every corner: lowest 4.31 dBm, at ss_cold and code 2.
+       The crossings are in doc/crossings.rst.
    * - DR-5
      - Gate-switched tail legs drop the mirror line for tens of microseconds
        at a code change.
@@ -67,8 +71,9 @@ CI run), unless the row says otherwise.
      - The code-step transient, ``make code-step`` (doc/code_step.rst): the
        sequencer in Icarus through d_cosim steps the transistor mixer at
        ss_cold from 0+ to 7- and back to 0+. Every step of the pass is
-       within 0.1 dB by 0.1 us after its strobe, and within 0.01 dB by 13 us
-       (code 3 to 4). The trim procedure waits 15 us after a code step.
+       within 0.1 dB by 0.1 us after its strobe, and within 0.01 dB by
+       9.0 us (code 1 to 2). The trim procedure waits 15 us after a code
+       step.
    * - DR-6
      - The trim range is lopsided about code 4, and the step and span limits
        hold together only for a gain exponent between 0.55 and 0.7.
@@ -77,21 +82,21 @@ CI run), unless the row says otherwise.
        (r = 0.122), chosen from the exponent measured at every corner
        (RV-2).
      - The codes bench prints the exponent at every corner (table below).
-       conversion_gain_typical is met at code 3 (6.98 dB), and trim_span
+       conversion_gain_typical is met at code 3 (7.01 dB), and trim_span
        and trim_step at every corner.
    * - DR-7
      - The gain chain omits the input divider and over-allocates CFIX.
      - moderate
      - Each coupling capacitor is at least ten times its pair's gate node,
        and CFIX is a positive loss taken from a recorded run.
-     - conversion_gain_typical, 6.98 dB at tt. CFIX is 0.44 dB, taken again
+     - conversion_gain_typical, 7.01 dB at tt. CFIX is 0.58 dB, taken again
        from the trim bench at tt on the extracted core (doc/trim.rst).
    * - DR-8
      - The load resistor's head mismatch alone exceeds the IF offset row
        with a 1 um wide RG.
      - moderate
      - RG and RL are 3 um wide.
-     - if_offset with 30 fixed-seed samples at tt: 20.5 mV at 3-sigma, met.
+     - if_offset with 30 fixed-seed samples at tt: 22.4 mV at 3-sigma, met.
    * - DR-9
      - The CPU budget was short by half for the two-tone run and the
        extracted core.
@@ -130,22 +135,21 @@ CI run), unless the row says otherwise.
        works against, and RG cut from about 480 to about 300 Ohm for the
        higher gain per unit current. A PMOS bleed was tried and dropped
        (design notes), so the architecture is unchanged.
-     - trim_span at every corner (lowest 3.70 dB, ss_cold). The codes bench
+     - trim_span at every corner (lowest 3.76 dB, ss_cold). The codes bench
        prints OUT, the follower current and the held quad's margin at codes
-       0 and 7 (at ss_hot OUT 1.36 and 1.11 V, 0.75 and 0.56 mA), and the
+       0 and 7 (at ss_hot OUT 1.35 and 1.11 V, 0.74 and 0.55 mA), and the
        row held_quad_margin holds the margin at code 7 at 0.1 V or more
-       (lowest 0.162 V, ss_hot). ``make sweep`` records the conversion gain
+       (lowest 0.217 V, ss_hot). ``make sweep`` records the conversion gain
        over the codes at every corner (doc/code_sweep.rst). It rises at
-       every code in the gain setting, and in the linearity setting
-       everywhere but from code 6 to 7 at ss_hot, where it falls by
-       0.003 dB.
+       every code in both settings at every corner, by 0.009 dB at the
+       least (linearity setting, ss_hot, code 6 to 7).
    * - RV-2
      - The first trim step reaches 0.925 dB at ff_cold, where the exponent
        is highest.
      - serious
      - Leg ratio cut from 6/38 to 5/41 of the base, so the first step holds
        at the highest exponent and the span at the lowest.
-     - trim_step at every corner (largest 0.85 dB, ff_hot). The codes bench
+     - trim_step at every corner (largest 0.83 dB, ff_hot). The codes bench
        prints the exponent (table below) and the gain at every code.
    * - RV-3
      - The LO gate node rises above VDD, by 0.40 V at ff_cold in the
@@ -158,10 +162,9 @@ CI run), unless the row says otherwise.
        lowered to 0.30 and linearity tap to 0.38 of the way from VCMRF to
        VDD.
      - Rows lo_gate_headroom_gain (codes bench, code 7, met, lowest
-       0.068 V at ss_cold) and lo_gate_headroom_linearity (power deck,
-       code 7, met at tt and ff, missed at ss_cold by 0.104 V and ss_hot by
-       0.120 V). The linearity case is on the pending list with three
-       attempts in the design notes.
+       0.202 V at ss_hot) and lo_gate_headroom_linearity (power deck,
+       code 7, met, lowest 0.033 V at ss_hot). The linearity case was closed
+       by Revision 3 (RV-8) after three recorded attempts.
    * - RV-4
      - At ss with low passives and 1.62 V the trim picks code 6, and pair 1
        in the linearity setting loses its saturation margin at the RF peak
@@ -170,12 +173,10 @@ CI run), unless the row says otherwise.
      - serious
      - The wider units lower pair 1's VGS, and the wider quad its own.
        IIP3 is taken at the trimmed code, which is not clamped.
-     - Rows pair1_margin_trimmed (iip3 bench, met, lowest 0.119 V),
-       pair1_margin_code7 (iip3 bench, second two-tone at code 7, missed at
-       ss_cold, 0.085 V, and ss_hot, 0.024 V) and replica_margin (power
-       deck, met, lowest 0.079 V at ss_hot). At the crossing of ss with low
-       passives at 85 C pair 1 keeps 0.058 V at code 6. Both misses are on
-       the pending list.
+     - Rows pair1_margin_trimmed (iip3 bench, met, lowest 0.165 V),
+       pair1_margin_code7 (iip3 bench, second two-tone at code 7, met,
+       lowest 0.131 V at ss_hot) and replica_margin (power deck, met,
+       lowest 0.211 V at ss_hot). The crossings are in doc/crossings.rst.
    * - RV-5
      - The offset deck passes with test mode broken: a hold off the rails
        or a dead follower reads a smaller offset, and one polarity is
@@ -183,9 +184,9 @@ CI run), unless the row says otherwise.
      - moderate
      - The deck measures both polarities and reports the signed offset of
        the larger, and adds 1000 mV where the held gates are not within
-       50 mV of the rails or the IF common mode lies outside 0.25 V to VDD
-       less 0.5 V.
-     - if_offset, 20.5 mV at 3-sigma. The planted fault
+       50 mV of their levels (since RV-12 the hold level and VSS) or the IF
+       common mode lies outside 0.25 V to VDD less 0.5 V.
+     - if_offset, 22.4 mV at 3-sigma. The planted fault
        tests/faults/lift_gate.patch (lift switch driven from the other
        side's logic) is caught by if_offset in the CI run.
    * - RV-6
@@ -194,18 +195,111 @@ CI run), unless the row says otherwise.
        900 MHz gain more than the test-mode gain.
      - moderate
      - CFIX is taken again at tt and code 3 from the trim bench on the
-       extracted core (0.4355 dB, committed as 0.44 dB), and every trim row
-       is judged with the core extracted.
-     - trimmed_gain 6.98 to 7.19 dB, trimmed_gain_over_temperature 6.10 to
-       8.29 dB, prediction_error -0.063 to 0.040 dB (doc/trim.rst).
+       extracted core whenever the core changes (0.576 dB, committed as
+       0.58 dB), and every trim row is judged with the core extracted.
+     - trimmed_gain 7.01 to 7.15 dB, trimmed_gain_over_temperature 6.19 to 8.25 dB,
+       prediction_error -0.089 to +0.093 dB (doc/trim.rst).
    * - RV-7
      - The design has no feedback amplifier and no self-biased block, but no
        document said so.
      - moderate
      - The README says so with the reason. IREF comes from the pin, the
-       replica is a diode-connected mirror, and VCMLO is a resistive
-       divider. No fix added a loop, so no stability bench is owed.
+       replica is a diode-connected mirror, and the VCMLO generator is an
+       open stack on copies of that current. No fix added a loop, so no
+       stability bench is owed.
      - The README, section Stability and start-up.
+   * - RV-8
+     - Revision 3 alone leaves the linearity stack about 0.1 V short at
+       ss_hot and code 7: the isolated well gives only about 0.09 V, and
+       lowering the gate peak the 0.12 V that the headroom row needs lowers
+       V1 as much.
+     - serious
+     - The stack is written at the LO crossing (design notes). The quad
+       moves into two isolated p-wells and grows to 150 um, TAIL falls from
+       0.29 to 0.19 V with 16 um tail units and a stiffer SREP divider, and
+       VCMLO comes from its own generator (a diode replica of the quad on
+       VCMRF less a threshold plus the margin) with a ceiling at VDD less
+       the gate amplitude. The degeneration stays at 100 Ohm, because 62 Ohm
+       cost 2.3 dB of IIP3.
+     - lo_gate_headroom_linearity (lowest 0.033 V) and pair1_margin_code7
+       (lowest 0.131 V), both at ss_hot, met at every corner, and
+       ``make crossings`` (doc/crossings.rst). The power deck prints the
+       whole stack. The codes bench prints the wells' capacitance from the
+       extraction (85 fF on V1P and V1N together) and the conversion gain
+       that it costs at code 3 (0.057 dB at tt, at most 0.069 dB).
+   * - RV-9
+     - Resistively loaded LO buffers for the I/Q pair take 5.5 to 7.2 mW
+       against 6 mW for the divider.
+     - serious
+     - Planned for the I/Q pair: CMOS drivers reach each LO pin through a
+       series capacitor.
+     - Planned for the I/Q pair.
+   * - RV-10
+     - Divider start-up leaves the LO coupling capacitors up to 0.19 V off.
+     - serious
+     - Planned for the I/Q pair: operating point with the divider balanced
+       and a start pulse after t = 0.
+     - Planned for the I/Q pair.
+   * - RV-11
+     - A resistively loaded LO swing follows the resistor corner by +17 to
+       -16 %.
+     - serious
+     - Planned for the I/Q pair: the CMOS drivers' swing follows VDD.
+     - Planned for the I/Q pair.
+   * - RV-12
+     - A hold at the switching level trips the offset deck's hold check,
+       which wanted the held-high gate within 50 mV of VDD.
+     - moderate
+     - The hold lifts the high gate to VHOLD from the VCMLO generator, and
+       the deck compares it with VHOLD and the held-low gate with VSS,
+       within 50 mV each. The window is not widened. The planted hold fault
+       is rewritten for the new lift switches.
+     - if_offset (22.4 mV at 3-sigma, largest hold error 0.4 mV), and
+       tests/faults/lift_gate.patch caught by if_offset in the CI run.
+   * - RV-13
+     - ``make sim`` fails on a fresh clone, because the drawn core's layout
+       is not built.
+     - serious
+     - ``make sim`` depends on the layout and the model, and .ci/run runs it
+       first, before any other target.
+     - .ci/run on every clean clone.
+   * - R3-1
+     - The LO gates' DC level starts about 65 mV above VCMLO, because the
+       gate capacitance is nonlinear, and relaxes through the 1 MOhm bias
+       resistors in about 0.65 us. The benches measured before it settled,
+       so pair 1's margin at code 7 read 0.148 V at ss_hot where it settles
+       to about 0.09 V, under its row.
+     - serious
+     - The power deck, the iip3 bench, the codes bench's LO peak and the
+       lodrive bench hold the bias resistors at 20 kOhm for the first 80 ns
+       and then restore them, so the coupling capacitors start the
+       measurement with their settled charge. The margin resistors and the
+       hold resistor were set again from settled figures.
+     - pair1_margin_code7 and lo_gate_headroom_linearity, both settled. A
+       one-off probe at ss_hot read the same margin at 200 and 400 ns after
+       the restore (0.096 V before the resize), against 0.0975 V after
+       1.39 us from the reviewer's long run. The conversion bench and the
+       trim still measure at 22 to 44 ns, where the gain at tt and code 3 is
+       0.04 dB above its settled value.
+   * - R3-2
+     - The hold source and its return sink were not matched: at ss_cold,
+       linearity, code 0 the source gave 27.7 uA and the sink took 33.7 uA,
+       because they sit at different VDS with L = 0.5 um, and the 6 uA came
+       out of the quad replica, lowering VCMLO by about 50 mV.
+     - moderate
+     - The hold pair is 1 um long, and the sink is 8 % narrower for its
+       higher VDS. The source and sink now agree within 7 % at code 2 at
+       the five corners and at ss with low passives and 85 C (probe runs).
+     - pair1_margin_trimmed and pair1_margin_code7 at every corner.
+   * - R3-3
+     - The tail's base leg left saturation at ss_hot and code 0 (VDS 11 to
+       20 mV under VDSAT), so the replica ran 1.19 to 1.25 times ITAIL/16.
+     - minor
+     - Tail units of 16 um (VDSAT near 0.12 V at ss_hot), and an SREP
+       divider of about 280 Ohm and 3 kOhm, which moves 16 mV over the codes.
+       The base leg keeps 0.038 V over VDSAT at ss_hot and code 0 and
+       0.054 V at code 7 (probe runs).
+     - trim_span and trim_step at every corner and crossing.
 
 Gain exponent
 -------------
@@ -219,9 +313,9 @@ hold together for an exponent between 0.65 and 0.9. The first whole mixer
 ======== ================== ============
 Corner   First whole mixer  CI run now
 ======== ================== ============
-tt       0.54               0.72
-ss_cold  0.47               0.67
-ss_hot   0.32               0.70
+tt       0.54               0.73
+ss_cold  0.47               0.69
+ss_hot   0.32               0.73
 ff_cold  0.58               0.73
 ff_hot   0.53               0.78
 ======== ================== ============
