@@ -160,7 +160,8 @@ CI run), unless the row says otherwise.
      - LO coupling capacitor cut from 1.15 to 0.25 pF, which divides the LO
        to about 0.26 V on each gate, quad widened to 100 um, gain tap
        lowered to 0.30 and linearity tap to 0.38 of the way from VCMRF to
-       VDD.
+       VDD. Since RV-8 the quad is 150 um with a 0.35 pF capacitor, and the
+       taps have given way to the VCMLO generator.
      - Rows lo_gate_headroom_gain (codes bench, code 7, met, lowest
        0.202 V at ss_hot) and lo_gate_headroom_linearity (power deck,
        code 7, met, lowest 0.033 V at ss_hot). The linearity case was closed
