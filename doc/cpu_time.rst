@@ -12,21 +12,32 @@ once for each corner.
 =========== ========= ===================================================
 Bench       CPU (s)   Work
 =========== ========= ===================================================
-iip3        84.1      trim search, two-tone transients of 220 ns at 20 ps,
-                      at the trimmed code and at code 7
+iip3        124.0     trim search, two-tone transients of 300 ns at 20 ps
+                      (80 ns of gate bias settling first), at the trimmed
+                      code and at code 7
 trim        95.1      trim search, four conversion transients
 noise       7.5       trim search, one .noise point
-codes       9.4       test-mode .ac at eight codes, operating points, a
-                      4.7 ns LO transient
+codes       103.7     test-mode .ac at eight codes, operating points, an
+                      84.7 ns LO transient with the gate bias settled,
+                      two conversion transients for the wells' cost
 conversion  27.1      one conversion transient, operating point
 offset      41.9      30 mismatch samples, two operating points each
-power       27.1      one conversion transient, operating point
+power       71.0      one 124.5 ns transient with the gate bias settled,
+                      operating point
 model       106.9     block runs at 16 codes, the whole mixer's pin runs,
                       trim search and one conversion transient, then the
                       model's trim and 17 transients
 logic       1.3       Icarus compile and run of the sequencer testbench
 flow        75.8      the stock OpenROAD flow on the sequencer, two cores
 =========== ========= ===================================================
+
+The iip3, codes and power benches were timed again after the quad moved
+into its wells and the headroom figures were taken with the gate bias
+settled, four at a time with the lodrive bench, with ``/usr/bin/time``
+around ``signoff sim`` at tt. The lodrive bench (``make lo-drive`` only)
+took 513.6 s, seven drive levels of one conversion transient and one
+settled LO transient each. The trim, noise, conversion and offset benches
+were not timed again after the change.
 
 The model, logic and flow benches were timed later, with
 ``/usr/bin/time`` around ``signoff sim`` at tt, while other runs shared the
