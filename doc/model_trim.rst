@@ -8,19 +8,19 @@ and schematic leaves. Each draw is the samples' mean plus a normal
 combination of their deviations (seed 20261225), so parameters that
 share devices move together as they did in the samples. Each draw
 measures the eight codes in test mode, picks the code whose prediction
-is nearest 7.0 dB with CFIX at 0.44 dB, and takes the model's conversion
+is nearest 7.0 dB with CFIX at 0.58 dB, and takes the model's conversion
 gain at that code.
 
-The mean card trims to code 3 with 7.207 dB of conversion gain and a
-prediction error of -0.282 dB.
+The mean card trims to code 3 with 7.415 dB of conversion gain and a
+prediction error of -0.435 dB.
 
 ======================================== ====== ===== ====== =======
 Figure                                   Mean   Sigma Lowest Highest
 ======================================== ====== ===== ====== =======
-Trimmed gain (dB)                        7.240  0.145 6.967  7.597
-Prediction error (dB)                    -0.282 0.002 -0.287 -0.273
-Test-mode gain at code 3 (dB)            11.279 0.154 10.733 11.734
-Model bench error_db of the samples (dB) 0.266  0.064 0.106  0.402
+Trimmed gain (dB)                        7.427  0.129 7.122  7.737
+Prediction error (dB)                    -0.434 0.001 -0.437 -0.432
+Test-mode gain at code 3 (dB)            11.478 0.136 11.018 11.826
+Model bench error_db of the samples (dB) 0.430  0.049 0.346  0.527
 ======================================== ====== ===== ====== =======
 
 The last row is the model bench's own error_db, model less extracted
@@ -30,7 +30,7 @@ transistors at the trimmed code, on each of the 30 samples.
 Trimmed code Draws
 ============ =====
 2            3
-3            928
-4            68
+3            968
+4            28
 ============ =====
 
