@@ -47,9 +47,17 @@ at tt only in ``signoff run``, because its row is typical alone.
 The sweep bench (``make sweep`` only) was not timed again after the core
 was drawn. On the schematic core it took 110 s at tt.
 
-The whole CI, ``.ci/run`` in a fresh clone with an empty HOME (the tcltest
-cases, ``make layout`` and ``make model``, then ``signoff run`` on
-signoff/sukhet_core.toml and on signoff/sukhet.toml, the four planted
-faults of the mixer included), took 6 min 41 s of wall time and 36.0 min
-of CPU time on the last run, with the machine otherwise idle. Before the
-model, logic and flow benches were added it took 4 min 7 s and 22.6 min.
+The whole CI, ``.ci/run`` in a fresh clone with an empty HOME (``make sim``
+on the bare clone, the tcltest cases, ``make layout`` and ``make model``,
+then ``signoff run`` on signoff/sukhet_core.toml and on
+signoff/sukhet.toml, the four planted faults of the mixer included), took
+13 min 15 s of wall time and 59.7 min of CPU time on the last run, with a
+single-thread model record sharing the machine for its first two
+minutes. Its values.csv is identical to that of the whole run made in the
+working tree before it. Before the quad moved into its wells it took
+6 min 41 s and 36.0 min, and the difference is mostly the settled gate
+bias: the longer two-tone transients of the iip3 bench, the codes bench's
+settled LO transient and its two conversion transients for the wells'
+cost, and the power deck's longer transient, each paid again by the
+planted faults, which rerun their rows at every corner. Before the model,
+logic and flow benches were added it took 4 min 7 s and 22.6 min.
