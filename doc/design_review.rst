@@ -5,9 +5,10 @@ The plan was reviewed before design work by working concrete cases through
 it at the worst corners, the first whole mixer was reviewed again from its
 netlists, benches and sign-off run, and so was the drawn core with its model
 and sequencer. The circuit of the plan's Revision 3 (the isolated quad
-wells and the VCMLO generator) was then given to one more reviewer who had
-no part in it, with the specification and the revised plan. Each finding
-below changed the plan, the circuit or a bench. The table gives the failing case, its severity, the fix (or
+wells and the VCMLO generator) was then reviewed afresh from the
+specification, the revised plan and the circuit alone, by working cases
+at the worst corners in simulation. Each finding below changed the plan,
+the circuit or a bench. The table gives the failing case, its severity, the fix (or
 the reason for none) and the test or run that covers it, with the state of
 the design today. Figures are from ``signoff run signoff/sukhet.toml`` with
 the core extracted from its layout and the other leaves as schematics (the
@@ -279,7 +280,7 @@ CI run), unless the row says otherwise.
      - pair1_margin_code7 and lo_gate_headroom_linearity, both settled. A
        one-off probe at ss_hot read the same margin at 200 and 400 ns after
        the restore (0.096 V before the resize), against 0.0975 V after
-       1.39 us from the reviewer's long run. The conversion bench and the
+       1.39 us in the review's long run. The conversion bench and the
        trim still measure at 22 to 44 ns, where the gain at tt and code 3 is
        0.04 dB above its settled value.
    * - R3-2
