@@ -36,6 +36,8 @@ foreach side {p n} {
 
 # Two-tone transient at the pins as they stand: IIP3, pair 1's saturation
 # margin at the RF peak (VD - VG + VTH at its lowest) and the LO gate peak.
+# The margin's lowest is taken over the whole run, the settling included,
+# where the gates sit higher, so it can only read low.
 proc twotone {session corner name} {
     global bias_settle settle length step tone_emf pair1
     sukhet::spice::command $session "op"
