@@ -306,6 +306,13 @@ Gate bias not settled in the benches
    and code 3 reads 0.04 dB above its settled value (a 1.45 us run of the
    review).
 
+Tail at the edge of saturation
+   With 8 um tail units and the SREP divider sized for code 7, the base leg
+   at ss_hot and code 0 sat 11 to 20 mV under its VDSAT, and the replica
+   ran up to 1.25 times ITAIL/16. The units are now 16 um and the divider
+   stiffer (about 280 Ohm and 3 kOhm), which leaves the base leg 0.038 V
+   over VDSAT there at the same TAIL at code 7.
+
 Hold source and sink apart
    With 0.5 um devices the hold source gave 27.7 uA and its sink took
    33.7 uA at ss_cold, linearity, code 0, because they sit at different
