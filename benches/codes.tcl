@@ -83,17 +83,13 @@ dict for {name value} $well_caps {
 }
 set without_wells [conversion_db $session $corner no_wells]
 sukhet::spice::close_session $session
-set peak {}
-foreach node {v(xdut.logp) v(xdut.logn)} {
-    lappend peak [sukhet::measure::peak_after [dict get $table time] [dict get $table $node] 80.02e-9]
-}
 
 foreach name {span_db max_step_db min_step_db} {
     puts [format "%s = %.4f" $name [dict get $steps $name]]
 }
 puts [format "sink_margin_v = %.4f" [tcl::mathfunc::min {*}$margins]]
 puts [format "gain_exponent = %.4f" $exponent]
-puts [format "lo_headroom_v = %.4f" [expr {$vdd - [tcl::mathfunc::max {*}$peak]}]]
+puts [format "lo_headroom_v = %.4f" [expr {$vdd - [gate_peak $table 80.02e-9]}]]
 puts [format "supply_c7_ma = %.4f" [expr {-1000 * $supply}]]
 puts [format "well_caps = %d" [dict size $well_caps]]
 puts [format "well_cap_ff = %.2f" [expr {1e15 * $well_cap}]]

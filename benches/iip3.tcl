@@ -54,7 +54,6 @@ proc twotone {session corner name} {
         v(ifp) v(ifn) v(xdut.xcore.v1p) v(xdut.g1p) v(xdut.xcore.v1n) v(xdut.g1n)
         v(xdut.logp) v(xdut.logn)
     } $bias_settle]
-    set time [dict get $table time]
     set result [two_tone_iip3 $table $settle $stop $tone_emf]
 
     set lowest {}
@@ -65,11 +64,7 @@ proc twotone {session corner name} {
     }
     dict set result pair_margin [expr {[tcl::mathfunc::min {*}$lowest] + [tcl::mathfunc::min {*}$thresholds]}]
 
-    set peaks {}
-    foreach node {v(xdut.logp) v(xdut.logn)} {
-        lappend peaks [sukhet::measure::peak_after $time [dict get $table $node] $settle]
-    }
-    dict set result lo_peak [tcl::mathfunc::max {*}$peaks]
+    dict set result lo_peak [gate_peak $table $settle]
     return $result
 }
 

@@ -16,13 +16,8 @@ foreach offset $offsets {
     set gain [conversion_db $session $corner drive]
     set table [transient $session $corner peak 5p 84.7e-9 {v(xdut.logp) v(xdut.logn)} 80e-9]
     sukhet::spice::close_session $session
-    set peaks {}
-    foreach node {v(xdut.logp) v(xdut.logn)} {
-        lappend peaks [sukhet::measure::peak_after [dict get $table time] [dict get $table $node] 80.02e-9]
-    }
-    set label [string map {- m . p} [expr {$offset < 0 ? $offset : "+$offset"}]]
-    set label [string map {+ p} $label]
+    set label [string map {- m . p} $offset]
     puts [format "drive_%s_v = %.4f" $label $amplitude]
     puts [format "gain_%s_db = %.4f" $label $gain]
-    puts [format "lo_headroom_%s_v = %.4f" $label [expr {[dict get $corner vdd] - [tcl::mathfunc::max {*}$peaks]}]]
+    puts [format "lo_headroom_%s_v = %.4f" $label [expr {[dict get $corner vdd] - [gate_peak $table 80.02e-9]}]]
 }

@@ -232,6 +232,22 @@ test devices_between-1.7 {ends not a pair} -body {
         sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP}
 } -returnCodes error -match glob -result {*two nets*}
 
+# GATE PEAK
+
+test gate_peak-1.1 {the higher gate after the start, in either order} -body {
+    set table {time {0 1 2 3} v(xdut.logp) {9 1 2 1} v(xdut.logn) {0 1 1 3}}
+    sukhet::bench::gate_peak $table 1
+} -result 3.0
+
+test gate_peak-1.2 {a peak before the start is left out} -body {
+    set table {time {0 1 2 3} v(xdut.logp) {9 1 2 1} v(xdut.logn) {0 4 1 1}}
+    sukhet::bench::gate_peak $table 2
+} -result 2.0
+
+test gate_peak-1.3 {a table without a gate} -body {
+    sukhet::bench::gate_peak {time {0 1} v(xdut.logp) {1 2}} 0
+} -returnCodes error -match glob -result {*v(xdut.logn)*}
+
 # CAPACITORS BY CONNECTION
 
 test capacitors_between-1.1 {nets in either order, other nets and cells left out} -body {

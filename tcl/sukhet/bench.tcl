@@ -7,7 +7,7 @@ package require sukhet::measure
 
 namespace eval ::sukhet::bench {
     namespace export corner open_bench set_pins set_code set_temperature \
-        transient conversion_db two_tone_iip3 devices_between \
+        transient conversion_db two_tone_iip3 gate_peak devices_between \
         capacitors_between
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
@@ -159,6 +159,16 @@ proc ::sukhet::bench::conversion_db {session corner name} {
     variable step
     set table [transient $session $corner $name $step $stop {v(ifp) v(ifn) v(rfp) v(rfn)}]
     return [sukhet::measure::conversion_gain $table {*}$window]
+}
+
+# Highest level of either quad gate at or after tstart, from a table
+# holding time, v(xdut.logp) and v(xdut.logn)
+proc ::sukhet::bench::gate_peak {table tstart} {
+    set peaks {}
+    foreach node {v(xdut.logp) v(xdut.logn)} {
+        lappend peaks [sukhet::measure::peak_after [dict get $table time] [dict get $table $node] $tstart]
+    }
+    return [tcl::mathfunc::max {*}$peaks]
 }
 
 # IIP3 from a two-tone table holding time, v(ifp) and v(ifn), for tones of
