@@ -163,7 +163,7 @@ CI run), unless the row says otherwise.
        lowered to 0.30 and linearity tap to 0.38 of the way from VCMRF to
        VDD. Since RV-8 the quad is 150 um with a 0.35 pF capacitor, and the
        taps have given way to the VCMLO generator.
-     - Rows lo_gate_headroom_gain (codes bench, code 7, met, lowest
+     - Rows lo_gate_headroom_gain (gatepeak bench, code 7, met, lowest
        0.202 V at ss_hot) and lo_gate_headroom_linearity (power deck,
        code 7, met, lowest 0.033 V at ss_hot). The linearity case was closed
        by Revision 3 (RV-8) after three recorded attempts.
@@ -226,7 +226,7 @@ CI run), unless the row says otherwise.
      - lo_gate_headroom_linearity (lowest 0.033 V) and pair1_margin_code7
        (lowest 0.131 V), both at ss_hot, met at every corner, and
        ``make crossings`` (doc/crossings.rst). The power deck prints the
-       whole stack. The codes bench prints the wells' capacitance from the
+       whole stack. The gatepeak bench prints the wells' capacitance from the
        extraction (85 fF on V1P and V1N together) and the conversion gain
        that it costs at code 3 (0.057 dB at tt, at most 0.069 dB).
    * - RV-9
@@ -272,8 +272,8 @@ CI run), unless the row says otherwise.
        so pair 1's margin at code 7 read 0.148 V at ss_hot where it settles
        to about 0.09 V, under its row.
      - serious
-     - The power deck, the iip3 bench, the codes bench's LO peak and the
-       lodrive bench hold the bias resistors at 20 kOhm for the first 80 ns
+     - The power deck, the iip3 bench, the gatepeak bench's LO peak and
+       the lodrive bench hold the bias resistors at 20 kOhm for the first 80 ns
        and then restore them, so the coupling capacitors start the
        measurement with their settled charge. The margin resistors and the
        hold resistor were set again from settled figures.

@@ -68,6 +68,10 @@ variable benches {
             itail_c0_ma itail_c1_ma itail_c2_ma itail_c3_ma
             itail_c4_ma itail_c5_ma itail_c6_ma itail_c7_ma}
     }
+    gatepeak {
+        blocks {}
+        figures {lo_headroom_v supply_c7_ma}
+    }
     trim {
         blocks {}
         figures {code gain_27c_db gain_db prediction_error_db untrimmed_gain_db
@@ -209,8 +213,8 @@ proc write_page {configPath folder command output} {
         "resistors and capacitors, ff with low) and the supply with the process." \
         "The crossings below are the pairings that the specification's ranges of" \
         "1.62 to 1.98 V and -40 to 85 C allow and that the locked corners lack." \
-        "We run each block's shortest bench and the codes, trim, iip3 and power" \
-        "benches at every crossing, and at tt for comparison." ""
+        "We run each block's shortest bench and the codes, gatepeak, trim, iip3" \
+        "and power benches at every crossing, and at tt for comparison." ""
 
     set cornerRows {}
     foreach name $corners {
@@ -245,7 +249,8 @@ proc write_page {configPath folder command output} {
         "The rfin, core and load blocks have no bench of their own, so the" \
         "conversion deck stands for them. The block decks run under signoff" \
         "with the kit's models and the cells' schematics in place of their own" \
-        "includes. The codes, trim, iip3 and power benches run the whole mixer." ""
+        "includes. The codes, gatepeak, trim, iip3 and power benches run the" \
+        "whole mixer." ""
 
     lappend lines "Rows" "----" ""
     lappend lines [sukhet::pages::paragraph "Each cell holds the verdict and\

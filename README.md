@@ -46,7 +46,7 @@ for such runs, because six leaves are not drawn.
 | Test-mode IF offset, 3-sigma of 30 samples | at most 40 mV | 22.4 mV | tt | CI run, offset | extracted core | met |
 | Supply power, linearity setting, code 7 | at most 24 mW | 8.85 mW | tt | CI run, power | extracted core | met |
 | Gain over linearity setting (stretch) | at least 10 dB | 11.29 dB | tt | CI run, trim | extracted core | met |
-| LO gate peak below VDD, gain setting, code 7 (own row) | at least 0 V | 0.202 V | ss_hot | CI run, codes | extracted core | met |
+| LO gate peak below VDD, gain setting, code 7 (own row) | at least 0 V | 0.202 V | ss_hot | CI run, gatepeak | extracted core | met |
 | LO gate peak below VDD, linearity setting, code 7 (own row) | at least 0 V | 0.033 V | ss_hot | CI run, power | extracted core | met |
 | Held quad margin in test mode, code 7 (own row) | at least 0.1 V | 0.217 V | ss_hot | CI run, codes | extracted core | met |
 | Pair 1 margin at the RF peak, trimmed code (own row) | at least 0.1 V | 0.165 V | ss_hot | CI run, iip3 | extracted core | met |
@@ -66,7 +66,7 @@ bias has settled (the benches hold the gate bias resistors at 20 kOhm for
 the first 80 ns). The two linearity-setting rows at code 7 were closed by
 Revision 3 of the plan: the quad moved into isolated p-wells and VCMLO got
 a generator of its own (design notes, section "Linearity setting at code
-7"). The codes bench prints the wells' capacitance on V1 from the
+7"). The gatepeak bench prints the wells' capacitance on V1 from the
 extraction, 85 fF on V1P and V1N together, and the conversion gain that it
 costs at code 3, 0.057 dB at tt. At the corner crossings (`make crossings`,
 doc/crossings.rst) every row is met, and only the printed untrimmed gain
@@ -165,7 +165,7 @@ make test    # tcltest cases of the measurement package
 | `make sweep` | conversion gain at all eight codes in both settings, and the test-mode gain, at every corner, into doc/code_sweep.rst and doc/data/sweep.csv |
 | `make iip3-step` | the two-tone bench at four time steps at tt, into doc/iip3_step.rst |
 | `make blocks` | the block benches in benches/blocks at tt, by hand |
-| `make crossings` | each block's shortest bench and the codes, trim, iip3 and power benches at the corner crossings, into doc/crossings.rst |
+| `make crossings` | each block's shortest bench and the codes, gatepeak, trim, iip3 and power benches at the corner crossings, into doc/crossings.rst |
 | `make lo-drive` | conversion gain and LO gate headroom against LO drive, 9 dB below to 3 dB above 0.4 V per side, at every corner, into doc/lo_drive.rst and doc/data/lo_drive.csv |
 | `make mismatch` | the trim bench at tt with 30 fixed-seed mismatch samples, into doc/mismatch.rst |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model |
