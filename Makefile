@@ -6,7 +6,7 @@ RUNS := build/signoff
 STEPS := 40e-12 20e-12 10e-12 5e-12
 
 .PHONY: sim test signoff sweep iip3-step blocks crossings mismatch ci clean layout layout-png \
-	model model-tables model-records model-trim datasheet code-step lo-drive
+	model model-tables model-records model-trim datasheet code-step lo-drive iq-step
 
 # Conversion gain at the design centre, typical corner. The bench
 # simulates the drawn core, so the layout and the model are built first.
@@ -91,6 +91,23 @@ mismatch:
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(SAMPLES) -j 2 \
 		--out $(MISMATCH)/trim > $(MISMATCH)/trim.out 2>&1; echo $$? > $(MISMATCH)/trim.rc
 	tclsh scripts/mismatch.tcl $(CONFIG) $(MISMATCH)/trim $(SAMPLES) "make mismatch" doc/mismatch.rst
+
+# The I/Q pair's time step: the iq_mismatch bench on two fixed-seed samples
+# at tt at each step, the three steps at once. signoff exits 1 on a missed
+# row too, so the page reads the logs and fails where one is missing.
+IQ_CONFIG := signoff/sukhet_iq.toml
+IQ_STEPS_PS := 20 10 5
+IQ_STEP := build/iq_step
+iq-step: layout
+	rm -rf $(IQ_STEP) && mkdir -p $(IQ_STEP)
+	for step in $(IQ_STEPS_PS); do \
+		( SUKHET_IQ_STEP=$${step}e-12 $(SIGNOFF) sim $(IQ_CONFIG) iq_mismatch --corner tt --samples 2 -j 2 \
+			--out $(IQ_STEP)/$$step > $(IQ_STEP)/$$step.out 2>&1; echo $$? > $(IQ_STEP)/$$step.rc ) & \
+	done; wait
+	tclsh scripts/record.tcl iq-step "make iq-step" $(foreach step,$(IQ_STEPS_PS),$(step) \
+		"$(IQ_STEP)/$(step)/spec/iq_mismatch/tt_sample_1/command.log $(IQ_STEP)/$(step)/spec/iq_mismatch/tt_sample_2/command.log") \
+		> doc/iq_step.rst.new
+	mv doc/iq_step.rst.new doc/iq_step.rst
 
 # Long records on the model at every corner, with the transistors' IIP3 of
 # the last whole run (make signoff) beside them

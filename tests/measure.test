@@ -622,4 +622,99 @@ test average_after-1.6 {time running backwards} -body {
     sukhet::measure::average_after {0 2 1} {1 1 1} 0
 } -returnCodes error -match glob -result {*time falls*}
 
+# QUADRATURE
+
+test image_ratio-1.1 {balanced pair rejects the image whole} -body {
+    image_ratio 1.0 0.0
+} -result 0.0
+
+test image_ratio-1.2 {0.1 dB and 0.9 degree give 40.2 dB} -body {
+    expr {-10.0 * log10([image_ratio [expr {10 ** (0.1 / 20.0)}] 0.9])}
+} -match within -result {40.2308 1e-4}
+
+test image_ratio-1.3 {0.1 dB and 1 degree give 39.6 dB} -body {
+    expr {-10.0 * log10([image_ratio [expr {10 ** (0.1 / 20.0)}] 1.0])}
+} -match within -result {39.6140 1e-4}
+
+test image_ratio-1.4 {a factor of two in amplitude alone} -body {
+    image_ratio 2.0 0.0
+} -match within -result {0.111111 1e-6}
+
+test image_ratio-1.5 {phase error sign does not matter} -body {
+    expr {[image_ratio 1.0 3.0] - [image_ratio 1.0 -3.0]}
+} -result 0.0
+
+test image_ratio-1.6 {gain ratio not positive} -body {
+    image_ratio 0 1.0
+} -returnCodes error -match glob -result {image_ratio: gain ratio must be positive*}
+
+test iq_balance-1.1 {Q lagging by 90 degrees and 0.1 dB low} -body {
+    set q [list 0.0 [expr {-(10 ** (-0.1 / 20.0))}]]
+    set result [iq_balance {1.0 0.0} $q]
+    lmap key {gain_imbalance_db phase_difference_deg phase_error_deg image_rejection_db} {
+        dict get $result $key
+    }
+} -match within -result {{0.1 90.0 0.0 44.7970} 1e-4}
+
+test iq_balance-1.2 {the same pair in the other order} -body {
+    set q [list 0.0 [expr {-(10 ** (-0.1 / 20.0))}]]
+    set result [iq_balance $q {1.0 0.0}]
+    lmap key {gain_imbalance_db phase_difference_deg phase_error_deg} {dict get $result $key}
+} -match within -result {{-0.1 -90.0 0.0} 1e-9}
+
+test iq_balance-1.3 {91 degrees apart, across the branch cut} -body {
+    set angle [expr {-179.5 * acos(-1.0) / 180.0}]
+    set i [list [expr {cos($angle)}] [expr {sin($angle)}]]
+    set angle [expr {(-179.5 - 91.0) * acos(-1.0) / 180.0}]
+    set q [list [expr {cos($angle)}] [expr {sin($angle)}]]
+    set result [iq_balance $i $q]
+    lmap key {phase_difference_deg phase_error_deg image_ratio} {dict get $result $key}
+} -match within -result [list [list 91.0 1.0 [image_ratio 1.0 1.0]] 1e-9]
+
+test iq_balance-1.4 {89 degrees reads a negative departure} -body {
+    set angle [expr {89.0 * acos(-1.0) / 180.0}]
+    dict get [iq_balance [list [expr {cos($angle)}] [expr {sin($angle)}]] {1.0 0.0}] phase_error_deg
+} -match within -result {-1.0 1e-9}
+
+test iq_balance-1.5 {a zero tone} -body {
+    iq_balance {0.0 0.0} {1.0 0.0}
+} -returnCodes error -match glob -result {iq_balance: zero tone*}
+
+test iq_balance-1.6 {a garbled tone} -body {
+    iq_balance {1.0 abc} {1.0 0.0}
+} -returnCodes error -match glob -result {iq_balance: I tone imaginary part is not a finite number*}
+
+test rising_edges-1.1 {a sine of 855 MHz over ten of its periods} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 10e-12}]
+        lappend times $t
+        lappend values [expr {sin(2.0 * acos(-1.0) * 855e6 * $t - 0.3)}]
+    }
+    set edges [rising_edges $times $values 1e-9 [expr {1e-9 + 10.0 / 855e6}]]
+    list [llength $edges] [expr {([lindex $edges end] - [lindex $edges 0]) / 9.0 * 855e6}]
+} -match within -result {{10 1.0} 1e-4}
+
+test rising_edges-1.2 {falling crossings are not counted} -body {
+    rising_edges {0 1 2 3 4 5} {-1 1 -1 1 -1 1} 0 5
+} -result {0.5 2.5 4.5}
+
+test rising_edges-1.3 {edges outside the window are left out} -body {
+    rising_edges {0 1 2 3 4 5} {-1 1 -1 1 -1 1} 1 4
+} -result {2.5}
+
+test rising_edges-1.4 {time running backwards} -body {
+    rising_edges {0 2 1 3} {-1 1 -1 1} 0 3
+} -returnCodes error -match glob -result {rising_edges: time falls*}
+
+test rising_edges-1.5 {a garbled value} -body {
+    rising_edges {0 1 2} {-1 x 1} 0 2
+} -returnCodes error -match glob -result {rising_edges: values element 1 is not a finite number*}
+
+test rising_edges-1.6 {window outside the data} -body {
+    rising_edges {0 1 2} {-1 1 -1} 0 3
+} -returnCodes error -match glob -result {rising_edges: window*outside the data}
+
+
 cleanupTests

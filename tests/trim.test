@@ -195,6 +195,89 @@ test search-1.4 {pins left in normal mode at the chosen code} -constraints ngspi
 
 restoreEnv
 file delete -force $scratch
+test search-2.1 {one code for two paths, nearest the target on their mean} -constraints ngspice -body {
+    withSession trim_pair_standin.sp {
+        set trim [sukhet::trim::search $session 1.8 {{ifp ifn} {ifqp ifqn}}]
+        list [dict get $trim code] [lindex [dict get $trim mean_prediction_db] 4]
+    }
+} -match within -result [list [list 4 [expr {8.74 + 3.2 - 0.3 - 3.92 - $::sukhet::trim::cfix_db}]] 1e-4]
+
+test search-2.2 {each path's test-mode gain, in path order} -constraints ngspice -body {
+    withSession trim_pair_standin.sp {
+        lindex [dict get [sukhet::trim::search $session 1.8 {{ifqp ifqn} {ifp ifn}}] testmode_db] 2
+    }
+} -match within -result {{9.74 10.34} 1e-4}
+
+test search-2.3 {the I path alone picks its own code} -constraints ngspice -body {
+    withSession trim_pair_standin.sp {
+        dict get [sukhet::trim::search $session 1.8 {{ifp ifn}}] code
+    }
+} -result 3
+
+test search-2.4 {a path with no such output node} -constraints ngspice -body {
+    withSession trim_pair_standin.sp {
+        sukhet::trim::search $session 1.8 {{ifp ifn} {ifzp ifzn}}
+    }
+} -returnCodes error -match glob -result {*ifzp*}
+
+# ALTER WITH READ-BACK
+
+test alter_checked-1.1 {value taken and read back} -constraints ngspice -body {
+    withSession divider.sp {
+        sukhet::bench::alter_checked $session r1 resistance 3000
+        sukhet::spice::command $session op
+        sukhet::spice::value $session v(half)
+    }
+} -match within -result {0.25 1e-9}
+
+test alter_checked-1.2 {a device that is not in the circuit fails} -constraints ngspice -body {
+    withSession divider.sp {
+        sukhet::bench::alter_checked $session r.xdut.xloin.xrbp.rbody resistance 20e3
+    }
+} -returnCodes error -match glob -result {alter_checked: r.xdut.xloin.xrbp.rbody has no resistance*}
+
+test alter_checked-1.3 {a value that does not take fails} -constraints ngspice -body {
+    withSession divider.sp {
+        sukhet::bench::alter_checked $session r1 resistance 0
+    }
+} -returnCodes error -match glob -result {alter_checked: r1 resistance reads 1e-12 after an alter to 0}
+
+test alter_checked-1.4 {not a number} -body {
+    sukhet::bench::alter_checked nosession r1 resistance 20k
+} -returnCodes error -result {alter_checked: 20k is not a number}
+
+# RESISTORS AND SUBCIRCUITS BY CONNECTION
+
+test resistors_between-1.1 {ends in either order, a continuation, other nets and models left out} -body {
+    sukhet::bench::resistors_between [file join $cases pair_cells.spice] \
+        sukhet_loin sky130_fd_pr__res_high_po logp VCMLO
+} -result {xrbp}
+
+test resistors_between-1.2 {the other gate} -body {
+    sukhet::bench::resistors_between [file join $cases pair_cells.spice] \
+        sukhet_loin sky130_fd_pr__res_high_po LOGN VCMLO
+} -result {xrbn}
+
+test resistors_between-1.3 {no resistor between the nets} -body {
+    sukhet::bench::resistors_between [file join $cases pair_cells.spice] \
+        sukhet_loin sky130_fd_pr__res_high_po LOP LOGP
+} -returnCodes error -match glob -result {*no sky130_fd_pr__res_high_po in sukhet_loin between LOP and LOGP*}
+
+test resistors_between-1.4 {the pin resistor of a driver} -body {
+    sukhet::bench::resistors_between [file join $cases pair_cells.spice] \
+        sukhet_lodrive sky130_fd_pr__res_high_po VSS PIN
+} -result {xrpin}
+
+test subcircuit_instances-1.1 {drivers, with and without parameters} -body {
+    sukhet::bench::subcircuit_instances [file join $cases pair_cells.spice] \
+        sukhet_lodiv sukhet_lodrive
+} -result {xdip xdin xdqp}
+
+test subcircuit_instances-1.2 {no such instance} -body {
+    sukhet::bench::subcircuit_instances [file join $cases pair_cells.spice] \
+        sukhet_loin sukhet_lodrive
+} -returnCodes error -match glob -result {*no sukhet_lodrive in sukhet_loin*}
+
 # DEVICES BY CONNECTION
 
 test devices_between-1.1 {fingers in both orders and across a continuation} -body {

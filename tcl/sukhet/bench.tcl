@@ -6,15 +6,21 @@ package require sukhet::measure
 # that signoff hands over in the environment.
 
 namespace eval ::sukhet::bench {
-    namespace export corner open_bench set_pins set_code set_temperature \
+    namespace export corner open_bench open_pair set_pins set_code set_temperature \
         transient conversion_db two_tone_iip3 gate_peak devices_between \
-        capacitors_between
+        capacitors_between resistors_between subcircuit_instances alter_checked
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # gain setting, code 3, quad switching
     variable defaults {
         en0 1 en1 1 en2 1 sel 0 code0 1 code1 1 code2 0 test 0 pol 0
         rf_amp 28.284m rf2_amp 0 rf_ac 1 lo_amp 0.4
+    }
+    # the I/Q pair: the same, with LO2 at 1.71 GHz and the divider started by
+    # a pulse into the master latch
+    variable pair_defaults {
+        en0 1 en1 1 en2 1 sel 0 code0 1 code1 1 code2 0 test 0 pol 0
+        rf_amp 28.284m rf2_amp 0 rf_ac 1 lo2_amp 0.3 lo2_freq 1.71e9 kick 100u
     }
     variable sources {
         en0 VEN0 en1 VEN1 en2 VEN2 sel VSEL code0 VCODE0 code1 VCODE1
@@ -61,29 +67,47 @@ proc ::sukhet::bench::corner {} {
 proc ::sukhet::bench::open_bench {corner title {params {}} {top {}}} {
     variable root
     variable defaults
-    set values [dict merge $defaults $params]
-    set deck [file join [dict get $corner dir] [expr {[llength $top] ? "model.sp" : "bench.sp"}]]
+    if {[llength $top]} {
+        set deck [WriteDeck $corner model.sp $title [dict merge $defaults $params] \
+            [concat $top [list [file join $root benches fixture.spice]]] 0]
+    } else {
+        set deck [WriteDeck $corner bench.sp $title [dict merge $defaults $params] \
+            [list [file join $root cells sukhet.spice] [file join $root benches fixture.spice]]]
+    }
+    return [sukhet::spice::open_session $deck]
+}
+
+# The I/Q pair in its fixture
+proc ::sukhet::bench::open_pair {corner title {params {}}} {
+    variable root
+    variable pair_defaults
+    set deck [WriteDeck $corner pair.sp $title [dict merge $pair_defaults $params] [list \
+        [file join $root cells sukhet.spice] [file join $root cells sukhet_iq.spice] \
+        [file join $root benches iq_fixture.spice]]]
+    return [sukhet::spice::open_session $deck]
+}
+
+# A deck in the run folder: the kit's header and the corner's netlist
+# (unless KIT is 0, where the corner's supply and temperature are set
+# instead), the parameters, then the files of INCLUDES
+proc ::sukhet::bench::WriteDeck {corner name title values includes {kit 1}} {
+    set deck [file join [dict get $corner dir] $name]
     set out [open $deck w]
     puts $out "* $title"
-    if {[llength $top]} {
-        puts $out ".param vdd=[dict get $corner vdd]"
-        puts $out ".temp [dict get $corner temp]"
-    } else {
+    if {$kit} {
         puts $out ".include [dict get $corner header]"
         puts $out ".include [dict get $corner netlist]"
+    } else {
+        puts $out ".param vdd=[dict get $corner vdd]"
+        puts $out ".temp [dict get $corner temp]"
     }
     puts $out ".param [join [lmap {key value} $values {string cat $key = $value}]]"
-    if {[llength $top]} {
-        foreach file $top {
-            puts $out ".include $file"
-        }
-    } else {
-        puts $out ".include [file join $root cells sukhet.spice]"
+    foreach file $includes {
+        puts $out ".include $file"
     }
-    puts $out ".include [file join $root benches fixture.spice]"
     puts $out ".end"
     close $out
-    return [sukhet::spice::open_session $deck]
+    return $deck
 }
 
 proc ::sukhet::bench::set_pins {session vdd args} {
@@ -110,12 +134,13 @@ proc ::sukhet::bench::set_temperature {session temp} {
 }
 
 # Transient with the pins as they stand, its VECTORS written to NAME.dat in
-# the run folder and read back as a table. With SETTLE the LO gate bias
-# resistors are 20 kOhm up to that time and then restored.
-proc ::sukhet::bench::transient {session corner name step stop vectors {settle 0}} {
+# the run folder and read back as a table. With SETTLE the bias resistors
+# of RESISTORS (by default the LO gate bias resistors) are 20 kOhm up to
+# that time and then restored.
+proc ::sukhet::bench::transient {session corner name step stop vectors {settle 0} {resistors {}}} {
     set data [file join [dict get $corner dir] $name.dat]
     if {$settle > 0} {
-        settled_tran $session $step $stop $settle
+        settled_tran $session $step $stop $settle $resistors
     } else {
         sukhet::spice::command $session "tran $step $stop 0 $step"
     }
@@ -131,25 +156,45 @@ proc ::sukhet::bench::transient {session corner name step stop vectors {settle 0
 # about 0.65 us. Up to SETTLE the resistors are 20 kOhm, far above the gate
 # node's 0.3 kOhm at 855 MHz, so the coupling capacitors take their settled
 # charge within a few tens of ns while the LO on the gates is unchanged.
-# The transient then goes on with the resistors as drawn.
-proc ::sukhet::bench::settled_tran {session step stop settle} {
+# The transient then goes on with the resistors as drawn. RESISTORS lists
+# the bias resistors to hold, by default the mixer's two gate resistors.
+proc ::sukhet::bench::settled_tran {session step stop settle {resistors {}}} {
     variable settle_resistance
     if {![string is double -strict $settle] || $settle <= 0 || $settle >= $stop} {
         error "settled_tran: settle time $settle is not inside the run to $stop"
     }
+    if {![llength $resistors]} {
+        set resistors {r.xdut.xloin.xrbp.rbody r.xdut.xloin.xrbn.rbody}
+    }
     set drawn {}
-    foreach side {p n} {
-        set resistor r.xdut.xloin.xrb$side.rbody
+    foreach resistor $resistors {
         dict set drawn $resistor [sukhet::spice::value $session "@$resistor\[resistance\]"]
-        sukhet::spice::command $session "alter $resistor resistance = $settle_resistance"
+        alter_checked $session $resistor resistance $settle_resistance
     }
     sukhet::spice::command $session "stop when time > $settle"
     sukhet::spice::command $session "tran $step $stop 0 $step"
     dict for {resistor value} $drawn {
-        sukhet::spice::command $session "alter $resistor resistance = $value"
+        alter_checked $session $resistor resistance $value
     }
     sukhet::spice::command $session "delete all"
     sukhet::spice::command $session "resume"
+}
+
+# Alter PARAMETER of DEVICE and read it back. ngspice reports an alter of a
+# device that is not in the circuit and goes on, so a value that did not
+# take fails here.
+proc ::sukhet::bench::alter_checked {session device parameter value} {
+    if {![string is double -strict $value]} {
+        error "alter_checked: $value is not a number"
+    }
+    catch {sukhet::spice::command $session "alter $device $parameter = $value"}
+    if {[catch {sukhet::spice::value $session "@$device\[$parameter\]"} readBack]} {
+        error "alter_checked: $device has no $parameter to read back: $readBack"
+    }
+    if {abs($readBack - $value) > 1e-9 * max(abs($value), 1e-30)} {
+        error "alter_checked: $device $parameter reads $readBack after an alter to $value"
+    }
+    return $readBack
 }
 
 # Conversion gain by transient, with the pins as they stand
@@ -238,6 +283,45 @@ proc ::sukhet::bench::capacitors_between {netlist cell a b} {
             error "capacitors_between: $name has no plain value: $value"
         }
         dict set found $name $value
+    }
+    return $found
+}
+
+# Instances of MODEL inside subcircuit CELL of a netlist whose first two
+# nets are A and B, in either order, as lower-case names. A resistor of the
+# kit is a subcircuit with its body as the third net.
+proc ::sukhet::bench::resistors_between {netlist cell model a b} {
+    set ends [lsort [string tolower [list $a $b]]]
+    set model [string tolower $model]
+    set found {}
+    foreach words [CellInstances resistors_between $netlist $cell] {
+        set index [lsearch -exact $words $model]
+        if {$index < 3 || ![string match x* [lindex $words 0]]} {
+            continue
+        }
+        if {[lsort [lrange $words 1 2]] eq $ends} {
+            lappend found [lindex $words 0]
+        }
+    }
+    if {![llength $found]} {
+        error "resistors_between: no $model in $cell between $a and $b"
+    }
+    return $found
+}
+
+# Instances of subcircuit SUBCIRCUIT inside subcircuit CELL, as lower-case
+# names
+proc ::sukhet::bench::subcircuit_instances {netlist cell subcircuit} {
+    set subcircuit [string tolower $subcircuit]
+    set found {}
+    foreach words [CellInstances subcircuit_instances $netlist $cell] {
+        set nets [lsearch -all -inline -not -regexp $words {=|:$}]
+        if {[string match x* [lindex $words 0]] && [lindex $nets end] eq $subcircuit} {
+            lappend found [lindex $words 0]
+        }
+    }
+    if {![llength $found]} {
+        error "subcircuit_instances: no $subcircuit in $cell"
     }
     return $found
 }

@@ -5,7 +5,7 @@ namespace eval ::sukhet::measure {
         testmode_gain span_step prediction pick_code available_power_dbm \
         iip3 nf_dsb difference conversion_gain slope peak_after \
         polyfit compression_current tanh_width parallel_rc shunt_capacitance \
-        period_amplitudes settling
+        period_amplitudes settling image_ratio iq_balance rising_edges
 
     variable boltzmann 1.380649e-23
     variable switching_loss_db 3.92    ;# 20 log10(pi/2), switching function
@@ -518,6 +518,77 @@ proc ::sukhet::measure::slope {xs ys} {
         error "slope: every x is the same"
     }
     return [expr {$sxy / $sxx}]
+}
+
+# QUADRATURE
+
+# Image-to-wanted power ratio of an I/Q pair whose amplitude ratio is GAIN
+# and whose phase difference departs from 90 degrees by ERROR_DEG
+proc ::sukhet::measure::image_ratio {gain error_deg} {
+    set g [Positive image_ratio "gain ratio" $gain]
+    set p [expr {[Number image_ratio "phase error" $error_deg] * acos(-1.0) / 180.0}]
+    set wanted [expr {1.0 + 2.0 * $g * cos($p) + $g * $g}]
+    set image [expr {1.0 - 2.0 * $g * cos($p) + $g * $g}]
+    if {$wanted <= 0.0} {
+        error "image_ratio: no wanted sideband at gain $g and phase error $error_deg degrees"
+    }
+    return [expr {$image / $wanted}]
+}
+
+# Balance of the complex IF tones ZI and ZQ of an I/Q pair: the amplitude
+# ratio I over Q in dB, the departure of their phase difference from 90
+# degrees (the difference taken in magnitude, so either sideband reads
+# the same), and the image rejection and image-to-wanted ratio that follow
+proc ::sukhet::measure::iq_balance {zi zq} {
+    set magnitudeI [magnitude [Complex iq_balance "I tone" $zi]]
+    set magnitudeQ [magnitude [Complex iq_balance "Q tone" $zq]]
+    if {$magnitudeI == 0.0 || $magnitudeQ == 0.0} {
+        error "iq_balance: zero tone (I $magnitudeI, Q $magnitudeQ)"
+    }
+    set gain [expr {$magnitudeI / $magnitudeQ}]
+    set difference [expr {([phase $zi] - [phase $zq]) * 180.0 / acos(-1.0)}]
+    while {$difference > 180.0} {
+        set difference [expr {$difference - 360.0}]
+    }
+    while {$difference <= -180.0} {
+        set difference [expr {$difference + 360.0}]
+    }
+    set error [expr {abs($difference) - 90.0}]
+    set ratio [image_ratio $gain $error]
+    return [dict create gain_imbalance_db [db20 $gain] phase_difference_deg $difference \
+        phase_error_deg $error image_ratio $ratio \
+        image_rejection_db [expr {$ratio > 0.0 ? -10.0 * log10($ratio) : Inf}]]
+}
+
+# Times at which VALUES crosses zero going up, from TSTART to TSTOP, each
+# interpolated between its two samples
+proc ::sukhet::measure::rising_edges {times values tstart tstop} {
+    set times [NumberList rising_edges times $times]
+    set values [NumberList rising_edges values $values]
+    set tstart [Number rising_edges tstart $tstart]
+    set tstop [Number rising_edges tstop $tstop]
+    if {[llength $times] != [llength $values] || [llength $times] < 2} {
+        error "rising_edges: [llength $times] times and [llength $values] values"
+    }
+    if {$tstop <= $tstart || $tstart < [lindex $times 0] || $tstop > [lindex $times end]} {
+        error "rising_edges: window \[$tstart, $tstop\] is empty or outside the data"
+    }
+    set edges {}
+    set previousT {}
+    foreach t $times x $values {
+        if {$previousT ne "" && $t < $previousT} {
+            error "rising_edges: time falls from $previousT to $t"
+        }
+        if {$previousT ne "" && $previousX < 0.0 && $x >= 0.0} {
+            set edge [expr {$previousT + ($t - $previousT) * (-$previousX) / ($x - $previousX)}]
+            if {$edge >= $tstart && $edge < $tstop} {
+                lappend edges $edge
+            }
+        }
+        set previousT $t
+        set previousX $x
+    }
+    return $edges
 }
 
 # SETTLING

@@ -1,0 +1,201 @@
+package require Tcl 8.6
+package require sukhet::spice
+package require sukhet::measure
+package require sukhet::bench
+package require sukhet::trim
+
+# The I/Q pair in its fixture: the trim of both paths with one code, and a
+# settled transient that measures both paths, their balance and each
+# mixer's headroom and settling.
+
+namespace eval ::sukhet::pair {
+    namespace export bias_resistors run search
+    variable mixers {i q}
+    variable paths {{ifip ifin} {ifqp ifqn}}
+
+    # Every gate and pin bias resistor is held at 20 kOhm for the first
+    # 80 ns, then the pair is measured over one IF period.
+    variable bias_settle 80e-9
+    variable window {84.4444444e-9 106.6666667e-9}
+    variable stop 106.7e-9
+    # The phase error moves less than 0.05 degree and each path's gain less
+    # than 0.02 dB when this step is halved (doc/iq_step.rst).
+    variable step 10e-12
+    variable kick_time 0.1e-9
+}
+
+# The gate bias resistors of both mixers' LO inputs and the pin bias
+# resistors of the divider's four drivers, found by their connections
+proc ::sukhet::pair::bias_resistors {netlist} {
+    variable mixers
+    set held {}
+    foreach mixer $mixers {
+        foreach gate {LOGP LOGN} {
+            foreach name [sukhet::bench::resistors_between $netlist sukhet_loin \
+                    sky130_fd_pr__res_high_po $gate VCMLO] {
+                lappend held r.xdut.x$mixer.xloin.$name.rbody
+            }
+        }
+    }
+    foreach driver [sukhet::bench::subcircuit_instances $netlist sukhet_lodiv sukhet_lodrive] {
+        foreach name [sukhet::bench::resistors_between $netlist sukhet_lodrive \
+                sky130_fd_pr__res_high_po PIN VSS] {
+            lappend held r.xdut.xdiv.$driver.$name.rbody
+        }
+    }
+    if {[llength $held] != 8} {
+        error "bias_resistors: expected 4 gate and 4 pin bias resistors, found [llength $held]: $held"
+    }
+    return $held
+}
+
+# The production trim of the pair at the pins as they stand
+proc ::sukhet::pair::search {session vdd} {
+    variable paths
+    return [sukhet::trim::search $session $vdd $paths]
+}
+
+# One settled transient at the pins as they stand. The make target that
+# checks the time step sets SUKHET_IQ_STEP.
+proc ::sukhet::pair::run {session corner name} {
+    global env
+    variable mixers
+    variable paths
+    variable bias_settle
+    variable window
+    variable stop
+    variable step
+    variable kick_time
+    set netlist [dict get $corner netlist]
+    set vdd [dict get $corner vdd]
+    set runStep $step
+    if {[info exists env(SUKHET_IQ_STEP)]} {
+        set runStep $env(SUKHET_IQ_STEP)
+        if {![string is double -strict $runStep] || $runStep <= 0} {
+            error "SUKHET_IQ_STEP is not a positive time step: $runStep"
+        }
+    }
+
+    # Driver outputs at the operating point, where each should sit at its
+    # first stage's trip level
+    set drivers [sukhet::bench::subcircuit_instances $netlist sukhet_lodiv sukhet_lodrive]
+
+    # Pair 1's threshold, from its fingers in the drawn core
+    set pair1 {}
+    foreach side {P N} {
+        lappend pair1 {*}[sukhet::bench::devices_between $netlist sukhet_core \
+            sky130_fd_pr__nfet_01v8 G1$side [list V1$side S1$side]]
+    }
+    sukhet::spice::command $session "op"
+    set thresholds {}
+    foreach mixer $mixers {
+        set values {}
+        foreach finger $pair1 {
+            lappend values [sukhet::spice::value $session \
+                "@m.xdut.x$mixer.xcore.$finger.msky130_fd_pr__nfet_01v8\[vth\]"]
+        }
+        dict set thresholds $mixer [tcl::mathfunc::min {*}$values]
+    }
+    set spread 0.0
+    foreach driver $drivers {
+        set spread [expr {max($spread, abs([sukhet::spice::value $session \
+            "v(xdut.xdiv.$driver.d) - v(xdut.xdiv.$driver.a)"]))}]
+    }
+
+    set vectors {v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(xdut.xdiv.mp) v(xdut.xdiv.mn)
+        v(xdut.ilop) v(xdut.ilon) v(xdut.qlop) v(xdut.qlon)}
+    foreach mixer $mixers {
+        foreach node {logp logn vcmlo vhold xcore.v1p xcore.v1n g1p g1n} {
+            lappend vectors v(xdut.x$mixer.$node)
+        }
+    }
+    sukhet::spice::command $session "save [join $vectors]"
+    set table [sukhet::bench::transient $session $corner $name $runStep $stop $vectors \
+        $bias_settle [bias_resistors $netlist]]
+    sukhet::spice::command $session "save all"
+
+    # Both paths and their balance
+    lassign $window tstart tstop
+    set time [dict get $table time]
+    set rf [sukhet::measure::tone $time [sukhet::measure::difference \
+        [dict get $table v(rfp)] [dict get $table v(rfn)]] 900e6 $tstart $tstop]
+    set result [dict create driver_op_spread $spread step $runStep]
+    set tones {}
+    foreach mixer $mixers path $paths {
+        lassign $path positive negative
+        set z [sukhet::measure::tone $time [sukhet::measure::difference \
+            [dict get $table v($positive)] [dict get $table v($negative)]] 45e6 $tstart $tstop]
+        lappend tones $z
+        dict set result gain_$mixer [sukhet::measure::db20 \
+            [expr {[sukhet::measure::magnitude $z] / [sukhet::measure::magnitude $rf]}]]
+    }
+    set result [dict merge $result [sukhet::measure::iq_balance {*}$tones]]
+
+    # Headroom and settling of each mixer
+    foreach mixer $mixers {
+        set level {}
+        foreach node {logp logn vcmlo vhold} {
+            dict set level $node [Average $table v(xdut.x$mixer.$node) $tstart $tstop]
+        }
+        set peak [tcl::mathfunc::max \
+            [Peak $table v(xdut.x$mixer.logp) $tstart $tstop] \
+            [Peak $table v(xdut.x$mixer.logn) $tstart $tstop]]
+        dict set result lo_headroom_$mixer [expr {$vdd - $peak}]
+        dict set result lo_amplitude_$mixer [expr {$peak - [dict get $level vcmlo]}]
+        dict set result hold_less_peak_$mixer [expr {[dict get $level vhold] - $peak}]
+        foreach gate {logp logn} {
+            dict set result gate_dc_${mixer}_$gate \
+                [expr {[dict get $level $gate] - [dict get $level vcmlo]}]
+        }
+        set lowest {}
+        foreach side {p n} {
+            set drain [lindex [Window $table v(xdut.x$mixer.xcore.v1$side) $tstart $tstop] 1]
+            set gate [lindex [Window $table v(xdut.x$mixer.g1$side) $tstart $tstop] 1]
+            lappend lowest [tcl::mathfunc::min {*}[sukhet::measure::difference $drain $gate]]
+        }
+        dict set result pair_margin_$mixer \
+            [expr {[tcl::mathfunc::min {*}$lowest] + [dict get $thresholds $mixer]}]
+    }
+
+    # The pins sit at VSS through their bias resistors. The duty cycle is
+    # the share of the window that a pin spends above its mean.
+    foreach pin {ilop ilon qlop qlon} {
+        set mean [Average $table v(xdut.$pin) $tstart $tstop]
+        dict set result pin_dc_$pin $mean
+        lassign [Window $table v(xdut.$pin) $tstart $tstop] times values
+        set high [lmap x $values {expr {$x > $mean ? 1.0 : 0.0}}]
+        dict set result duty_$pin [sukhet::measure::average_after $times $high $tstart]
+    }
+
+    # Start-up, from the pulse until the master latch's swing at 855 MHz
+    # stays within 1 dB of its swing at the end of the run
+    set latch [sukhet::measure::difference [dict get $table v(xdut.xdiv.mp)] [dict get $table v(xdut.xdiv.mn)]]
+    set windows [sukhet::measure::period_amplitudes $time $latch 855e6 $kick_time $tstop [expr {1.0 / 855e6}]]
+    dict set result startup [dict get [sukhet::measure::settling $windows $kick_time 1.0] settle]
+    return $result
+}
+
+# The samples of VECTOR from TSTART to TSTOP, as {times values}
+proc ::sukhet::pair::Window {table vector tstart tstop} {
+    set times {}
+    set values {}
+    foreach t [dict get $table time] x [dict get $table $vector] {
+        if {$t >= $tstart && $t <= $tstop} {
+            lappend times $t
+            lappend values $x
+        }
+    }
+    return [list $times $values]
+}
+
+proc ::sukhet::pair::Average {table vector tstart tstop} {
+    lassign [Window $table $vector $tstart $tstop] times values
+    return [sukhet::measure::average_after $times $values $tstart]
+}
+
+proc ::sukhet::pair::Peak {table vector tstart tstop} {
+    lassign [Window $table $vector $tstart $tstop] times values
+    return [sukhet::measure::peak_after $times $values $tstart]
+}
+
+package provide sukhet::pair 1.0
