@@ -2,6 +2,7 @@ SIGNOFF ?= signoff
 comma := ,
 space := $(empty) $(empty)
 CONFIG := signoff/sukhet.toml
+IQ_CONFIG := signoff/sukhet_iq.toml
 RUNS := build/signoff
 STEPS := 40e-12 20e-12 10e-12 5e-12
 
@@ -33,6 +34,7 @@ model-tables:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(IQ_CONFIG)
 
 # Conversion gain at every code in both settings, and the test-mode gain,
 # at every corner
@@ -95,7 +97,6 @@ mismatch:
 # The I/Q pair's time step: the iq_mismatch bench on two fixed-seed samples
 # at tt at each step, the three steps at once. signoff exits 1 on a missed
 # row too, so the page reads the logs and fails where one is missing.
-IQ_CONFIG := signoff/sukhet_iq.toml
 IQ_STEPS_PS := 20 10 5
 IQ_STEP := build/iq_step
 iq-step: layout
@@ -146,15 +147,18 @@ code-step: model
 	wait
 	tclsh scripts/code_step.tcl build/codestep.toml $(CODESTEP)/run $(CODESTEP)/half "make code-step" doc/code_step.rst
 
-# The datasheet's generated tables from the last whole run (make signoff),
-# and its plots from the recorded tables in doc/data and the built layout.
-# gnuplot comes from Debian's packages.
+# The datasheet's generated tables from the last whole runs of the mixer
+# and of the I/Q pair (make signoff), and its plots from the recorded
+# tables in doc/data and the built layout. gnuplot comes from Debian's
+# packages.
 DATASHEET_RUN ?= $(RUNS)/sukhet
+IQ_DATASHEET_RUN ?= $(RUNS)/sukhet_iq
 datasheet: layout-png
 	command -v gnuplot > /dev/null || { \
 		if [ "$$(id -u)" -eq 0 ]; then apt-get update -q && apt-get install -y -q gnuplot-nox; \
 		else sudo apt-get update -q && sudo apt-get install -y -q gnuplot-nox; fi; }
 	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) "signoff run signoff/sukhet.toml"
+	tclsh scripts/iq_datasheet.tcl $(IQ_DATASHEET_RUN) "signoff run signoff/sukhet_iq.toml"
 	gnuplot scripts/datasheet.gp
 
 ci:

@@ -426,6 +426,59 @@ Unknown outputs in Icarus
    build machine (13.0 and 12.0), so the logic bench tests for unknowns
    with a reduction XOR compared against 1'bx.
 
+The I/Q pair
+------------
+
+The pair puts two mixers, exactly as signed off, on one divide-by-two LO
+divider (``cells/sukhet_lodiv.spice``, ``cells/sukhet_iq.spice``). Two CML
+latches with res_high_po loads and mirrored tails divide LO2: the master
+tracks while LO2P is high and gives I, the slave tracks while LO2N is high
+and gives Q, and the slave's output returns crossed to the master's input.
+IREF_D drops about 0.29 V across a resistor on top of the tail's diode, so
+the clock gates sit that far above the tail gates and each tail keeps its
+VDS at every corner. Each latch output drives one LO pin through its own
+driver: a 53 fF coupling capacitor into a self-biased unit inverter, two
+more stages of the same unit (two and six in parallel), and a 167 fF series
+MIM capacitor to the pin, with 20 kOhm from the pin to VSS. The series
+capacitor divides the rail-to-rail square with the 185 fF pin load of the
+signed-off mixer and 15 fF of route to about 0.41 V peak per side at
+1.8 V, so the swing follows VDD. TEST pulls the tail gates to VSS, which
+stops both latches, and pulls each driver's first gate to VSS, which parks
+its output at VDD. The divider has a supply pin of its own, VDDLO, so its
+switching current stays off the mixers' supply and its power can be read
+alone.
+
+Driver at a rail at the operating point
+   The first driver had a NAND with TEST as its second stage and stages of
+   different widths. At the balanced operating point the first stage sat at
+   its trip level, 0.872 V at tt, but the next stages trip elsewhere (a
+   0.42 um NMOS inverter trips at 0.883 V and a 6 um one at 0.838 V, from
+   the narrow-width shift of the kit's threshold), and the chain's gain took
+   the output to VDD. The series capacitor then started 0.9 V away from its
+   running charge, which is the start-up fault that the balanced operating
+   point is there to avoid. Every stage is now built of one unit inverter
+   (1 um and 2 um at 0.15 um), so all three trip at one level at every
+   corner, and TEST parks the driver at its first gate instead of through a
+   NAND. The iq bench prints the largest difference between a driver's
+   output and its first gate at the operating point (driver_op_spread_mv).
+
+Offset left by restoring the pin bias resistors
+   With 100 kOhm from each pin to VSS, restoring the pin resistors from the
+   20 kOhm of the settling phase left the pins 3 to 13 mV off VSS and the
+   gates up to 8.9 mV off VCMLO at tt (a one-off iq run, not kept). At
+   20 kOhm each pin carries a tilt of a few percent at the LO rate, and the
+   part of it present at the instant of the restore stays as an offset,
+   which the drawn resistor then lets decay over tens of ns. The pin
+   resistors are now 20 kOhm as drawn, which leaves a high-pass corner near
+   22 MHz against the 855 MHz LO and settles a pin in about 8 ns after TEST
+   falls. The pins then sit within 1 mV of VSS and the gates within about
+   6 mV of VCMLO in the measurement window at tt, ss_hot and ff_cold. The
+   gates' remainder is the same effect on the mixers' own 1 MOhm gate
+   resistors, which the pair does not change.
+
+The time step of the pair's transients is 10 ps (doc/iq_step.rst). The
+conversion and headroom benches of the mixer keep their own steps.
+
 Departures from the architecture
 --------------------------------
 

@@ -7,12 +7,17 @@ netlists, benches and sign-off run, and so was the drawn core with its model
 and sequencer. The circuit of the plan's Revision 3 (the isolated quad
 wells and the VCMLO generator) was then reviewed afresh from the
 specification, the revised plan and the circuit alone, by working cases
-at the worst corners in simulation. Each finding below changed the plan,
-the circuit or a bench. The table gives the failing case, its severity, the fix (or
-the reason for none) and the test or run that covers it, with the state of
-the design today. Figures are from ``signoff run signoff/sukhet.toml`` with
-the core extracted from its layout and the other leaves as schematics (the
-CI run), unless the row says otherwise.
+at the worst corners in simulation. The plan's I/Q pair was reviewed the
+same way from the specification, the plan's section on the pair and the
+signed-off mixer, without the divider's circuit, with the mixer driven in
+simulation by stand-in CMOS drivers (rows R4). Each finding below changed
+the plan, the circuit or a bench. The table gives the failing case, its
+severity, the fix (or the reason for none) and the test or run that covers
+it, with the state of the design today. Figures are from ``signoff run
+signoff/sukhet.toml`` with the core extracted from its layout and the
+other leaves as schematics (the CI run), and the pair's from ``signoff run
+signoff/sukhet_iq.toml`` with both cores extracted and the other leaves
+and the divider as schematics, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -233,21 +238,30 @@ CI run), unless the row says otherwise.
      - Resistively loaded LO buffers for the I/Q pair take 5.5 to 7.2 mW
        against 6 mW for the divider.
      - serious
-     - Planned for the I/Q pair: CMOS drivers reach each LO pin through a
-       series capacitor.
-     - Planned for the I/Q pair.
+     - Each latch output drives one LO pin through a CMOS driver and a
+       series MIM capacitor, which takes C VDD^2 f.
+     - lodiv_power, 3.21 mW at tt, and iq_power, 20.9 mW for the whole
+       pair in the linearity setting at code 7 (signoff/sukhet_iq.toml).
    * - RV-10
      - Divider start-up leaves the LO coupling capacitors up to 0.19 V off.
      - serious
-     - Planned for the I/Q pair: operating point with the divider balanced
-       and a start pulse after t = 0.
-     - Planned for the I/Q pair.
+     - The operating point is taken with the divider balanced, and every
+       driver stage is the same unit inverter, so each driver sits at its
+       first stage's trip level and each series capacitor starts at its
+       running charge. A 50 ps pulse into the master latch starts the
+       divider after t = 0.
+     - The iq bench prints each driver's output less its first gate at the
+       operating point (under 0.03 mV) and the start-up time (1.2 ns at
+       the most) at every corner. The divider bench starts the divider in
+       both signs at 1.71 GHz at every corner.
    * - RV-11
      - A resistively loaded LO swing follows the resistor corner by +17 to
        -16 %.
      - serious
-     - Planned for the I/Q pair: the CMOS drivers' swing follows VDD.
-     - Planned for the I/Q pair.
+     - The CMOS drivers' swing follows VDD.
+     - The iq bench prints the gate peak, pair 1's margin and the hold
+       level less the operating peak of each mixer at every corner
+       (datasheet, section I/Q pair).
    * - RV-12
      - A hold at the switching level trips the offset deck's hold check,
        which wanted the held-high gate within 50 mV of VDD.
@@ -302,7 +316,108 @@ CI run), unless the row says otherwise.
        The base leg keeps 0.038 V over VDSAT at ss_hot and code 0 and
        0.054 V at code 7 (probe runs).
      - trim_span and trim_step at every corner and crossing.
-
+   * - RV-14
+     - Drawing the other leaves renames the devices that the benches reach
+       by their schematic names.
+     - serious
+     - Open, for the drawing of the other leaves. The pair's benches
+       already find every bias resistor that they hold by its connections
+       and read back each altered value (``sukhet::bench::alter_checked``).
+     - Open. tcltest cases alter_checked-1.2 and 1.3 cover a read-back that
+       fails.
+   * - RV-15
+     - Planted faults in leaves that get drawn stop reaching the simulated
+       netlist.
+     - serious
+     - Open, for the drawing of the other leaves.
+     - Open.
+   * - RV-16
+     - The image rejection in dB under mismatch is far from normal, and
+       0.1 dB with 1 degree gives 39.6 dB, not 40 dB.
+     - serious
+     - The 3-sigma row is taken on the linear image-to-wanted ratio, the
+       worst sample's rejection is a second row at 25 dB, and the phase
+       budget at every corner is 0.9 degree.
+     - image_ratio_mismatch and image_rejection_mismatch on 30 samples at
+       tt, image_rejection, iq_phase_error and iq_gain_imbalance at every
+       corner. tcltest cases image_ratio-1.2 and 1.3 check 40.2 and 39.6 dB.
+   * - RV-17
+     - A balanced start settles the gates' differential DC only, and their
+       common mode relaxes over about 0.65 us.
+     - serious
+     - The pair's benches hold every gate and pin bias resistor at 20 kOhm
+       for the first 80 ns, found by connection and read back, then restore
+       them. The pin resistors are 20 kOhm as drawn (see R4-2).
+     - The iq bench prints each gate's DC less VCMLO and each pin's DC less
+       VSS in the measurement window at every corner: 5.6 mV and 1.1 mV at
+       the most. Its CPU time is in doc/cpu_time.rst.
+   * - RV-18
+     - The plan sized the divider's series capacitor for the old 130 fF pin
+       load.
+     - moderate
+     - 167 fF, from the signed-off mixer's 185 fF pin load and 15 fF of
+       route, for about 0.41 V peak per side at 1.8 V.
+     - iq_prediction_error at every corner: -0.110 to +0.270 dB.
+   * - RV-19
+     - The pending list omitted the unbuilt I/Q pair.
+     - moderate
+     - sukhet_lodiv and sukhet_iq stood in signoff/pending from the first
+       change for the pair until both were built.
+     - The pending list that CI prints.
+   * - RV-20
+     - Planted faults took half of CI's wall time, because each reran a
+       long bench.
+     - moderate
+     - The codes bench keeps its test-mode .ac sweep and operating points,
+       and its LO and conversion transients moved to the gatepeak bench.
+       The pair's fault is aimed at the divider bench.
+     - doc/cpu_time.rst: the codes bench at tt fell from 79.2 to 6.6 CPU s.
+   * - R4-1
+     - The pair's benches break CI's CPU budget: two mixers with drivers
+       over a 124.5 ns settled transient take 282 to 302 CPU s a run, and
+       30 mismatch samples alone take some 150 CPU min.
+     - serious
+     - The pair's transients run at 10 ps, where halving the step moves the
+       phase error by under 0.003 degree and each path's gain by under
+       0.001 dB (doc/iq_step.rst), and are measured over one IF period
+       from 84 ns. The fault is aimed at the short divider bench.
+     - doc/cpu_time.rst, with the whole CI timed.
+   * - R4-2
+     - Restoring the 20 kOhm settling resistors freezes part of each node's
+       tilt at the LO rate as an offset, 10 to 21 mV of gate differential
+       with 1 MOhm pin resistors.
+     - moderate
+     - The pin resistors are 20 kOhm as drawn, so their hold changes
+       nothing. The gates' own 1 MOhm resistors belong to the signed-off
+       mixer and keep a remainder of a few mV.
+     - The iq bench's gate and pin DC figures at every corner (RV-17).
+   * - R4-3
+     - At a balanced operating point a driver chain sits at a rail, not at
+       its switching average, because its stages trip at different levels.
+     - moderate
+     - Every stage is built of one unit inverter and the first is
+       self-biased, so all sit at one trip level. TEST parks the driver at
+       its first gate, not through a gate of another kind (design notes,
+       section The I/Q pair).
+     - The iq bench's driver_op_spread_mv at every corner, and the lodrive
+       block bench.
+   * - R4-4
+     - A CML latch output driving an inverter directly gives about a 30/70
+       duty cycle at ss_hot, which lifts the gate peak by about 85 mV.
+     - moderate
+     - Each driver's input is AC-coupled into a self-biased inverter that
+       switches at its own trip level.
+     - The iq bench prints each LO pin's duty cycle (0.475 to 0.499) and
+       each mixer's gate amplitude over VCMLO at every corner.
+   * - R4-5
+     - Leaving test mode is slower than assumed, and a divider stopped by
+       its tails never restarts in a deterministic simulator.
+     - minor
+     - The trim procedure waits 10 us after test_in falls (worked by hand).
+       Every pair bench takes a fresh operating point and starts the
+       divider with its pulse, and no bench lowers TEST during a transient.
+     - doc/trim.rst, section The I/Q pair. The exit from test mode was not
+       simulated.
 Gain exponent
 -------------
 

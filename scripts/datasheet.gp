@@ -75,3 +75,20 @@ plot "doc/data/lo_drive.csv" every ::1 using 3:(strcol(1) eq "tt" ? $5 : NaN) \
         with linespoints lc rgb "#000000" pt 7 ps 0.6 title "tt", \
      "doc/data/lo_drive.csv" every ::1 using 3:(strcol(1) ne "tt" && $2 == 1 ? $5 : NaN) \
         with linespoints lc rgb "#bf1f1f" pt 7 ps 0.6 title "worst corner"
+
+# IMAGE REJECTION OF THE I/Q PAIR
+set terminal pngcairo noenhanced size 640,380 font "sans,10"
+set output "doc/plot_iq.png"
+set title "I/Q pair image rejection, gain setting, trimmed code"
+set xlabel ""
+set ylabel "Image rejection (dB)"
+set xrange [-0.5:5.5]
+set yrange [20:100]
+set xtics ("tt" 0, "ss_cold" 1, "ss_hot" 2, "ff_cold" 3, "ff_hot" 4, "tt, 30 samples" 5)
+set ytics 10
+set key left center
+plot 40 with lines dt 3 lc rgb "#808080" title "every corner, at least 40 dB", \
+     25 with lines dt 2 lc rgb "#808080" title "every mismatch sample, at least 25 dB", \
+     "doc/data/iq_corners.csv" every ::1 using 0:2 with points lc rgb "#1f5fbf" pt 7 ps 1.0 title "corners", \
+     "doc/data/iq_mismatch.csv" every ::1 using (5 + 0.3 * (($1 - 15.5) / 15.0)):3 \
+        with points lc rgb "#bf1f1f" pt 6 ps 0.7 title "mismatch samples at tt"

@@ -4,7 +4,7 @@ package require sukhet::measure
 namespace eval ::sukhet::pages {
     namespace export read_toml read_config statistics farthest read_output \
         printed_rows run_status read_run read_seed verdicts verdict_cell row_label \
-        paragraph rst_table
+        paragraph rst_table fill_sections
 }
 
 # The measurement package's reader, which fails on a missing file
@@ -20,6 +20,23 @@ proc ::sukhet::pages::write_lines {output lines} {
     puts $channel [join $lines \n]
     close $channel
     file rename -force $temporary $output
+}
+
+# Replaces the body of each generated section of PAGE, given as marker and
+# body in turn, between its ".. generated MARKER begin" and "end" lines
+proc ::sukhet::pages::fill_sections {caller page sections} {
+    set text [ReadFile $caller $page]
+    foreach {marker body} $sections {
+        set begin ".. generated $marker begin"
+        set end ".. generated $marker end"
+        set first [string first $begin $text]
+        set last [string first $end $text]
+        if {$first < 0 || $last < $first} {
+            error "$caller: no generated $marker section in $page"
+        }
+        set text "[string range $text 0 [expr {$first + [string length $begin] - 1}]]\n\n$body\n\n[string range $text $last end]"
+    }
+    write_lines $page [list [string trimright $text]]
 }
 
 # TOML SUBSET

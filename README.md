@@ -58,7 +58,8 @@ for such runs, because six leaves are not drawn.
 | Sequencer setup slack, 5% derate | at least 0 ns | 2.745 ns | slow | CI run, flow | sky130hd, slow and fast | met |
 | Sequencer hold slack, 5% derate | at least 0 ns | 0.327 ns | fast | CI run, flow | sky130hd, slow and fast | met |
 
-Both configurations end SIGNOFF PASS, and signoff/pending is empty. The
+Both configurations end SIGNOFF PASS, and so does the I/Q pair's below.
+signoff/pending is empty. The
 noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench takes the .noise factor at 45 MHz with the quad held static and
 multiplies it by pi^2/8. The headroom rows are taken after the LO gates'
@@ -80,6 +81,61 @@ the waits from the code-step transient through the sequencer at ss_cold
 (doc/code_step.rst, `make code-step`), is doc/trim.rst. The Verilog-A
 model's long records are doc/model_records.rst (`make model-records`) and
 doc/model_trim.rst (`make model-trim`).
+
+## I/Q pair
+
+For the radio's quadrature receiver the mixer becomes an I/Q pair,
+`sukhet_iq`: two mixers exactly as above (I and Q) share the RF pins,
+EN, SEL_LIN, CODE, TEST and POL, and one divide-by-two LO divider,
+`sukhet_lodiv`, turns a differential LO at 1.71 GHz into I and Q at
+855 MHz.
+
+```
+LO2P/LO2N --||-- master latch (tracks on LO2P) --> CMOS drivers --||-- LOP/LON of mixer I --> IFIP/IFIN
+(1.71 GHz)       slave latch  (tracks on LO2N) --> CMOS drivers --||-- LOP/LON of mixer Q --> IFQP/IFQN
+RFP/RFN -------------------------------------------------------------> RF pins of both mixers
+```
+
+Two CML latches with res_high_po loads and mirrored tails divide LO2, and
+the slave's output is fed back crossed to the master, so I leads Q by a
+quarter of the LO period whatever state the divider starts in. Each latch
+output reaches one LO pin through a CMOS driver (an AC-coupled self-biased
+unit inverter and two more stages of the same unit) and a 167 fF series
+MIM capacitor, which divides the square with the mixer's 185 fF pin load
+and its route to about 0.41 V peak per side at 1.8 V. TEST stops the
+divider and parks the drivers, and one code trims both paths (doc/trim.rst,
+section "The I/Q pair"). The divider has its own supply pin, VDDLO, and
+its own reference, IREF_D. Its pins and figures are in the datasheet,
+section "I/Q pair", and its design in the design notes.
+
+The pair is judged by `signoff run signoff/sukhet_iq.toml` (kind models,
+with limits of the project's own in signoff/sukhet_iq.limits.toml), with
+both mixers' cores extracted and the other leaves and the divider
+schematic. It ends SIGNOFF PASS, and its planted fault (the slave latch
+clocked from LO2P) is caught by divider_range.
+
+| Row | Limit | Figure | Where | Run | Netlist | State |
+|---|---|---|---|---|---|---|
+| Image rejection, every corner | at least 40 dB | 81.4 dB | ss_cold | `signoff run signoff/sukhet_iq.toml`, iq | extracted cores | met |
+| I/Q phase error, every corner | at most 0.9 deg | 0.0076 deg | ss_cold | same, iq | extracted cores | met |
+| I/Q gain imbalance, every corner | at most 0.1 dB | 0.0009 dB | ss_cold | same, iq | extracted cores | met |
+| Divider fails to divide at 1.5, 1.71 or 2.0 GHz | 0 | 0 | every corner | same, divider | extracted cores | met |
+| Image-to-wanted ratio, 3-sigma of 30 samples | at most 0.00316 | 0.00165 (27.8 dB) | tt | same, iq_mismatch | extracted cores | met |
+| Image rejection, every one of the 30 samples | at least 25 dB | 26.9 dB | tt, sample 13 | same, iq_mismatch | extracted cores | met |
+| Prediction error of each path, shared code | +/- 0.5 dB | -0.109 to +0.270 dB | ff, ss | same, iq | extracted cores | met |
+| Trimmed gain of each path at 27 C | 7 +/- 1 dB | 6.97 to 7.12 dB | ss, ff | same, iq | extracted cores | met |
+| Divider and drivers power | at most 6 mW | 3.21 mW | tt | same, divider | extracted cores | met |
+| Pair power, linearity setting, code 7 | at most 24 mW | 20.92 mW | tt | same, iq_power | extracted cores | met |
+
+"Extracted cores" means both mixers' cores extracted from the layout,
+capacitance only, with the other leaves and the divider as schematics.
+The corners show the pair's symmetry alone, so the image rejection there
+is far above its row. Under 30 fixed-seed mismatch samples at tt the
+phase error spreads by 1.87 degrees sigma and the gain imbalance by
+0.15 dB sigma, which sets the mismatch rows. The pair's transients run at
+10 ps (doc/iq_step.rst, `make iq-step`).
+
+![I/Q pair image rejection](doc/plot_iq.png)
 
 ## Core layout
 
@@ -143,6 +199,14 @@ resistors and a diode-connected quad replica, with a hold branch whose
 constant current comes from one more copy. No fix of the corners added a
 loop.
 
+The I/Q pair's divider regenerates by design. The divider bench starts it
+with a current pulse into the master latch, in both signs at 1.71 GHz, at
+every corner, and prints the start-up time. The first stage of each LO
+driver is an inverter biased at its own trip level through a 100 kOhm
+resistor, a one-stage loop. The lodrive block bench (`make blocks`) finds
+its transimpedance flat up to about 0.2 GHz with 0.03 dB of peaking at the
+most, at tt and, run by hand, at ss and ff at 27 C.
+
 ## Set-up and use
 
 The project needs ngspice, Magic, netgen, KLayout, OpenVAF, Icarus
@@ -161,9 +225,10 @@ make test    # tcltest cases of the measurement package
 |---|---|
 | `make layout` | the core layout from layout/sukhet_core.tcl into build/layout |
 | `make layout-png` | doc/layout.png from the built layout, with KLayout |
-| `make signoff` | `signoff run signoff/sukhet.toml`, every bench at every corner |
+| `make signoff` | `signoff run` on signoff/sukhet.toml and signoff/sukhet_iq.toml, every bench at every corner |
 | `make sweep` | conversion gain at all eight codes in both settings, and the test-mode gain, at every corner, into doc/code_sweep.rst and doc/data/sweep.csv |
 | `make iip3-step` | the two-tone bench at four time steps at tt, into doc/iip3_step.rst |
+| `make iq-step` | the I/Q pair's mismatch bench on two samples at three time steps at tt, into doc/iq_step.rst |
 | `make blocks` | the block benches in benches/blocks at tt, by hand |
 | `make crossings` | each block's shortest bench and the codes, gatepeak, trim, iip3 and power benches at the corner crossings, into doc/crossings.rst |
 | `make lo-drive` | conversion gain and LO gate headroom against LO drive, 9 dB below to 3 dB above 0.4 V per side, at every corner, into doc/lo_drive.rst and doc/data/lo_drive.csv |
@@ -173,8 +238,8 @@ make test    # tcltest cases of the measurement package
 | `make model-trim` | the model bench on 30 mismatch samples at tt, then the trim on the model over 1000 draws of their spread, into doc/model_trim.rst |
 | `make model-tables` | the logic bench's table of the model at tt, from the last whole run |
 | `make code-step` | the sequencer in Icarus through d_cosim driving the mixer at ss_cold, into doc/code_step.rst |
-| `make datasheet` | the generated tables of doc/datasheet.rst and doc/trim.rst from the last whole run, and the datasheet's plots |
-| `make ci` | `.ci/run`: `make sim` on the bare clone, the tests, the layout and the model, and the sign-off runs of the core and of the whole mixer |
+| `make datasheet` | the generated tables of doc/datasheet.rst and doc/trim.rst from the last whole runs of the mixer and of the pair, and the datasheet's plots |
+| `make ci` | `.ci/run`: `make sim` on the bare clone, the tests, the layout and the model, and the sign-off runs of the core, of the whole mixer and of the I/Q pair |
 
 Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN
 means that everything that failed is on the pending list, and the design is
@@ -184,13 +249,13 @@ not signed off.
 
 | Path | Contents |
 |---|---|
-| cells/ | one subcircuit for each block, and the top level `sukhet.spice` with the estimated wire loads |
+| cells/ | one subcircuit for each block, the top level `sukhet.spice` with the estimated wire loads, the LO divider `sukhet_lodiv.spice` and the I/Q pair `sukhet_iq.spice` |
 | model/ | the Verilog-A model and the subcircuit that puts it in the transistors' place |
 | rtl/ | the test sequencer |
 | layout/ | the Magic script that draws the core |
-| benches/ | decks and command benches for each row, the test fixture, block benches, the model's block fixture, the sequencer's testbench and its flow |
-| tcl/sukhet/ | the measurement, ngspice session, bench, trim and model packages |
+| benches/ | decks and command benches for each row, the test fixtures of the mixer and of the pair, block benches, the model's block fixture, the sequencer's testbench and its flow |
+| tcl/sukhet/ | the measurement, ngspice session, bench, trim, pair and model packages |
 | tests/ | tcltest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits of the mixer, the pair's own limits and the pending list |
 | doc/ | datasheet and its plots, design review, design notes, trim procedure, code sweep, code steps, model records, corner crossings, trim under mismatch, time step and CPU time; doc/data holds the recorded tables that the plots read |
 | scripts/ | the generators of the recorded pages in doc/, of the datasheet's tables and plots, of the logic bench's table and of the layout picture |
