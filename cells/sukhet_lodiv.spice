@@ -59,31 +59,24 @@ XDQN SP QLON test_on VDD VSS sukhet_lodrive
 .subckt sukhet_lodrive IN PIN STOP VDD VSS
 
 * LEVEL RESTORE
-XCAC IN a sky130_fd_pr__cap_mim_m3_1 w=5 l=5 ; about 53 fF, ten times the first stage's gate
-XRFB b a VSS sky130_fd_pr__res_high_po w=0.35 l=100 ; about 100 kOhm, corner near 30 MHz
+XCAC IN a sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; about 100 fF, five times the first stage's gate
+XRFB b a VSS sky130_fd_pr__res_high_po w=0.35 l=100 ; about 100 kOhm, corner near 13 MHz with the coupling capacitor and the gate
 
 * INVERTER STAGES
 * Every stage is built of one unit inverter, so all three trip at exactly
-* one level at every corner. Widths set by the output stage and a fanout
-* of two to three.
-XINV1N b a VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; unit, its crowbar current runs all the time
-XINV1P b a VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit, trip near mid-rail
-XINV2N1 c b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINV2P1 c b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XINV2N2 c b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINV2P2 c b VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XOUTN1 d c VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; six units, about 170 Ohm into 90 fF, edges near 35 ps
-XOUTP1 d c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XOUTN2 d c VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOUTP2 d c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XOUTN3 d c VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOUTP3 d c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XOUTN4 d c VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOUTP4 d c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XOUTN5 d c VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOUTP5 d c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XOUTN6 d c VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XOUTP6 d c VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* one level at every corner. The unit is 4 um wide because the first
+* stage's mismatch sets the drivers' delay mismatch, and so the I/Q phase
+* error under mismatch.
+XINV1N b a VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; one unit, its crowbar current runs all the time
+XINV1P b a VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; twice the NMOS, trip near mid-rail
+XINV2N1 c b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units
+XINV2P1 c b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XINV2N2 c b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XINV2P2 c b VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOUTN1 d c VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; two units, about 130 Ohm into 90 fF
+XOUTP1 d c VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XOUTN2 d c VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XOUTP2 d c VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * PARKING
 * TEST pulls the first gate to VSS, which parks the output at VDD and keeps

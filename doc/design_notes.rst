@@ -437,9 +437,9 @@ and gives Q, and the slave's output returns crossed to the master's input.
 IREF_D drops about 0.29 V across a resistor on top of the tail's diode, so
 the clock gates sit that far above the tail gates and each tail keeps its
 VDS at every corner. Each latch output drives one LO pin through its own
-driver: a 53 fF coupling capacitor into a self-biased unit inverter, two
-more stages of the same unit (two and six in parallel), and a 167 fF series
-MIM capacitor to the pin, with 20 kOhm from the pin to VSS. The series
+driver: a 100 fF coupling capacitor into a self-biased unit inverter (4 um
+and 8 um at 0.15 um), two more stages of two units each, and a 167 fF
+series MIM capacitor to the pin, with 20 kOhm from the pin to VSS. The series
 capacitor divides the rail-to-rail square with the 185 fF pin load of the
 signed-off mixer and 15 fF of route to about 0.41 V peak per side at
 1.8 V, so the swing follows VDD. TEST pulls the tail gates to VSS, which
@@ -456,10 +456,9 @@ Driver at a rail at the operating point
    the narrow-width shift of the kit's threshold), and the chain's gain took
    the output to VDD. The series capacitor then started 0.9 V away from its
    running charge, which is the start-up fault that the balanced operating
-   point is there to avoid. Every stage is now built of one unit inverter
-   (1 um and 2 um at 0.15 um), so all three trip at one level at every
-   corner, and TEST parks the driver at its first gate instead of through a
-   NAND. The iq bench prints the largest difference between a driver's
+   point is there to avoid. Every stage is now built of one unit inverter,
+   so all three trip at one level at every corner, and TEST parks the
+   driver at its first gate instead of through a NAND. The iq bench prints the largest difference between a driver's
    output and its first gate at the operating point (driver_op_spread_mv).
 
 Offset left by restoring the pin bias resistors
@@ -476,8 +475,40 @@ Offset left by restoring the pin bias resistors
    gates' remainder is the same effect on the mixers' own 1 MOhm gate
    resistors, which the pair does not change.
 
-The time step of the pair's transients is 10 ps (doc/iq_step.rst). The
-conversion and headroom benches of the mixer keep their own steps.
+I/Q phase error under mismatch
+   The first whole run of the pair, with a 1 um unit inverter in the
+   drivers, met every row, but under 30 fixed-seed mismatch samples at tt
+   the IF phase error spread by 1.87 degrees sigma and the worst sample's
+   image rejection was 26.9 dB, against 25 dB. The plan had expected the
+   two mixers' gain mismatch to dominate. The LO at the pins, read from the
+   same samples, spread by 1.44 degrees, so the divider and its drivers
+   set most of it, and the mixers' IF paths add about 1.2 degrees. One-off
+   decks of the divider alone into 200 fF pin loads, 30 seeds of the kit's
+   mismatch at tt each (not kept), gave a sigma of 1.41 degrees at the pins
+   with the 1 um unit, 0.94 with a 2 um unit, 1.34 with the first stage
+   doubled in 1 um units, 1.58 with the latch devices doubled, and 0.74
+   with a 4 um unit, so the first stage's narrow devices set it, not the
+   latches. The unit is now 4 um and 8 um (stages of one, two and two
+   units), with a 100 fF coupling capacitor, which costs about 0.8 mW.
+
+LO duty cycle at the pins
+   Each LO pin spends 44.8 % of the period above its mean at ss_cold and
+   47 to 48.5 % at the other corners (the iq bench's duty figures). With
+   the 1 um unit it was 49.8 % at ss_hot and 47.6 % at ff_cold in one-off
+   runs. The CML output rises through its load resistor and falls on the
+   tail current, so its edges are not alike, and the self-biased first
+   stage switches where the waveform crosses its own mean, not at the half
+   period. The P and N chains of a mixer are alike, so the differential LO
+   keeps its symmetry and the I/Q balance is untouched, but both gates of
+   a mixer sit low together for a few percent of the period. The
+   conversion gain and the prediction error at ss_cold do not show it
+   (7.09 dB at 27 C, +0.150 dB). The duty is printed and holds no row.
+   Cross-coupling the first stages of a mixer's two chains may restore it.
+   That was not tried.
+
+The time step of the pair's transients is 10 ps, half the largest step
+that passes the check in doc/iq_step.rst. The conversion and headroom
+benches of the mixer keep their own steps.
 
 Departures from the architecture
 --------------------------------

@@ -240,7 +240,7 @@ and the divider as schematics, unless the row says otherwise.
      - serious
      - Each latch output drives one LO pin through a CMOS driver and a
        series MIM capacitor, which takes C VDD^2 f.
-     - lodiv_power, 3.21 mW at tt, and iq_power, 20.9 mW for the whole
+     - lodiv_power, 3.96 mW at tt, and iq_power, 21.7 mW for the whole
        pair in the linearity setting at code 7 (signoff/sukhet_iq.toml).
    * - RV-10
      - Divider start-up leaves the LO coupling capacitors up to 0.19 V off.
@@ -251,7 +251,7 @@ and the divider as schematics, unless the row says otherwise.
        running charge. A 50 ps pulse into the master latch starts the
        divider after t = 0.
      - The iq bench prints each driver's output less its first gate at the
-       operating point (under 0.03 mV) and the start-up time (1.2 ns at
+       operating point (under 0.04 mV) and the start-up time (1.2 ns at
        the most) at every corner. The divider bench starts the divider in
        both signs at 1.71 GHz at every corner.
    * - RV-11
@@ -349,7 +349,7 @@ and the divider as schematics, unless the row says otherwise.
        for the first 80 ns, found by connection and read back, then restore
        them. The pin resistors are 20 kOhm as drawn (see R4-2).
      - The iq bench prints each gate's DC less VCMLO and each pin's DC less
-       VSS in the measurement window at every corner: 5.6 mV and 1.1 mV at
+       VSS in the measurement window at every corner: 6.8 mV and 1.0 mV at
        the most. Its CPU time is in doc/cpu_time.rst.
    * - RV-18
      - The plan sized the divider's series capacitor for the old 130 fF pin
@@ -357,7 +357,7 @@ and the divider as schematics, unless the row says otherwise.
      - moderate
      - 167 fF, from the signed-off mixer's 185 fF pin load and 15 fF of
        route, for about 0.41 V peak per side at 1.8 V.
-     - iq_prediction_error at every corner: -0.110 to +0.270 dB.
+     - iq_prediction_error at every corner: -0.142 to +0.150 dB.
    * - RV-19
      - The pending list omitted the unbuilt I/Q pair.
      - moderate
@@ -407,8 +407,10 @@ and the divider as schematics, unless the row says otherwise.
      - moderate
      - Each driver's input is AC-coupled into a self-biased inverter that
        switches at its own trip level.
-     - The iq bench prints each LO pin's duty cycle (0.475 to 0.499) and
-       each mixer's gate amplitude over VCMLO at every corner.
+     - The iq bench prints each LO pin's duty cycle (0.448 to 0.485, each
+       pin's time above its mean) and each mixer's gate amplitude over VCMLO
+       at every corner. The duty falls below half at ss_cold (design notes,
+       section The I/Q pair).
    * - R4-5
      - Leaving test mode is slower than assumed, and a divider stopped by
        its tails never restarts in a deterministic simulator.

@@ -18,8 +18,9 @@ namespace eval ::sukhet::pair {
     variable bias_settle 80e-9
     variable window {84.4444444e-9 106.6666667e-9}
     variable stop 106.7e-9
-    # The phase error moves less than 0.05 degree and each path's gain less
-    # than 0.02 dB when this step is halved (doc/iq_step.rst).
+    # Half the largest step at which the phase error moves less than
+    # 0.05 degree and each path's gain less than 0.02 dB when the step is
+    # halved (doc/iq_step.rst)
     variable step 10e-12
     variable kick_time 0.1e-9
 }

@@ -116,22 +116,22 @@ clocked from LO2P) is caught by divider_range.
 
 | Row | Limit | Figure | Where | Run | Netlist | State |
 |---|---|---|---|---|---|---|
-| Image rejection, every corner | at least 40 dB | 81.4 dB | ss_cold | `signoff run signoff/sukhet_iq.toml`, iq | extracted cores | met |
-| I/Q phase error, every corner | at most 0.9 deg | 0.0076 deg | ss_cold | same, iq | extracted cores | met |
-| I/Q gain imbalance, every corner | at most 0.1 dB | 0.0009 dB | ss_cold | same, iq | extracted cores | met |
+| Image rejection, every corner | at least 40 dB | 90.8 dB | tt | `signoff run signoff/sukhet_iq.toml`, iq | extracted cores | met |
+| I/Q phase error, every corner | at most 0.9 deg | 0.0027 deg | tt | same, iq | extracted cores | met |
+| I/Q gain imbalance, every corner | at most 0.1 dB | 0.0003 dB | tt | same, iq | extracted cores | met |
 | Divider fails to divide at 1.5, 1.71 or 2.0 GHz | 0 | 0 | every corner | same, divider | extracted cores | met |
-| Image-to-wanted ratio, 3-sigma of 30 samples | at most 0.00316 | 0.00165 (27.8 dB) | tt | same, iq_mismatch | extracted cores | met |
-| Image rejection, every one of the 30 samples | at least 25 dB | 26.9 dB | tt, sample 13 | same, iq_mismatch | extracted cores | met |
-| Prediction error of each path, shared code | +/- 0.5 dB | -0.109 to +0.270 dB | ff, ss | same, iq | extracted cores | met |
-| Trimmed gain of each path at 27 C | 7 +/- 1 dB | 6.97 to 7.12 dB | ss, ff | same, iq | extracted cores | met |
-| Divider and drivers power | at most 6 mW | 3.21 mW | tt | same, divider | extracted cores | met |
-| Pair power, linearity setting, code 7 | at most 24 mW | 20.92 mW | tt | same, iq_power | extracted cores | met |
+| Image-to-wanted ratio, 3-sigma of 30 samples | at most 0.00316 | 0.00051 (32.9 dB) | tt | same, iq_mismatch | extracted cores | met |
+| Image rejection, every one of the 30 samples | at least 25 dB | 32.4 dB | tt, sample 18 | same, iq_mismatch | extracted cores | met |
+| Prediction error of each path, shared code | +/- 0.5 dB | -0.142 to +0.150 dB | ff, ss | same, iq | extracted cores | met |
+| Trimmed gain of each path at 27 C | 7 +/- 1 dB | 7.03 to 7.15 dB | tt, ff | same, iq | extracted cores | met |
+| Divider and drivers power | at most 6 mW | 3.96 mW | tt | same, divider | extracted cores | met |
+| Pair power, linearity setting, code 7 | at most 24 mW | 21.67 mW | tt | same, iq_power | extracted cores | met |
 
 "Extracted cores" means both mixers' cores extracted from the layout,
 capacitance only, with the other leaves and the divider as schematics.
 The corners show the pair's symmetry alone, so the image rejection there
 is far above its row. Under 30 fixed-seed mismatch samples at tt the
-phase error spreads by 1.87 degrees sigma and the gain imbalance by
+phase error spreads by 0.65 degree sigma and the gain imbalance by
 0.15 dB sigma, which sets the mismatch rows. The pair's transients run at
 10 ps (doc/iq_step.rst, `make iq-step`).
 
@@ -204,8 +204,8 @@ with a current pulse into the master latch, in both signs at 1.71 GHz, at
 every corner, and prints the start-up time. The first stage of each LO
 driver is an inverter biased at its own trip level through a 100 kOhm
 resistor, a one-stage loop. The lodrive block bench (`make blocks`) finds
-its transimpedance flat up to about 0.2 GHz with 0.03 dB of peaking at the
-most, at tt and, run by hand, at ss and ff at 27 C.
+its transimpedance flat up to 0.10 to 0.16 GHz with 0.42 dB of peaking at
+the most, at tt and, run by hand, at ss and ff at 27 C.
 
 ## Set-up and use
 
