@@ -378,8 +378,8 @@ and the divider as schematics, unless the row says otherwise.
        30 mismatch samples alone take some 150 CPU min.
      - serious
      - The pair's transients run at 10 ps, where halving the step moves the
-       phase error by under 0.003 degree and each path's gain by under
-       0.001 dB (doc/iq_step.rst), and are measured over one IF period
+       phase error by 0.0011 degree and each path's gain by 0.0010 dB on
+       two mismatch samples (doc/iq_step.rst), and are measured over one IF period
        from 84 ns. The fault is aimed at the short divider bench.
      - doc/cpu_time.rst, with the whole CI timed.
    * - R4-2
