@@ -17,8 +17,8 @@ iip3        124.0     trim search, two-tone transients of 300 ns at 20 ps
                       code and at code 7
 trim        95.1      trim search, four conversion transients
 noise       7.5       trim search, one .noise point
-codes       103.7     test-mode .ac at eight codes, operating points, an
-                      84.7 ns LO transient with the gate bias settled,
+codes       6.6       test-mode .ac at eight codes, operating points
+gatepeak    75.2      an 84.7 ns LO transient with the gate bias settled,
                       two conversion transients for the wells' cost
 conversion  27.1      one conversion transient, operating point
 offset      41.9      30 mismatch samples, two operating points each
@@ -30,6 +30,14 @@ model       106.9     block runs at 16 codes, the whole mixer's pin runs,
 logic       1.3       Icarus compile and run of the sequencer testbench
 flow        75.8      the stock OpenROAD flow on the sequencer, two cores
 =========== ========= ===================================================
+
+The codes bench once held the LO transient and the two conversion
+transients that the gatepeak bench now runs; it took 103.7 s in the table's
+first timing and 79.2 s when timed again just before the split. After
+the split the codes and gatepeak benches were timed with
+``/usr/bin/time`` around ``signoff sim signoff/sukhet.toml BENCH --corner
+tt``, the two together beside one run of the pair's iq_mismatch bench.
+Their figures are the same as before the split.
 
 The iip3, codes and power benches were timed again after the quad moved
 into its wells and the headroom figures were taken with the gate bias
@@ -46,6 +54,75 @@ at tt only in ``signoff run``, because its row is typical alone.
 
 The sweep bench (``make sweep`` only) was not timed again after the core
 was drawn. On the schematic core it took 110 s at tt.
+
+The I/Q pair
+------------
+
+The pair's benches were timed at tt with ``/usr/bin/time`` around
+``signoff sim signoff/sukhet_iq.toml BENCH --corner tt``, both mixers'
+cores extracted and the other leaves and the divider schematic. The iq,
+divider and iq_power benches ran together, the machine otherwise idle;
+iq_mismatch ran on two of its fixed-seed samples, one after the other
+(``--samples 2 -j 1``), beside the codes and gatepeak benches.
+
+=========== ========= ===================================================
+Bench       CPU (s)   Work
+=========== ========= ===================================================
+iq          131.9     trim search on the pair in test mode, one
+                      conversion transient of 106.7 ns at 10 ps with the
+                      bias resistors held for the first 80 ns
+divider     143.2     the divider and drivers alone, a transient at each
+                      of 1.5, 1.71 and 2.0 GHz for each sign of the
+                      start-up kick, edges counted
+iq_power    96.8      one 44.5 ns transient of the whole pair in the
+                      linearity setting at code 7
+iq_mismatch 202.5     two samples of the 30, about 100 s each, each a
+                      trim search and one conversion transient as the iq
+                      bench
+=========== ========= ===================================================
+
+An earlier timing of the iq, divider and iq_power benches, four runs at
+once on a machine busy with other runs, gave 253.6, 258.7 and 179.9 s:
+the same work costs up to twice the CPU time when every core is loaded,
+as it is in ``signoff run``.
+
+In ``signoff run`` the pair takes 41 runs: iq and divider at five corners,
+iq_power at tt, and iq_mismatch on its 30 samples at tt, which alone costs
+some 50 CPU minutes on an idle machine and more on a loaded one.
+
+The whole CI
+------------
+
+The whole CI, ``.ci/run`` in a fresh clone of the commit that added the
+widened LO drivers and their time step record, with an empty HOME (``make
+sim`` on the bare clone, the tcltest cases, ``make layout`` and ``make
+model``, then ``signoff run`` on signoff/sukhet_core.toml,
+signoff/sukhet.toml and signoff/sukhet_iq.toml), took 27 min 13 s of wall
+time and 184.1 min of CPU time (10852 s user, 196 s system), the machine
+otherwise idle. Every configuration ended SIGNOFF PASS. signoff printed
+these stage times:
+
+=============== ========== ======== ============================================
+Configuration   Spec (s)   Faults   Other stages (s)
+                           (s)
+=============== ========== ======== ============================================
+sukhet_core     26         3        pex 2, lvs 2, drc 5
+sukhet          280        70       lock 0
+sukhet_iq       1036       194      lock 0
+=============== ========== ======== ============================================
+
+The mixer's faults stage took 348 s of a CI run of 13 min 38 s before the
+codes bench gave its transients to the gatepeak bench (that run's figures
+as the design review's finding RV-20 gives them), and 70 s in this one; the planted
+tail_weights fault is caught by trim_step, a row of the codes bench, which
+is rerun at every corner. The pair's planted fault is caught by
+divider_range, a row of the divider bench. The wall time is 1.18 times the CPU time divided by
+eight, and stays well inside CI's 120-minute limit. The datasheet's
+generated tables and plots, made again from this run's folders, are
+identical to those made from the whole runs in the working tree before it.
+
+The CI before the pair
+----------------------
 
 The whole CI, ``.ci/run`` in a fresh clone with an empty HOME (``make sim``
 on the bare clone, the tcltest cases, ``make layout`` and ``make model``,

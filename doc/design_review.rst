@@ -371,7 +371,9 @@ and the divider as schematics, unless the row says otherwise.
      - The codes bench keeps its test-mode .ac sweep and operating points,
        and its LO and conversion transients moved to the gatepeak bench.
        The pair's fault is aimed at the divider bench.
-     - doc/cpu_time.rst: the codes bench at tt fell from 79.2 to 6.6 CPU s.
+     - doc/cpu_time.rst: the codes bench at tt fell from 79.2 to 6.6 CPU s,
+       and the mixer's faults stage from 348 s to 70 s in a whole CI of
+       27 min 13 s with the pair's run added.
    * - R4-1
      - The pair's benches break CI's CPU budget: two mixers with drivers
        over a 124.5 ns settled transient take 282 to 302 CPU s a run, and
