@@ -35,11 +35,11 @@ proc divider_run {frequency kick} {
 
     set time [dict get $table time]
     set period [expr {2.0 / $frequency}]
-    set result [dict create divides 1]
+    set expected [expr {int(($stop - $count_start) / $period)}]
+    set result [dict create divides 1 expected $expected]
     foreach {path positive negative} {i ilop ilon q qlop qlon} {
         set pin [sukhet::measure::difference [dict get $table v(xdut.$positive)] [dict get $table v(xdut.$negative)]]
         set edges [sukhet::measure::rising_edges $time $pin $count_start $stop]
-        set expected [expr {int(($stop - $count_start) / $period)}]
         set wrong 0
         foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
             if {abs(($later - $earlier) / $period - 1.0) > $tolerance} {
@@ -50,7 +50,6 @@ proc divider_run {frequency kick} {
             dict set result divides 0
         }
         dict set result edges_$path [llength $edges]
-        dict set result expected $expected
     }
 
     # Supply of the divider and drivers over whole output periods

@@ -71,9 +71,9 @@ Bench       CPU (s)   Work
 iq          131.9     trim search on the pair in test mode, one
                       conversion transient of 106.7 ns at 10 ps with the
                       bias resistors held for the first 80 ns
-divider     143.2     the divider and drivers alone, a transient at each
-                      of 1.5, 1.71 and 2.0 GHz for each sign of the
-                      start-up kick, edges counted
+divider     143.2     the pair's divider and drivers, four transients:
+                      1.5 and 2.0 GHz with one sign of the start-up
+                      kick, 1.71 GHz with each sign, edges counted
 iq_power    96.8      one 44.5 ns transient of the whole pair in the
                       linearity setting at code 7
 iq_mismatch 202.5     two samples of the 30, about 100 s each, each a
