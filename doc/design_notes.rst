@@ -490,6 +490,10 @@ I/Q phase error under mismatch
    with a 4 um unit, so the first stage's narrow devices set it, not the
    latches. The unit is now 4 um and 8 um (stages of one, two and two
    units), with a 100 fF coupling capacitor, which costs about 0.8 mW.
+   With it the pair's whole run in CI (``signoff run
+   signoff/sukhet_iq.toml``, both cores extracted, the other leaves and
+   the divider schematic) gives a phase error of 0.65 degree sigma over
+   the 30 samples and a worst sample of 32.4 dB.
 
 LO duty cycle at the pins
    Each LO pin spends 44.8 % of the period above its mean at ss_cold and
