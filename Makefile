@@ -6,8 +6,13 @@ IQ_CONFIG := signoff/sukhet_iq.toml
 RUNS := build/signoff
 STEPS := 40e-12 20e-12 10e-12 5e-12
 
+# gnuplot for the plots, from Debian's packages when it is missing
+GNUPLOT = command -v gnuplot > /dev/null || { \
+	if [ "$$(id -u)" -eq 0 ]; then apt-get update -q && apt-get install -y -q gnuplot-nox; \
+	else sudo apt-get update -q && sudo apt-get install -y -q gnuplot-nox; fi; }
+
 .PHONY: sim test signoff sweep iip3-step blocks crossings mismatch ci clean layout layout-png \
-	model model-tables model-records model-trim datasheet code-step lo-drive iq-step
+	model model-tables model-records model-trim datasheet code-step lo-drive iq-step space
 
 # Conversion gain at the design centre, typical corner. The bench
 # simulates the drawn core, so the layout and the model are built first.
@@ -110,6 +115,25 @@ iq-step: layout
 		> doc/iq_step.rst.new
 	mv doc/iq_step.rst.new doc/iq_step.rst
 
+# Every control word at tt, one run for each EN and SEL_LIN with its eight
+# codes, then the words at the extremes of the space at ss_hot and ff_cold.
+# The space bench has no row, so signoff exits non-zero only for a failed
+# run, and the page fails on any run that did not exit 0.
+SPACE := build/space
+space: layout model
+	$(GNUPLOT)
+	rm -rf $(SPACE) && mkdir -p $(SPACE)
+	$(SIGNOFF) sim $(CONFIG) space --corner tt --at en=1,2,3,4,5,6,7 --at sel_lin=0,1 -j 8 \
+		--out $(SPACE)/tt > $(SPACE)/tt.out 2>&1; echo $$? > $(SPACE)/tt.rc
+	tclsh scripts/space.tcl extremes $(CONFIG) $(SPACE) > $(SPACE)/extremes.new
+	mv $(SPACE)/extremes.new $(SPACE)/extremes
+	xargs -P 4 -L 1 sh -c '$(SIGNOFF) sim $(CONFIG) space --corner ss_hot,ff_cold \
+		--at en="$$0" --at sel_lin="$$1" --at code="$$2" -j 2 --out $(SPACE)/w$$0$$1$$2 \
+		> $(SPACE)/w$$0$$1$$2.out 2>&1; echo $$? > $(SPACE)/w$$0$$1$$2.rc' < $(SPACE)/extremes
+	tclsh scripts/space.tcl page $(CONFIG) $(SPACE) "make space" doc/performance_space.rst \
+		doc/datasheet.rst doc/data/space.csv
+	gnuplot scripts/space.gp
+
 # Long records on the model at every corner, with the transistors' IIP3 of
 # the last whole run (make signoff) beside them
 MODEL_RECORDS := build/model_records
@@ -149,14 +173,11 @@ code-step: model
 
 # The datasheet's generated tables from the last whole runs of the mixer
 # and of the I/Q pair (make signoff), and its plots from the recorded
-# tables in doc/data and the built layout. gnuplot comes from Debian's
-# packages.
+# tables in doc/data and the built layout.
 DATASHEET_RUN ?= $(RUNS)/sukhet
 IQ_DATASHEET_RUN ?= $(RUNS)/sukhet_iq
 datasheet: layout-png
-	command -v gnuplot > /dev/null || { \
-		if [ "$$(id -u)" -eq 0 ]; then apt-get update -q && apt-get install -y -q gnuplot-nox; \
-		else sudo apt-get update -q && sudo apt-get install -y -q gnuplot-nox; fi; }
+	$(GNUPLOT)
 	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) "signoff run signoff/sukhet.toml"
 	tclsh scripts/iq_datasheet.tcl $(IQ_DATASHEET_RUN) "signoff run signoff/sukhet_iq.toml"
 	gnuplot scripts/datasheet.gp

@@ -55,6 +55,23 @@ at tt only in ``signoff run``, because its row is typical alone.
 The sweep bench (``make sweep`` only) was not timed again after the core
 was drawn. On the schematic core it took 110 s at tt.
 
+The performance space
+---------------------
+
+The space bench runs in ``make space`` only, outside CI. The whole target,
+timed with ``/usr/bin/time -v make space``, took 54 min 24 s of wall time
+and 351.8 min of CPU time (21025 s user, 83 s system, 646% of one core):
+14 runs of eight words each at tt on eight cores, then the three words at
+the extremes at ss_hot and ff_cold, six runs of one word on the same eight
+cores. Its 118 word runs cost about 179 s of CPU each with eight runs
+sharing the machine, each word an operating point, one conversion
+transient of 102.2 ns at 5 ps with the gate bias held for the first 80 ns,
+a test-mode operating point and one .noise point, and two or three
+two-tone transients of 300 ns at 20 ps. One word alone, timed while the
+bench was written, took about 130 s. The gnuplot step at the end of the
+target did not run in the timed run (gnuplot was not installed) and was
+run on its own afterwards; it takes 0.1 s.
+
 The I/Q pair
 ------------
 

@@ -339,7 +339,13 @@ proc ::sukhet::pages::ReadConfig {path root seen} {
                 error "read_config: corners of row $name in $path not read: \"$corners\""
             }
         }
-        dict lappend config rows [dict create name $name corners $corners]
+        set row [dict create name $name corners $corners]
+        foreach key {min max} {
+            if {[dict exists $values $key]} {
+                dict set row $key [Number "read_config: $key of row $name in $path" [dict get $values $key]]
+            }
+        }
+        dict lappend config rows $row
     }
     return $config
 }

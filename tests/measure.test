@@ -347,6 +347,28 @@ test iip3-1.3 {zero product} -body {
     iip3 -30.0 0.1 0.1 0.0 0.001
 } -returnCodes error -match glob -result {*im3_low must be positive*}
 
+test im3_slope-1.1 {third-order product, eight times for twice the amplitude} -body {
+    set level [expr {20.0 * log10(2.0)}]
+    list [im3_slope -20.0 8e-4 [expr {-20.0 - $level}] 1e-4] \
+        [im3_slope [expr {-20.0 - $level}] 1e-4 -20.0 8e-4]
+} -match within -result {{3.0 3.0} 1e-9}
+
+test im3_slope-1.2 {compressed product, unequal slopes told apart} -body {
+    list [im3_slope -20.0 4e-4 -26.0 1e-4] [im3_slope -20.0 1e-4 -26.0 4e-4]
+} -match within -result {{2.00687 -2.00687} 1e-5}
+
+test im3_slope-1.3 {one level twice} -body {
+    im3_slope -20.0 8e-4 -20.0 1e-4
+} -returnCodes error -match glob -result {*both levels are -20.0 dBm}
+
+test im3_slope-1.4 {no product} -body {
+    im3_slope -20.0 0.0 -26.0 1e-4
+} -returnCodes error -match glob -result {*im3_a must be positive*}
+
+test im3_slope-1.5 {garbled level} -body {
+    im3_slope -20dBm 8e-4 -26.0 1e-4
+} -returnCodes error -match glob -result {*level_a*}
+
 test nf_dsb-1.1 {noise factor 2 at 27 C} -body {
     set k 1.380649e-23
     nf_dsb [expr {sqrt(4 * $k * 300.15 * 100 + 4 * $k * 290 * 100)}] 27 100

@@ -113,12 +113,16 @@ test read_toml-1.11 {table header left open} -body {
 
 # READ_CONFIG
 
-test read_config-1.1 {row names and corners, and corners, of the file and its include} -body {
+test read_config-1.1 {row names, corners and limits, and corners, of the file and its include} -body {
     set config [fromRoot {read_config tests/cases/rows_include.toml}]
     list [dict get $config rows] \
         [lmap corner [dict get $config corners] {dict get $corner name}] \
         [lindex [dict get $config corners] 1]
-} -result {{{name gain corners tt} {name span corners {}} {name step corners {}} {name iip3 corners {}}} {tt cold hot} {name cold vdd 1.62 temp -40 params {vddio 3.0 mode fast}}}
+} -result {{{name gain corners tt min 6.0 max 8.0} {name span corners {} min 3.5} {name step corners {} max 9.0} {name iip3 corners {} min 0.0}} {tt cold hot} {name cold vdd 1.62 temp -40 params {vddio 3.0 mode fast}}}
+
+test read_config-1.9 {limit that is not a number} -body {
+    read_config [scratchFile textlimit.toml "\[\[spec\]\]\nname = \"gain\"\nmin = \"six\"\n"]
+} -returnCodes error -match glob -result {*min of row gain in * not a finite number: "six"}
 
 test read_config-1.2 {include that is not there} -body {
     read_config [scratchFile lost.toml "include = \"tests/cases/no_such.toml\"\n"] $root

@@ -8,7 +8,8 @@ package require sukhet::measure
 namespace eval ::sukhet::bench {
     namespace export corner open_bench open_pair set_pins set_code set_temperature \
         transient conversion_db two_tone_iip3 gate_peak devices_between \
-        capacitors_between resistors_between subcircuit_instances alter_checked
+        capacitors_between resistors_between subcircuit_instances alter_checked \
+        set_word set_tones
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # gain setting, code 3, quad switching
@@ -129,6 +130,35 @@ proc ::sukhet::bench::set_code {session vdd code} {
         code1 [expr {($code >> 1) & 1}] code2 [expr {($code >> 2) & 1}]
 }
 
+# A control word: EN as a number from 1 to 7 (bit 0 the 1-unit pair),
+# SEL_LIN and CODE
+proc ::sukhet::bench::set_word {session vdd en sel_lin code} {
+    if {![string is integer -strict $en] || $en < 1 || $en > 7} {
+        error "set_word: EN must be 1 to 7, got $en"
+    }
+    if {$sel_lin ni {0 1}} {
+        error "set_word: SEL_LIN must be 0 or 1, got $sel_lin"
+    }
+    set_pins $session $vdd en0 [expr {$en & 1}] en1 [expr {($en >> 1) & 1}] \
+        en2 [expr {($en >> 2) & 1}] sel $sel_lin
+    set_code $session $vdd $code
+}
+
+# The two RF tones' EMF peaks, 900 and 905 MHz, each read back. ngspice
+# echoes seven significant digits, so an amplitude is given in six.
+proc ::sukhet::bench::set_tones {session first second} {
+    foreach {source frequency amplitude} [list vrf1 900meg $first vrf2 905meg $second] {
+        if {![string is double -strict $amplitude] || $amplitude < 0} {
+            error "set_tones: $amplitude is not an amplitude"
+        }
+        sukhet::spice::command $session "alter @$source\[sin\] = \[ 0 $amplitude $frequency 0 0 0 \]"
+        set readBack [sukhet::spice::value $session "@$source\[sin\]\[1\]"]
+        if {abs($readBack - $amplitude) > 1e-6 * max($amplitude, 1e-30)} {
+            error "set_tones: $source reads $readBack after an alter to $amplitude"
+        }
+    }
+}
+
 proc ::sukhet::bench::set_temperature {session temp} {
     sukhet::spice::command $session "option temp=$temp"
 }
@@ -229,6 +259,9 @@ proc ::sukhet::bench::two_tone_iip3 {table tstart tstop emf} {
     }
     set result [sukhet::measure::iip3 [sukhet::measure::available_power_dbm $emf 100] {*}$amplitude]
     lassign $amplitude fund_low fund_high im3_low im3_high
+    foreach name {fund_low fund_high im3_low im3_high} {
+        dict set result $name [set $name]
+    }
     dict set result im3_low_dbc [sukhet::measure::db20 [expr {$im3_low / $fund_low}]]
     dict set result im3_high_dbc [sukhet::measure::db20 [expr {$im3_high / $fund_high}]]
     return $result

@@ -3,7 +3,7 @@ package require Tcl 8.6
 namespace eval ::sukhet::measure {
     namespace export read_table read_values tone magnitude phase db20 db10 \
         testmode_gain span_step prediction pick_code available_power_dbm \
-        iip3 nf_dsb difference conversion_gain slope peak_after \
+        iip3 im3_slope nf_dsb difference conversion_gain slope peak_after \
         polyfit compression_current tanh_width parallel_rc shunt_capacitance \
         period_amplitudes settling image_ratio iq_balance rising_edges
 
@@ -381,6 +381,19 @@ proc ::sukhet::measure::iip3 {pin_dbm fund_low fund_high im3_low im3_high} {
     set high [expr {$pin + 10.0 * log10($fundHigh / $im3High)}]
     return [dict create low_dbm $low high_dbm $high \
         iip3_dbm [expr {min($low, $high)}]]
+}
+
+# Rise of an IM3 product in dB per dB of input, from its amplitude at two
+# input levels in dBm, in either order
+proc ::sukhet::measure::im3_slope {level_a im3_a level_b im3_b} {
+    set levelA [Number im3_slope level_a $level_a]
+    set levelB [Number im3_slope level_b $level_b]
+    set amplitudeA [Positive im3_slope im3_a $im3_a]
+    set amplitudeB [Positive im3_slope im3_b $im3_b]
+    if {$levelA == $levelB} {
+        error "im3_slope: both levels are $levelA dBm"
+    }
+    return [expr {20.0 * log10($amplitudeA / $amplitudeB) / ($levelA - $levelB)}]
 }
 
 proc ::sukhet::measure::nf_dsb {inoise temp_c rsource} {

@@ -75,6 +75,13 @@ lies outside its window. The conversion gain at every code in both
 settings at every corner is in doc/code_sweep.rst (`make sweep`), the
 gain against LO drive in doc/lo_drive.rst (`make lo-drive`), and the trim
 under 30 mismatch samples in doc/mismatch.rst (`make mismatch`).
+Over all 112 control words at tt (`make space`, doc/performance_space.rst)
+the mixer spans -5.1 to 8.9 dB of gain, 9.1 to 16.1 dB of NF estimate,
+-9.2 to 7.3 dBm of IIP3 and 7.2 to 8.9 mW, every word keeping the
+headroom limits, beside -1.2 to 15 dB, 9 to 16 dB, -7 to 11 dBm and 2.5 to
+25 mW for the programmable Gilbert cell that the technique comes from
+("A Gilbert cell mixer with a digitally controlled performance space",
+Table 2, at 2.5 GHz in 0.25 um CMOS).
 
 The datasheet is doc/datasheet.rst, and the tester's trim procedure, with
 the waits from the code-step transient through the sequencer at ss_cold
@@ -212,9 +219,9 @@ the most, at tt and, run by hand, at ss and ff at 27 C.
 The project needs ngspice, Magic, netgen, KLayout, OpenVAF, Icarus
 Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `FLOW_HOME`, the
 SKY130 PDK under `PDK_ROOT`, Tcl 8.6 with tcllib and tcltest, make, and
-`signoff`, the project's sign-off command. `make datasheet` installs
-gnuplot from Debian's packages when it is missing. Two commands check that
-the set-up works:
+`signoff`, the project's sign-off command. `make datasheet` and `make
+space` install gnuplot from Debian's packages when it is missing. Two
+commands check that the set-up works:
 
 ```
 make sim     # conversion bench at tt, code 3, gain setting (builds the layout and the model first)
@@ -232,6 +239,7 @@ make test    # tcltest cases of the measurement package
 | `make blocks` | the block benches in benches/blocks at tt, by hand |
 | `make crossings` | each block's shortest bench and the codes, gatepeak, trim, iip3 and power benches at the corner crossings, into doc/crossings.rst |
 | `make lo-drive` | conversion gain and LO gate headroom against LO drive, 9 dB below to 3 dB above 0.4 V per side, at every corner, into doc/lo_drive.rst and doc/data/lo_drive.csv |
+| `make space` | every control word (EN 001 to 111, SEL_LIN 0 and 1, CODE 0 to 7) at tt: conversion gain, NF estimate, IIP3, supply power and the headroom figures, then the space's extremes at ss_hot and ff_cold, into doc/performance_space.rst, doc/data/space.csv, doc/plot_space.png and the datasheet's section on choosing a control word |
 | `make mismatch` | the trim bench at tt with 30 fixed-seed mismatch samples, into doc/mismatch.rst |
 | `make model` | the Verilog-A model compiled by OpenVAF into build/model |
 | `make model-records` | the model bench at every corner, then conversion gain and IIP3 over the codes, P1dB and a 1 us two-tone spectrum on the model, into doc/model_records.rst and doc/data |
@@ -253,9 +261,9 @@ not signed off.
 | model/ | the Verilog-A model and the subcircuit that puts it in the transistors' place |
 | rtl/ | the test sequencer |
 | layout/ | the Magic script that draws the core |
-| benches/ | decks and command benches for each row, the test fixtures of the mixer and of the pair, block benches, the model's block fixture, the sequencer's testbench and its flow |
+| benches/ | decks and command benches for each row, the rowless sweep, lodrive and space benches, the test fixtures of the mixer and of the pair, block benches, the model's block fixture, the sequencer's testbench and its flow |
 | tcl/sukhet/ | the measurement, ngspice session, bench, trim, pair and model packages |
 | tests/ | tcltest cases, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the configurations, the locked limits of the mixer, the pair's own limits and the pending list |
-| doc/ | datasheet and its plots, design review, design notes, trim procedure, code sweep, code steps, model records, corner crossings, trim under mismatch, time step and CPU time; doc/data holds the recorded tables that the plots read |
+| doc/ | datasheet and its plots, design review, design notes, trim procedure, code sweep, code steps, model records, corner crossings, trim under mismatch, performance space, time step and CPU time; doc/data holds the recorded tables that the plots read |
 | scripts/ | the generators of the recorded pages in doc/, of the datasheet's tables and plots, of the logic bench's table and of the layout picture |
