@@ -393,7 +393,7 @@ proc ::sukhet::measure::im3_slope {level_a im3_a level_b im3_b} {
     if {$levelA == $levelB} {
         error "im3_slope: both levels are $levelA dBm"
     }
-    return [expr {20.0 * log10($amplitudeA / $amplitudeB) / ($levelA - $levelB)}]
+    return [slope [list $levelA $levelB] [list [db20 $amplitudeA] [db20 $amplitudeB]]]
 }
 
 proc ::sukhet::measure::nf_dsb {inoise temp_c rsource} {
