@@ -14,22 +14,14 @@ foreach name {xbasesw xleg0sw xleg1sw xleg2sw} {
 set tail_current [join $devices +]
 
 # HELD QUAD, POL = 0
-# The fingers whose gates sit at VDD, found by their connections because a
-# drawn core is extracted finger by finger. Drain and source may come in
-# either order, so the margin takes the magnitude of VDS.
-set held_fingers [concat \
-    [devices_between [dict get $corner netlist] sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP V1P}] \
-    [devices_between [dict get $corner netlist] sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTN V1N}]]
+# The fingers whose gates sit high, found by their connections because a
+# drawn core is extracted finger by finger.
+set held_fingers [held_quad [dict get $corner netlist]]
 
 proc held_state {session} {
     global held_fingers
     set state {}
-    set margins {}
-    foreach name $held_fingers {
-        set device "@m.xdut.xcore.$name.msky130_fd_pr__nfet_01v8_lvt"
-        lappend margins [sukhet::spice::value $session "abs($device\[vds\]) - $device\[vdsat\]"]
-    }
-    dict set state quad_margin [tcl::mathfunc::min {*}$margins]
+    dict set state quad_margin [held_quad_margin $session $held_fingers]
     dict set state out [sukhet::spice::value $session "(v(xdut.outp) + v(xdut.outn))/2"]
     dict set state follower [sukhet::spice::value $session \
         "@m.xdut.xifbuf.xfollowp.msky130_fd_pr__nfet_01v8_lvt\[id\]"]

@@ -66,9 +66,7 @@ foreach pair {1 2 3} source {S1 TAIL TAIL} {
     }
     dict set pairs $pair $fingers
 }
-set held_fingers [concat \
-    [devices_between $netlist sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP V1P}] \
-    [devices_between $netlist sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTN V1N}]]
+set held_fingers [held_quad $netlist]
 set mirror_out [devices_between $netlist sukhet_bias sky130_fd_pr__pfet_01v8 mirror_gate {VCMRF VDD}]
 if {[llength $mirror_out] != 1} {
     error "space: the replica mirror output is [llength $mirror_out] devices"
@@ -118,24 +116,19 @@ proc conversion {session corner} {
 }
 
 # TEST MODE, POL = 0
-# The held quad's margin takes the magnitude of VDS, because drain and source
-# may come in either order. The noise figure is the noise bench's estimate.
+# The held quad's margin, and the noise bench's estimate of the noise figure
 proc test_mode {session corner} {
     global held_fingers
     set vdd [dict get $corner vdd]
     set_pins $session $vdd test 1 pol 0
     sukhet::spice::command $session "op"
-    set margins {}
-    foreach name $held_fingers {
-        set device "@m.xdut.xcore.$name.msky130_fd_pr__nfet_01v8_lvt"
-        lappend margins [sukhet::spice::value $session "abs($device\[vds\]) - $device\[vdsat\]"]
-    }
+    set held_margin [held_quad_margin $session $held_fingers]
     drop_plots $session
     sukhet::spice::command $session "noise v(ifp,ifn) vrf1 lin 1 45meg 45meg"
     set inoise [sukhet::spice::value $session "mag(inoise_spectrum)"]
     drop_plots $session
     set_pins $session $vdd test 0 pol 0
-    return [dict create held_margin [tcl::mathfunc::min {*}$margins] \
+    return [dict create held_margin $held_margin \
         nf [sukhet::measure::nf_dsb $inoise [dict get $corner temp] 100]]
 }
 

@@ -9,7 +9,7 @@ namespace eval ::sukhet::bench {
     namespace export corner open_bench open_pair set_pins set_code set_temperature \
         transient conversion_db two_tone_iip3 gate_peak devices_between \
         capacitors_between resistors_between subcircuit_instances alter_checked \
-        set_word set_tones
+        set_word set_tones held_quad held_quad_margin
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # gain setting, code 3, quad switching
@@ -296,6 +296,26 @@ proc ::sukhet::bench::devices_between {netlist cell model gate ends} {
         error "devices_between: no $model in $cell with gate $gate between [join $ends { and }]"
     }
     return $found
+}
+
+# The quad's fingers whose gates are held high in test mode with POL = 0,
+# found by their connections
+proc ::sukhet::bench::held_quad {netlist} {
+    return [concat \
+        [devices_between $netlist sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP V1P}] \
+        [devices_between $netlist sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTN V1N}]]
+}
+
+# Lowest VDS less VDSAT of the held quad's FINGERS at the operating point
+# that the session holds. Drain and source may come in either order, so the
+# margin takes the magnitude of VDS.
+proc ::sukhet::bench::held_quad_margin {session fingers} {
+    set margins {}
+    foreach name $fingers {
+        set device "@m.xdut.xcore.$name.msky130_fd_pr__nfet_01v8_lvt"
+        lappend margins [sukhet::spice::value $session "abs($device\[vds\]) - $device\[vdsat\]"]
+    }
+    return [tcl::mathfunc::min {*}$margins]
 }
 
 # Capacitors of subcircuit CELL of a netlist between net A and net B, as a
