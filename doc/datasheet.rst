@@ -74,12 +74,13 @@ costs about 0.8 dB of gain, leaves IIP3 nearly unchanged and raises VCMLO
 by 28 to 47 mV, which gives the pairs more saturation margin at the RF peak
 (0.23 V against 0.19 V with pair 1 alone at code 7 at tt). The table gives,
 for each EN and SEL_LIN, the codes that keep every headroom limit of the
-two settings at tt and the range of each figure over them. Every word keeps
-them at tt, and the words at the extremes of the space keep them at ss_hot
-and ff_cold (Performance space, "Extremes at the corners"). Only the two
-settings are specified and characterised over every corner, supply and
-mismatch; the other words are characterised at tt, and the trim procedure
-is written for the gain setting.
+two settings at tt and the range of each figure over them, on the extracted
+core with the other leaves schematic. Every word keeps them at tt, and the
+words at the extremes of the space keep them at ss_hot and ff_cold
+(Performance space, "Extremes at the corners"). Only the two settings are
+specified and characterised over every corner, supply and mismatch; the
+other words are characterised at tt, and the trim procedure is written for
+the gain setting.
 
 .. generated space-choice begin
 

@@ -75,13 +75,13 @@ lies outside its window. The conversion gain at every code in both
 settings at every corner is in doc/code_sweep.rst (`make sweep`), the
 gain against LO drive in doc/lo_drive.rst (`make lo-drive`), and the trim
 under 30 mismatch samples in doc/mismatch.rst (`make mismatch`).
-Over all 112 control words at tt (`make space`, doc/performance_space.rst)
-the mixer spans -5.1 to 8.9 dB of gain, 9.1 to 16.1 dB of NF estimate,
--9.2 to 7.3 dBm of IIP3 and 7.2 to 8.9 mW, every word keeping the
-headroom limits, beside -1.2 to 15 dB, 9 to 16 dB, -7 to 11 dBm and 2.5 to
-25 mW for the programmable Gilbert cell that the technique comes from
-("A Gilbert cell mixer with a digitally controlled performance space",
-Table 2, at 2.5 GHz in 0.25 um CMOS).
+Over all 112 control words at tt (`make space`, extracted core, the other
+leaves schematic, doc/performance_space.rst) the mixer spans -5.1 to 8.9
+dB of gain, 9.1 to 16.1 dB of NF estimate, -9.2 to 7.3 dBm of IIP3 and 7.2
+to 8.9 mW, every word keeping the headroom limits, beside -1.2 to 15 dB, 9
+to 16 dB, -7 to 11 dBm and 2.5 to 25 mW for the programmable Gilbert cell
+that the technique comes from ("A Gilbert cell mixer with a digitally
+controlled performance space", Table 2, at 2.5 GHz in 0.25 um CMOS).
 
 The datasheet is doc/datasheet.rst, and the tester's trim procedure, with
 the waits from the code-step transient through the sequencer at ss_cold
