@@ -6,25 +6,33 @@ set corner [corner]
 set vdd [dict get $corner vdd]
 set session [open_bench $corner "Sukhet test-mode gain over the eight tail codes, gain setting"]
 
-# TAIL CURRENT, SUM OF THE TAIL SWITCHES
-set devices {}
-foreach name {xbasesw xleg0sw xleg1sw xleg2sw} {
-    lappend devices "@m.xdut.xtail.$name.msky130_fd_pr__nfet_01v8\[id\]"
-}
-set tail_current [join $devices +]
+# DEVICES BY CONNECTION
+# A drawn leaf is extracted finger by finger under names that change with
+# its layout. A finger's drain and source may come in either order, so
+# currents and VDS are taken as magnitudes.
+set netlist [dict get $corner sources]
+set nfet sky130_fd_pr__nfet_01v8
+set tail_switches [tail_switches $netlist]
+set tail_current [join [lmap path $tail_switches {
+    string cat "abs(" [sukhet::netlist::mos_vector xdut $path $nfet id] ")"
+}] +]
+set followers [sukhet::netlist::mos $netlist sukhet ${nfet}_lvt -gate outp -ends {vdd ifp}]
+set follower_current [join [lmap path $followers {
+    string cat "abs(" [sukhet::netlist::mos_vector xdut $path ${nfet}_lvt id] ")"
+}] +]
+set sinks [concat \
+    [sukhet::netlist::mos $netlist sukhet $nfet -gate iref -ends {ifp vss}] \
+    [sukhet::netlist::mos $netlist sukhet $nfet -gate iref -ends {ifn vss}]]
 
 # HELD QUAD, POL = 0
-# The fingers whose gates sit high, found by their connections because a
-# drawn core is extracted finger by finger.
-set held_fingers [held_quad [dict get $corner netlist]]
+set held_fingers [held_quad $netlist]
 
 proc held_state {session} {
-    global held_fingers
+    global held_fingers follower_current
     set state {}
     dict set state quad_margin [held_quad_margin $session $held_fingers]
     dict set state out [sukhet::spice::value $session "(v(xdut.outp) + v(xdut.outn))/2"]
-    dict set state follower [sukhet::spice::value $session \
-        "@m.xdut.xifbuf.xfollowp.msky130_fd_pr__nfet_01v8_lvt\[id\]"]
+    dict set state follower [sukhet::spice::value $session $follower_current]
     return $state
 }
 
@@ -49,9 +57,9 @@ set exponent [sukhet::measure::slope [lmap current $currents {sukhet::measure::d
 set_pins $session $vdd test 0 pol 0
 sukhet::spice::command $session "op"
 set margins {}
-foreach side {p n} {
-    set device "@m.xdut.xifbuf.xsink$side.msky130_fd_pr__nfet_01v8"
-    lappend margins [sukhet::spice::value $session "$device\[vds\] - $device\[vdsat\]"]
+foreach path $sinks {
+    lappend margins [sukhet::spice::value $session \
+        "abs([sukhet::netlist::mos_vector xdut $path $nfet vds]) - [sukhet::netlist::mos_vector xdut $path $nfet vdsat]"]
 }
 
 sukhet::spice::close_session $session

@@ -128,7 +128,9 @@ proc ::codestep::run {} {
     puts $channel ".include [dict get $corner header]"
     puts $channel ".include [dict get $corner netlist]"
     puts $channel ".param rf_amp=$rf_emf"
-    puts $channel ".include [file join $root cells sukhet.spice]"
+    foreach file [sukhet::bench::top_files $corner sukhet] {
+        puts $channel ".include $file"
+    }
     puts $channel ".include [file join $root benches codestep codestep.spice]"
     puts $channel ".end"
     close $channel

@@ -9,15 +9,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* ENABLE SWITCH OVERDRIVE
-op
-let ov1 = @m.xdut.xrfin.xs1p.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xrfin.xs1p.msky130_fd_pr__nfet_01v8[vth]
-let ov2 = @m.xdut.xrfin.xs2p.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xrfin.xs2p.msky130_fd_pr__nfet_01v8[vth]
-let ov3 = @m.xdut.xrfin.xs3p.msky130_fd_pr__nfet_01v8[vgs] - @m.xdut.xrfin.xs3p.msky130_fd_pr__nfet_01v8[vth]
-echo "switch1_overdrive_v = $&ov1"
-echo "switch2_overdrive_v = $&ov2"
-echo "switch3_overdrive_v = $&ov3"
-
 * TWO IF PERIODS, THE SECOND MEASURED
 tran 5p 44.5n 0 5p
 wrdata conversion.dat v(ifp) v(ifn) v(rfp) v(rfn)

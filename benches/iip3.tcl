@@ -30,8 +30,10 @@ set session [open_bench $corner "Sukhet two-tone IIP3, linearity setting, trimme
 # Found by their connections, because a drawn core is extracted finger by finger.
 set pair1 {}
 foreach side {p n} {
-    dict set pair1 $side [devices_between [dict get $corner netlist] sukhet_core \
-        sky130_fd_pr__nfet_01v8 G1[string toupper $side] [list V1[string toupper $side] S1[string toupper $side]]]
+    dict set pair1 $side [sukhet::netlist::mos [dict get $corner sources] sukhet \
+        sky130_fd_pr__nfet_01v8 -gate g1$side -ends [list xcore.v1$side xcore.s1$side]]
+    dict set drain_node $side [probe $corner xcore.v1$side]
+    dict set gate_node $side [probe $corner g1$side]
 }
 
 # Two-tone transient at the pins as they stand: IIP3, pair 1's saturation
@@ -39,27 +41,26 @@ foreach side {p n} {
 # The margin's lowest is taken over the whole run, the settling included,
 # where the gates sit higher, so it can only read low.
 proc twotone {session corner name} {
-    global bias_settle settle length step tone_emf pair1
+    global bias_settle settle length step tone_emf pair1 drain_node gate_node
     sukhet::spice::command $session "op"
     set thresholds {}
     dict for {side fingers} $pair1 {
         foreach finger $fingers {
             lappend thresholds [sukhet::spice::value $session \
-                "@m.xdut.xcore.$finger.msky130_fd_pr__nfet_01v8\[vth\]"]
+                [sukhet::netlist::mos_vector xdut $finger sky130_fd_pr__nfet_01v8 vth]]
         }
     }
 
     set stop [expr {$settle + $length}]
-    set table [transient $session $corner $name $step $stop {
-        v(ifp) v(ifn) v(xdut.xcore.v1p) v(xdut.g1p) v(xdut.xcore.v1n) v(xdut.g1n)
-        v(xdut.logp) v(xdut.logn)
-    } $bias_settle]
+    set table [transient $session $corner $name $step $stop [concat \
+        {v(ifp) v(ifn)} [dict values $drain_node] [dict values $gate_node] \
+        {v(xdut.logp) v(xdut.logn)}] $bias_settle]
     set result [two_tone_iip3 $table $settle $stop $tone_emf]
 
     set lowest {}
     foreach side {p n} {
-        set drain [dict get $table v(xdut.xcore.v1$side)]
-        set gate [dict get $table v(xdut.g1$side)]
+        set drain [dict get $table [dict get $drain_node $side]]
+        set gate [dict get $table [dict get $gate_node $side]]
         lappend lowest [tcl::mathfunc::min {*}[sukhet::measure::difference $drain $gate]]
     }
     dict set result pair_margin [expr {[tcl::mathfunc::min {*}$lowest] + [tcl::mathfunc::min {*}$thresholds]}]

@@ -48,30 +48,29 @@ set codes [expr {$single eq "" ? {0 1 2 3 4 5 6 7} : $single}]
 
 set corner [corner]
 set vdd [dict get $corner vdd]
-set netlist [dict get $corner netlist]
+set netlist [dict get $corner sources]
 set session [open_bench $corner "Sukhet performance space, EN = $en, SEL_LIN = $sel_lin"]
 set_temperature $session [dict get $corner temp]
 
 # DEVICES BY THEIR CONNECTIONS
 # Each enabled pair's fingers give their thresholds to the saturation margin.
 set pairs {}
-foreach pair {1 2 3} source {S1 TAIL TAIL} {
+foreach pair {1 2 3} source {xcore.s1 tail tail} {
     if {!($en & (1 << ($pair - 1)))} {
         continue
     }
     set fingers {}
-    foreach side {P N} {
-        set ends [list V1$side [expr {$source eq "TAIL" ? "TAIL" : "$source$side"}]]
-        lappend fingers {*}[devices_between $netlist sukhet_core sky130_fd_pr__nfet_01v8 G$pair$side $ends]
+    foreach side {p n} {
+        set ends [list xcore.v1$side [expr {$source eq "tail" ? "tail" : "$source$side"}]]
+        lappend fingers {*}[sukhet::netlist::mos $netlist sukhet sky130_fd_pr__nfet_01v8 -gate g$pair$side -ends $ends]
     }
     dict set pairs $pair $fingers
 }
 set held_fingers [held_quad $netlist]
-set mirror_out [devices_between $netlist sukhet_bias sky130_fd_pr__pfet_01v8 mirror_gate {VCMRF VDD}]
-if {[llength $mirror_out] != 1} {
-    error "space: the replica mirror output is [llength $mirror_out] devices"
+set mirror_out [replica_mirror $netlist]
+foreach side {p n} {
+    dict set drain_node $side [probe $corner xcore.v1$side]
 }
-set mirror_out "@m.xdut.xbias.[lindex $mirror_out 0].msky130_fd_pr__pfet_01v8"
 
 # The run's waveforms are written, read and dropped, so the session keeps
 # no plot from one analysis to the next.
@@ -87,12 +86,11 @@ proc bias_state {session} {
     foreach node {vcmrf vcmlo vhold tail} {
         dict set state $node [sukhet::spice::value $session "v(xdut.$node)"]
     }
-    dict set state replica_margin [sukhet::spice::value $session \
-        "$mirror_out\[vds\] - $mirror_out\[vdsat\]"]
+    dict set state replica_margin [saturation_margin $session $mirror_out sky130_fd_pr__pfet_01v8]
     set thresholds {}
     dict for {pair fingers} $pairs {
         dict set thresholds $pair [tcl::mathfunc::min {*}[lmap finger $fingers {
-            sukhet::spice::value $session "@m.xdut.xcore.$finger.msky130_fd_pr__nfet_01v8\[vth\]"
+            sukhet::spice::value $session [sukhet::netlist::mos_vector xdut $finger sky130_fd_pr__nfet_01v8 vth]
         }]]
     }
     dict set state thresholds $thresholds
@@ -136,9 +134,9 @@ proc test_mode {session corner} {
 # Each enabled pair's saturation margin is VD - VG + VTH at its lowest over
 # the whole run, the settling included, so it can only read low.
 proc twotone {session corner emf thresholds} {
-    global bias_settle twotone_start twotone_stop twotone_step
+    global bias_settle twotone_start twotone_stop twotone_step drain_node
     set_tones $session $emf $emf
-    set vectors {v(ifp) v(ifn) v(xdut.xcore.v1p) v(xdut.xcore.v1n)}
+    set vectors [concat {v(ifp) v(ifn)} [dict values $drain_node]]
     dict for {pair threshold} $thresholds {
         lappend vectors v(xdut.g${pair}p) v(xdut.g${pair}n)
     }
@@ -151,7 +149,7 @@ proc twotone {session corner emf thresholds} {
     dict for {pair threshold} $thresholds {
         foreach side {p n} {
             set lowest [tcl::mathfunc::min {*}[sukhet::measure::difference \
-                [dict get $table v(xdut.xcore.v1$side)] [dict get $table v(xdut.g$pair$side)]]]
+                [dict get $table [dict get $drain_node $side]] [dict get $table v(xdut.g$pair$side)]]]
             lappend margins [expr {$lowest + $threshold}]
         }
     }

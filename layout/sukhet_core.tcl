@@ -144,36 +144,7 @@ set to_stripe 0.57
 set to_gate 0.51
 
 # DRAWING
-proc grid {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    box values [grid $x0] [grid $y0] [grid $x1] [grid $y1]
-    paint $layer
-}
-
-proc cut {layer x y} {
-    set half [dict get {mcon 0.085 via1 0.13 via2 0.14} $layer]
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc bounds {name} {
-    select cell $name
-    return [box values]
-}
-
-proc enclose {boxes} {
-    lassign [lindex $boxes 0] x0 y0 x1 y1
-    foreach box $boxes {
-        lassign $box left bottom right top
-        set x0 [expr {min($x0, $left)}]
-        set y0 [expr {min($y0, $bottom)}]
-        set x1 [expr {max($x1, $right)}]
-        set y1 [expr {max($y1, $top)}]
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
+source layout/draw.tcl
 
 # A vertical wire from (x, y) to the net's track in a channel, with its via there
 proc drop {layer x y channel net} {
@@ -209,11 +180,6 @@ proc make {name kind_name size_name} {
     }
     lassign [bounds $name] x0 y0 x1 y1
     return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
-}
-
-proc put {name xc yc} {
-    lassign [bounds $name] x0 y0 x1 y1
-    move [grid [expr {$xc - ($x0 + $x1) / 2}]] [grid [expr {$yc - ($y0 + $y1) / 2}]]
 }
 
 proc well_of {instance} {
@@ -336,9 +302,6 @@ proc wire_res {name nets above} {
 
 # START
 file mkdir build/layout
-foreach old [glob -nocomplain build/layout/*.mag] {
-    file delete $old
-}
 cd build/layout
 units microns
 drc off

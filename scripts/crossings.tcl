@@ -58,7 +58,7 @@ variable benches {
     }
     conversion {
         blocks {sukhet_rfin sukhet_core sukhet_load}
-        figures {gain_db switch1_overdrive_v switch2_overdrive_v switch3_overdrive_v}
+        figures {gain_db}
     }
     codes {
         blocks {}
@@ -70,7 +70,7 @@ variable benches {
     }
     gatepeak {
         blocks {}
-        figures {lo_headroom_v supply_c7_ma}
+        figures {lo_headroom_v supply_c7_ma switch1_overdrive_v switch2_overdrive_v switch3_overdrive_v}
     }
     trim {
         blocks {}

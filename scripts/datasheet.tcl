@@ -160,12 +160,12 @@ proc corner_log {run bench corner file names} {
 set hrows {}
 foreach {label bench file key scale form unit} {
     "Supply current, gain setting" gatepeak command.log supply_c7_ma 1 %.2f mA
-    "Supply current, linearity setting" power run.log supply_ma 1 %.2f mA
+    "Supply current, linearity setting" power command.log supply_ma 1 %.2f mA
     "VDD less LO gate peak, gain setting" gatepeak command.log lo_headroom_v 1000 %.0f mV
-    "VDD less LO gate peak, linearity setting" power run.log lo_headroom_v 1000 %.0f mV
+    "VDD less LO gate peak, linearity setting" power command.log lo_headroom_v 1000 %.0f mV
     "Held quad VDS less VDSAT, test mode, gain setting" codes command.log held_quad_margin_c7_v 1000 %.0f mV
     "Pair 1 margin at the two-tone peak, linearity setting" iip3 command.log pair_margin_c7_v 1000 %.0f mV
-    "Replica mirror VDS less VDSAT, linearity setting" power run.log replica_margin_v 1000 %.0f mV
+    "Replica mirror VDS less VDSAT, linearity setting" power command.log replica_margin_v 1000 %.0f mV
 } {
     set numbers {}
     set typical -

@@ -246,74 +246,26 @@ test alter_checked-1.4 {not a number} -body {
     sukhet::bench::alter_checked nosession r1 resistance 20k
 } -returnCodes error -result {alter_checked: 20k is not a number}
 
-# RESISTORS AND SUBCIRCUITS BY CONNECTION
+# HELD BIAS RESISTORS
 
-test resistors_between-1.1 {ends in either order, a continuation, other nets and models left out} -body {
-    sukhet::bench::resistors_between [file join $cases pair_cells.spice] \
-        sukhet_loin sky130_fd_pr__res_high_po logp VCMLO
-} -result {xrbp}
+test hold_chains-1.1 {a chain held at 20 kOhm in proportion, each segment read back} -constraints ngspice -body {
+    withSession divider.sp {
+        set drawn [sukhet::bench::hold_chains $session {{r3 r4} r1}]
+        set held [lmap name {r3 r4 r1} {sukhet::spice::value $session "@$name\[resistance\]"}]
+        sukhet::bench::restore_chains $session $drawn
+        list $held [lmap name {r3 r4 r1} {sukhet::spice::value $session "@$name\[resistance\]"}]
+    }
+} -result {{5000.0 15000.0 20000.0} {1000.0 3000.0 1000.0}}
 
-test resistors_between-1.2 {the other gate} -body {
-    sukhet::bench::resistors_between [file join $cases pair_cells.spice] \
-        sukhet_loin sky130_fd_pr__res_high_po LOGN VCMLO
-} -result {xrbn}
+test hold_chains-1.2 {a segment that is not in the circuit fails the hold} -constraints ngspice -body {
+    withSession divider.sp {
+        sukhet::bench::hold_chains $session {{r3 r.xdut.xloin.x0.x0.rbody}}
+    }
+} -returnCodes error -match glob -result {*r.xdut.xloin.x0.x0.rbody*}
 
-test resistors_between-1.3 {no resistor between the nets} -body {
-    sukhet::bench::resistors_between [file join $cases pair_cells.spice] \
-        sukhet_loin sky130_fd_pr__res_high_po LOP LOGP
-} -returnCodes error -match glob -result {*no sky130_fd_pr__res_high_po in sukhet_loin between LOP and LOGP*}
-
-test resistors_between-1.4 {the pin resistor of a driver} -body {
-    sukhet::bench::resistors_between [file join $cases pair_cells.spice] \
-        sukhet_lodrive sky130_fd_pr__res_high_po VSS PIN
-} -result {xrpin}
-
-test subcircuit_instances-1.1 {drivers, with and without parameters} -body {
-    sukhet::bench::subcircuit_instances [file join $cases pair_cells.spice] \
-        sukhet_lodiv sukhet_lodrive
-} -result {xdip xdin xdqp}
-
-test subcircuit_instances-1.2 {no such instance} -body {
-    sukhet::bench::subcircuit_instances [file join $cases pair_cells.spice] \
-        sukhet_loin sukhet_lodrive
-} -returnCodes error -match glob -result {*no sukhet_lodrive in sukhet_loin*}
-
-# DEVICES BY CONNECTION
-
-test devices_between-1.1 {fingers in both orders and across a continuation} -body {
-    sukhet::bench::devices_between [file join $cases core_extracted.spice] \
-        sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP V1P}
-} -result {x0 x1}
-
-test devices_between-1.2 {ends given in the other order} -body {
-    sukhet::bench::devices_between [file join $cases core_extracted.spice] \
-        sukhet_core sky130_fd_pr__nfet_01v8_lvt logp {v1p outp}
-} -result {x0 x1}
-
-test devices_between-1.3 {another model on the same nets is left out} -body {
-    sukhet::bench::devices_between [file join $cases core_extracted.spice] \
-        sukhet_core sky130_fd_pr__nfet_01v8 G1P {V1P S1P}
-} -result {x5 x6}
-
-test devices_between-1.4 {no such device} -body {
-    sukhet::bench::devices_between [file join $cases core_extracted.spice] \
-        sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGN {OUTP V1N}
-} -returnCodes error -match glob -result {*no sky130_fd_pr__nfet_01v8_lvt in sukhet_core*}
-
-test devices_between-1.5 {no such subcircuit} -body {
-    sukhet::bench::devices_between [file join $cases core_extracted.spice] \
-        nokit_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP V1P}
-} -returnCodes error -match glob -result {*no subcircuit nokit_core*}
-
-test devices_between-1.6 {missing netlist} -body {
-    sukhet::bench::devices_between [file join $cases no_such.spice] \
-        sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP V1P}
-} -returnCodes error -match glob -result {*no_such.spice*}
-
-test devices_between-1.7 {ends not a pair} -body {
-    sukhet::bench::devices_between [file join $cases core_extracted.spice] \
-        sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP}
-} -returnCodes error -match glob -result {*two nets*}
+test hold_chains-1.3 {nothing to hold} -body {
+    sukhet::bench::hold_chains nosession {}
+} -returnCodes error -result {hold_chains: no resistors to hold}
 
 # GATE PEAK
 
@@ -330,32 +282,5 @@ test gate_peak-1.2 {a peak before the start is left out} -body {
 test gate_peak-1.3 {a table without a gate} -body {
     sukhet::bench::gate_peak {time {0 1} v(xdut.logp) {1 2}} 0
 } -returnCodes error -match glob -result {*v(xdut.logn)*}
-
-# CAPACITORS BY CONNECTION
-
-test capacitors_between-1.1 {nets in either order, other nets and cells left out} -body {
-    sukhet::bench::capacitors_between [file join $cases core_extracted.spice] \
-        sukhet_core V1P VDD
-} -result {cw0 1.5e-14 cw1 2.5e-15}
-
-test capacitors_between-1.2 {the other well} -body {
-    sukhet::bench::capacitors_between [file join $cases core_extracted.spice] \
-        sukhet_core vdd V1N
-} -result {cw2 4e-15}
-
-test capacitors_between-1.3 {no capacitor between the nets} -body {
-    sukhet::bench::capacitors_between [file join $cases core_extracted.spice] \
-        sukhet_core OUTP VDD
-} -result {}
-
-test capacitors_between-1.4 {a value with a unit suffix} -body {
-    sukhet::bench::capacitors_between [file join $cases core_cap_garbled.spice] \
-        sukhet_core V1P VDD
-} -returnCodes error -match glob -result {*cw0 has no plain value*}
-
-test capacitors_between-1.5 {no such subcircuit} -body {
-    sukhet::bench::capacitors_between [file join $cases core_extracted.spice] \
-        nokit_core V1P VDD
-} -returnCodes error -match glob -result {*no subcircuit nokit_core*}
 
 cleanupTests

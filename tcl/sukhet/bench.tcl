@@ -1,15 +1,16 @@
 package require Tcl 8.6
 package require sukhet::spice
 package require sukhet::measure
+package require sukhet::netlist
 
 # The mixer in its fixture, simulated in one ngspice session at the corner
 # that signoff hands over in the environment.
 
 namespace eval ::sukhet::bench {
     namespace export corner open_bench open_pair set_pins set_code set_temperature \
-        transient conversion_db two_tone_iip3 gate_peak devices_between \
-        capacitors_between resistors_between subcircuit_instances alter_checked \
-        set_word set_tones held_quad held_quad_margin
+        transient conversion_db two_tone_iip3 gate_peak alter_checked \
+        set_word set_tones held_quad held_quad_margin probe gate_bias_chains \
+        hold_chains restore_chains tail_switches saturation_margin replica_mirror
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # gain setting, code 3, quad switching
@@ -59,7 +60,22 @@ proc ::sukhet::bench::corner {} {
             error "corner: no $key file at [dict get $corner $key]"
         }
     }
+    dict set corner sources [concat [list [dict get $corner netlist]] [top_files $corner]]
     return $corner
+}
+
+# Schematics of the top levels that the corner's netlist does not hold. A
+# drawn top level comes extracted in the netlist, and a second copy from
+# its schematic would replace it.
+proc ::sukhet::bench::top_files {corner {tops {sukhet sukhet_iq}}} {
+    variable root
+    set files {}
+    foreach top $tops {
+        if {![sukhet::netlist::defines [dict get $corner netlist] $top]} {
+            lappend files [file join $root cells $top.spice]
+        }
+    }
+    return $files
 }
 
 # The mixer in its fixture. TOP, when given, lists the files that stand in
@@ -73,7 +89,7 @@ proc ::sukhet::bench::open_bench {corner title {params {}} {top {}}} {
             [concat $top [list [file join $root benches fixture.spice]]] 0]
     } else {
         set deck [WriteDeck $corner bench.sp $title [dict merge $defaults $params] \
-            [list [file join $root cells sukhet.spice] [file join $root benches fixture.spice]]]
+            [concat [top_files $corner sukhet] [list [file join $root benches fixture.spice]]]]
     }
     return [sukhet::spice::open_session $deck]
 }
@@ -82,9 +98,8 @@ proc ::sukhet::bench::open_bench {corner title {params {}} {top {}}} {
 proc ::sukhet::bench::open_pair {corner title {params {}}} {
     variable root
     variable pair_defaults
-    set deck [WriteDeck $corner pair.sp $title [dict merge $pair_defaults $params] [list \
-        [file join $root cells sukhet.spice] [file join $root cells sukhet_iq.spice] \
-        [file join $root benches iq_fixture.spice]]]
+    set deck [WriteDeck $corner pair.sp $title [dict merge $pair_defaults $params] [concat \
+        [top_files $corner] [list [file join $root benches iq_fixture.spice]]]]
     return [sukhet::spice::open_session $deck]
 }
 
@@ -165,12 +180,15 @@ proc ::sukhet::bench::set_temperature {session temp} {
 
 # Transient with the pins as they stand, its VECTORS written to NAME.dat in
 # the run folder and read back as a table. With SETTLE the bias resistors
-# of RESISTORS (by default the LO gate bias resistors) are 20 kOhm up to
-# that time and then restored.
-proc ::sukhet::bench::transient {session corner name step stop vectors {settle 0} {resistors {}}} {
+# of CHAINS (by default the mixer's LO gate bias resistors) are 20 kOhm up
+# to that time and then restored.
+proc ::sukhet::bench::transient {session corner name step stop vectors {settle 0} {chains {}}} {
     set data [file join [dict get $corner dir] $name.dat]
     if {$settle > 0} {
-        settled_tran $session $step $stop $settle $resistors
+        if {![llength $chains]} {
+            set chains [gate_bias_chains [dict get $corner sources] sukhet ""]
+        }
+        settled_tran $session $step $stop $settle $chains
     } else {
         sukhet::spice::command $session "tran $step $stop 0 $step"
     }
@@ -186,28 +204,68 @@ proc ::sukhet::bench::transient {session corner name step stop vectors {settle 0
 # about 0.65 us. Up to SETTLE the resistors are 20 kOhm, far above the gate
 # node's 0.3 kOhm at 855 MHz, so the coupling capacitors take their settled
 # charge within a few tens of ns while the LO on the gates is unchanged.
-# The transient then goes on with the resistors as drawn. RESISTORS lists
-# the bias resistors to hold, by default the mixer's two gate resistors.
-proc ::sukhet::bench::settled_tran {session step stop settle {resistors {}}} {
-    variable settle_resistance
+# The transient then goes on with the resistors as drawn.
+proc ::sukhet::bench::settled_tran {session step stop settle chains} {
     if {![string is double -strict $settle] || $settle <= 0 || $settle >= $stop} {
         error "settled_tran: settle time $settle is not inside the run to $stop"
     }
-    if {![llength $resistors]} {
-        set resistors {r.xdut.xloin.xrbp.rbody r.xdut.xloin.xrbn.rbody}
-    }
-    set drawn {}
-    foreach resistor $resistors {
-        dict set drawn $resistor [sukhet::spice::value $session "@$resistor\[resistance\]"]
-        alter_checked $session $resistor resistance $settle_resistance
-    }
+    set drawn [hold_chains $session $chains]
     sukhet::spice::command $session "stop when time > $settle"
     sukhet::spice::command $session "tran $step $stop 0 $step"
+    restore_chains $session $drawn
+    sukhet::spice::command $session "delete all"
+    sukhet::spice::command $session "resume"
+}
+
+# Each chain of CHAINS, a list of resistor body vectors in series, set to
+# 20 kOhm in all, each segment in proportion to its drawn value. The drawn
+# values come back as a dict for restore_chains.
+proc ::sukhet::bench::hold_chains {session chains} {
+    variable settle_resistance
+    if {![llength $chains]} {
+        error "hold_chains: no resistors to hold"
+    }
+    set drawn {}
+    foreach chain $chains {
+        set values [lmap resistor $chain {sukhet::spice::value $session "@$resistor\[resistance\]"}]
+        set total [tcl::mathop::+ {*}$values]
+        foreach resistor $chain value $values {
+            dict set drawn $resistor $value
+            alter_checked $session $resistor resistance [expr {$settle_resistance * $value / $total}]
+        }
+    }
+    return $drawn
+}
+
+proc ::sukhet::bench::restore_chains {session drawn} {
     dict for {resistor value} $drawn {
         alter_checked $session $resistor resistance $value
     }
-    sukhet::spice::command $session "delete all"
-    sukhet::spice::command $session "resume"
+}
+
+# The LO gate bias resistors from LOGP and LOGN to VCMLO of the mixer at
+# PREFIX under TOP (an empty prefix for the mixer itself, xi. for the pair's
+# I mixer), as chains of resistor body vectors under xdut
+proc ::sukhet::bench::gate_bias_chains {netlist top prefix} {
+    set chains {}
+    foreach gate {logp logn} {
+        foreach chain [sukhet::netlist::resistor_chains $netlist $top \
+                sky130_fd_pr__res_high_po $prefix$gate ${prefix}vcmlo] {
+            lappend chains [lmap path $chain {
+                sukhet::netlist::resistor_vector xdut $path [sukhet::netlist::model_of $netlist $top $path]
+            }]
+        }
+    }
+    if {[llength $chains] != 2} {
+        error "gate_bias_chains: expected one resistor from each gate to VCMLO, found [llength $chains]"
+    }
+    return $chains
+}
+
+# A node of the mixer, written as in the schematic (logp, xcore.v1p), as
+# the vector that the corner's netlist gives it
+proc ::sukhet::bench::probe {corner name {top sukhet}} {
+    return "v(xdut.[sukhet::netlist::node [dict get $corner sources] $top $name])"
 }
 
 # Alter PARAMETER of DEVICE and read it back. ngspice reports an alter of a
@@ -267,156 +325,64 @@ proc ::sukhet::bench::two_tone_iip3 {table tstart tstop emf} {
     return $result
 }
 
-# Instances of MODEL inside subcircuit CELL of a netlist whose gate is GATE
-# and whose drain and source are the two nets of ENDS, in either order. A
-# drawn cell is extracted finger by finger under names that change with the
-# layout, so benches find its devices by their connections. Net names are
-# compared without case, and the instance names come back in lower case, as
-# ngspice reports them.
-proc ::sukhet::bench::devices_between {netlist cell model gate ends} {
-    if {[llength $ends] != 2} {
-        error "devices_between: ends must be two nets, got \"$ends\""
-    }
-    set found {}
-    set gate [string tolower $gate]
-    set ends [lsort [string tolower $ends]]
-    foreach words [CellInstances devices_between $netlist $cell] {
-        if {![string match x* [lindex $words 0]] || [llength $words] < 6} {
-            continue
-        }
-        lassign $words name drain instanceGate source
-        if {[lindex $words 5] ne [string tolower $model]} {
-            continue
-        }
-        if {$instanceGate eq $gate && [lsort [list $drain $source]] eq $ends} {
-            lappend found $name
-        }
-    }
-    if {![llength $found]} {
-        error "devices_between: no $model in $cell with gate $gate between [join $ends { and }]"
-    }
-    return $found
-}
-
 # The quad's fingers whose gates are held high in test mode with POL = 0,
-# found by their connections
-proc ::sukhet::bench::held_quad {netlist} {
-    return [concat \
-        [devices_between $netlist sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTP V1P}] \
-        [devices_between $netlist sukhet_core sky130_fd_pr__nfet_01v8_lvt LOGP {OUTN V1N}]]
+# found by their connections in the mixer at PREFIX under TOP
+proc ::sukhet::bench::held_quad {netlist {top sukhet} {prefix ""}} {
+    set fingers {}
+    foreach ends {{outp xcore.v1p} {outn xcore.v1n}} {
+        lappend fingers {*}[sukhet::netlist::mos $netlist $top sky130_fd_pr__nfet_01v8_lvt \
+            -gate ${prefix}logp -ends [lmap net $ends {string cat $prefix $net}]]
+    }
+    return $fingers
 }
 
-# Lowest VDS less VDSAT of the held quad's FINGERS at the operating point
-# that the session holds. Drain and source may come in either order, so the
-# margin takes the magnitude of VDS.
-proc ::sukhet::bench::held_quad_margin {session fingers} {
+# Lowest |VDS| less |VDSAT| of the MODEL devices at PATHS at the operating
+# point that the session holds. An extracted finger's drain and source may
+# come in either order, so the margin takes magnitudes.
+proc ::sukhet::bench::saturation_margin {session paths model} {
     set margins {}
-    foreach name $fingers {
-        set device "@m.xdut.xcore.$name.msky130_fd_pr__nfet_01v8_lvt"
-        lappend margins [sukhet::spice::value $session "abs($device\[vds\]) - $device\[vdsat\]"]
+    foreach path $paths {
+        set vds [sukhet::netlist::mos_vector xdut $path $model vds]
+        set vdsat [sukhet::netlist::mos_vector xdut $path $model vdsat]
+        lappend margins [sukhet::spice::value $session "abs($vds) - abs($vdsat)"]
     }
     return [tcl::mathfunc::min {*}$margins]
 }
 
-# Capacitors of subcircuit CELL of a netlist between net A and net B, as a
-# dict of lower-case instance name and capacitance in farads. The extraction
-# writes plain numbers, and a value with a unit suffix is refused.
-proc ::sukhet::bench::capacitors_between {netlist cell a b} {
-    set nets [lsort [string tolower [list $a $b]]]
-    set found {}
-    foreach words [CellInstances capacitors_between $netlist $cell] {
-        if {![string match c* [lindex $words 0]] || [llength $words] < 4} {
-            continue
-        }
-        lassign $words name first second value
-        if {[lsort [list $first $second]] ne $nets} {
-            continue
-        }
-        if {![string is double -strict $value] || $value < 0} {
-            error "capacitors_between: $name has no plain value: $value"
-        }
-        dict set found $name $value
-    }
-    return $found
+proc ::sukhet::bench::held_quad_margin {session fingers} {
+    return [saturation_margin $session $fingers sky130_fd_pr__nfet_01v8_lvt]
 }
 
-# Instances of MODEL inside subcircuit CELL of a netlist whose first two
-# nets are A and B, in either order, as lower-case names. A resistor of the
-# kit is a subcircuit with its body as the third net.
-proc ::sukhet::bench::resistors_between {netlist cell model a b} {
-    set ends [lsort [string tolower [list $a $b]]]
-    set model [string tolower $model]
-    set found {}
-    foreach words [CellInstances resistors_between $netlist $cell] {
-        set index [lsearch -exact $words $model]
-        if {$index < 3 || ![string match x* [lindex $words 0]]} {
-            continue
-        }
-        if {[lsort [lrange $words 1 2]] eq $ends} {
-            lappend found [lindex $words 0]
-        }
-    }
-    if {![llength $found]} {
-        error "resistors_between: no $model in $cell between $a and $b"
-    }
-    return $found
+# The bias replica's PMOS mirror output, the only PMOS from VDD to VCMRF
+proc ::sukhet::bench::replica_mirror {netlist {top sukhet} {prefix ""}} {
+    return [sukhet::netlist::mos $netlist $top sky130_fd_pr__pfet_01v8 -ends [list ${prefix}vcmrf ${prefix}vdd]]
 }
 
-# Instances of subcircuit SUBCIRCUIT inside subcircuit CELL, as lower-case
-# names
-proc ::sukhet::bench::subcircuit_instances {netlist cell subcircuit} {
-    set subcircuit [string tolower $subcircuit]
-    set found {}
-    foreach words [CellInstances subcircuit_instances $netlist $cell] {
-        set nets [lsearch -all -inline -not -regexp $words {=|:$}]
-        if {[string match x* [lindex $words 0]] && [lindex $nets end] eq $subcircuit} {
-            lappend found [lindex $words 0]
+# The tail DAC's drain switches: every NMOS from TAIL to a drain of a
+# device mirrored from IREF, whatever the layout named them
+proc ::sukhet::bench::tail_switches {netlist {top sukhet} {prefix ""}} {
+    set nfet sky130_fd_pr__nfet_01v8
+    set drains {}
+    foreach element [sukhet::netlist::elements $netlist $top] {
+        lassign $element path model nets
+        if {$model eq $nfet && [lindex $nets 1] eq "${prefix}iref" && "${prefix}vss" in [lrange $nets 0 2]} {
+            lappend drains {*}[lsearch -all -inline -not -exact [lrange $nets 0 2] ${prefix}vss]
         }
     }
-    if {![llength $found]} {
-        error "subcircuit_instances: no $subcircuit in $cell"
-    }
-    return $found
-}
-
-# Instances of subcircuit CELL, each as its list of lower-case words, with
-# continuation lines joined
-proc ::sukhet::bench::CellInstances {caller netlist cell} {
-    set lines {}
-    foreach line [split [sukhet::measure::ReadFile $caller $netlist] \n] {
-        if {[regexp {^\+(.*)$} $line -> rest] && [llength $lines]} {
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
+    set tail [sukhet::netlist::node $netlist $top ${prefix}tail]
+    set switches {}
+    foreach element [sukhet::netlist::elements $netlist $top] {
+        lassign $element path model nets
+        lassign $nets drain gate source
+        if {$model eq $nfet && $tail in [list $drain $source]
+                && [lsearch -exact $drains [expr {$drain eq $tail ? $source : $drain}]] >= 0} {
+            lappend switches $path
         }
     }
-
-    set inside 0
-    set seen 0
-    set instances {}
-    foreach line $lines {
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {![llength $words]} {
-            continue
-        }
-        set first [lindex $words 0]
-        if {$first eq ".subckt"} {
-            set inside [expr {[lindex $words 1] eq [string tolower $cell]}]
-            incr seen $inside
-            continue
-        }
-        if {$first eq ".ends"} {
-            set inside 0
-            continue
-        }
-        if {$inside && ![string match {[*.]*} $first]} {
-            lappend instances $words
-        }
+    if {![llength $switches]} {
+        error "tail_switches: no switch between TAIL and a mirrored drain under $top"
     }
-    if {!$seen} {
-        error "$caller: no subcircuit $cell in $netlist"
-    }
-    return $instances
+    return $switches
 }
 
 package provide sukhet::bench 1.0

@@ -26,22 +26,21 @@ namespace eval ::sukhet::pair {
 }
 
 # The gate bias resistors of both mixers' LO inputs and the pin bias
-# resistors of the divider's four drivers, found by their connections
+# resistors of the divider's four drivers, found by their connections, as
+# chains of resistor body vectors
 proc ::sukhet::pair::bias_resistors {netlist} {
     variable mixers
     set held {}
     foreach mixer $mixers {
-        foreach gate {LOGP LOGN} {
-            foreach name [sukhet::bench::resistors_between $netlist sukhet_loin \
-                    sky130_fd_pr__res_high_po $gate VCMLO] {
-                lappend held r.xdut.x$mixer.xloin.$name.rbody
-            }
-        }
+        lappend held {*}[sukhet::bench::gate_bias_chains $netlist sukhet_iq x$mixer.]
     }
-    foreach driver [sukhet::bench::subcircuit_instances $netlist sukhet_lodiv sukhet_lodrive] {
-        foreach name [sukhet::bench::resistors_between $netlist sukhet_lodrive \
-                sky130_fd_pr__res_high_po PIN VSS] {
-            lappend held r.xdut.xdiv.$driver.$name.rbody
+    foreach pin {ilop ilon qlop qlon} {
+        foreach chain [sukhet::netlist::resistor_chains $netlist sukhet_iq \
+                sky130_fd_pr__res_high_po $pin vss] {
+            lappend held [lmap path $chain {
+                sukhet::netlist::resistor_vector xdut $path \
+                    [sukhet::netlist::model_of $netlist sukhet_iq $path]
+            }]
         }
     }
     if {[llength $held] != 8} {
@@ -67,7 +66,7 @@ proc ::sukhet::pair::run {session corner name} {
     variable stop
     variable step
     variable kick_time
-    set netlist [dict get $corner netlist]
+    set netlist [dict get $corner sources]
     set vdd [dict get $corner vdd]
     set runStep $step
     if {[info exists env(SUKHET_IQ_STEP)]} {
@@ -79,21 +78,19 @@ proc ::sukhet::pair::run {session corner name} {
 
     # Driver outputs at the operating point, where each should sit at its
     # first stage's trip level
-    set drivers [sukhet::bench::subcircuit_instances $netlist sukhet_lodiv sukhet_lodrive]
+    set drivers [sukhet::netlist::instances $netlist sukhet_lodiv sukhet_lodrive]
 
-    # Pair 1's threshold, from its fingers in the drawn core
-    set pair1 {}
-    foreach side {P N} {
-        lappend pair1 {*}[sukhet::bench::devices_between $netlist sukhet_core \
-            sky130_fd_pr__nfet_01v8 G1$side [list V1$side S1$side]]
-    }
+    # Pair 1's threshold, from its fingers in each mixer
     sukhet::spice::command $session "op"
     set thresholds {}
     foreach mixer $mixers {
         set values {}
-        foreach finger $pair1 {
-            lappend values [sukhet::spice::value $session \
-                "@m.xdut.x$mixer.xcore.$finger.msky130_fd_pr__nfet_01v8\[vth\]"]
+        foreach side {p n} {
+            foreach finger [sukhet::netlist::mos $netlist sukhet_iq sky130_fd_pr__nfet_01v8 \
+                    -gate x$mixer.g1$side -ends [list x$mixer.xcore.v1$side x$mixer.xcore.s1$side]] {
+                lappend values [sukhet::spice::value $session \
+                    [sukhet::netlist::mos_vector xdut $finger sky130_fd_pr__nfet_01v8 vth]]
+            }
         }
         dict set thresholds $mixer [tcl::mathfunc::min {*}$values]
     }
@@ -105,9 +102,11 @@ proc ::sukhet::pair::run {session corner name} {
 
     set vectors {v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(xdut.xdiv.mp) v(xdut.xdiv.mn)
         v(xdut.ilop) v(xdut.ilon) v(xdut.qlop) v(xdut.qlon)}
+    set probes {}
     foreach mixer $mixers {
         foreach node {logp logn vcmlo vhold xcore.v1p xcore.v1n g1p g1n} {
-            lappend vectors v(xdut.x$mixer.$node)
+            dict set probes $mixer.$node [sukhet::bench::probe $corner x$mixer.$node sukhet_iq]
+            lappend vectors [dict get $probes $mixer.$node]
         }
     }
     sukhet::spice::command $session "save [join $vectors]"
@@ -136,11 +135,11 @@ proc ::sukhet::pair::run {session corner name} {
     foreach mixer $mixers {
         set level {}
         foreach node {logp logn vcmlo vhold} {
-            dict set level $node [Average $table v(xdut.x$mixer.$node) $tstart $tstop]
+            dict set level $node [Average $table [dict get $probes $mixer.$node] $tstart $tstop]
         }
         set peak [tcl::mathfunc::max \
-            [Peak $table v(xdut.x$mixer.logp) $tstart $tstop] \
-            [Peak $table v(xdut.x$mixer.logn) $tstart $tstop]]
+            [Peak $table [dict get $probes $mixer.logp] $tstart $tstop] \
+            [Peak $table [dict get $probes $mixer.logn] $tstart $tstop]]
         dict set result lo_headroom_$mixer [expr {$vdd - $peak}]
         dict set result lo_amplitude_$mixer [expr {$peak - [dict get $level vcmlo]}]
         dict set result hold_less_peak_$mixer [expr {[dict get $level vhold] - $peak}]
@@ -150,8 +149,8 @@ proc ::sukhet::pair::run {session corner name} {
         }
         set lowest {}
         foreach side {p n} {
-            set drain [lindex [Window $table v(xdut.x$mixer.xcore.v1$side) $tstart $tstop] 1]
-            set gate [lindex [Window $table v(xdut.x$mixer.g1$side) $tstart $tstop] 1]
+            set drain [lindex [Window $table [dict get $probes $mixer.xcore.v1$side] $tstart $tstop] 1]
+            set gate [lindex [Window $table [dict get $probes $mixer.g1$side] $tstart $tstop] 1]
             lappend lowest [tcl::mathfunc::min {*}[sukhet::measure::difference $drain $gate]]
         }
         dict set result pair_margin_$mixer \
