@@ -176,10 +176,12 @@ code-step: model
 # tables in doc/data and the built layout.
 DATASHEET_RUN ?= $(RUNS)/sukhet
 IQ_DATASHEET_RUN ?= $(RUNS)/sukhet_iq
+TOP_RUN ?= $(RUNS)/sukhet_top
 datasheet: layout-png
 	$(GNUPLOT)
 	tclsh scripts/datasheet.tcl $(DATASHEET_RUN) "signoff run signoff/sukhet.toml"
 	tclsh scripts/iq_datasheet.tcl $(IQ_DATASHEET_RUN) "signoff run signoff/sukhet_iq.toml"
+	tclsh scripts/layout_page.tcl $(TOP_RUN)/report.json build/layout/sukhet.mag "signoff run signoff/sukhet_top.toml"
 	gnuplot scripts/datasheet.gp
 
 ci:
@@ -200,12 +202,18 @@ blocks:
 		echo "== $$block"; grep -E '^[a-z_0-9]+ = ' build/blocks/$$block/run.log; \
 	done
 
-# Core layout from its Magic script into build/layout, and a picture of it
+# Every leaf's layout from its Magic script into build/layout, then the
+# whole mixer that places them, and a picture of it
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LEAVES := sukhet_core sukhet_rfin sukhet_load sukhet_tail sukhet_loin sukhet_bias sukhet_ifbuf
 layout:
 	rm -rf build/layout && mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sukhet_core.tcl < /dev/null > build/layout.log 2>&1
-	@test -f build/layout/sukhet_core.mag || { tail -5 build/layout.log; echo "layout: the script stopped before saving, see build/layout.log"; exit 1; }
+	@for cell in $(LEAVES) sukhet; do \
+		magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl < /dev/null > build/layout_$$cell.log 2>&1; \
+		test -f build/layout/$$cell.mag || { tail -5 build/layout_$$cell.log; \
+			echo "layout: layout/$$cell.tcl stopped before saving, see build/layout_$$cell.log"; exit 1; }; \
+	done
 
 layout-png: layout
 	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/sukhet_core.gds -rd png=doc/layout.png
+	klayout -zz -r scripts/layout_png.py -rd gds=build/layout/sukhet.gds -rd png=doc/layout_mixer.png -rd width=480

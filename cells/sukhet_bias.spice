@@ -52,7 +52,7 @@ XMIRROROUT VCMRF mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.35 ad=37.
 * the one that the iip3 bench takes for pair 1.
 XREP1SW VCMRF en0_on rep1_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; wide enough for the full replica current with pair 1 alone
 XREP1 rep1_drain VCMRF rep1_source VSS sky130_fd_pr__nfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; 1/8 of the 36 um pair 1 device
-XREP1DEG rep1_source SREP VSS sky130_fd_pr__res_high_po w=1 l=1.32 ; about 800 Ohm, 8 times the pair 1 degeneration
+XREP1DEG rep1_source SREP VSS sky130_fd_pr__res_high_po w=1.41 l=2.31 ; about 800 Ohm, 8 times the pair 1 degeneration, at a drawn width
 XREP2SW VCMRF en1_on rep2_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same density as the pair 1 switch in the gain setting
 XREP2 rep2_drain VCMRF SREP VSS sky130_fd_pr__nfet_01v8 w=9 l=0.2 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; 1/8 of the 72 um pair 2 side
 XREP3SW VCMRF en2_on rep3_drain VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the pair 2 switch
@@ -61,8 +61,8 @@ XREP3 rep3_drain VCMRF SREP VSS sky130_fd_pr__nfet_01v8 w=9 l=0.2 ad=2.61 as=2.6
 * codes. Every tail leg runs at the same density, so the tail needs the same
 * drain level at every code, and any rise of SREP with the code is taken
 * from pair 1 and the quad at code 7.
-XRSREPLO SREP VSS VSS sky130_fd_pr__res_high_po w=2 l=0.5 ; about 280 Ohm, sets the code slope
-XRSREPHI VDD SREP VSS sky130_fd_pr__res_high_po w=1 l=8 ; about 3 kOhm, 0.14 V offset, 0.5 mA
+XRSREPLO SREP VSS VSS sky130_fd_pr__res_high_po w=2.85 l=1.225 ; about 280 Ohm, sets the code slope, at a drawn width
+XRSREPHI VDD SREP VSS sky130_fd_pr__res_high_po w=1.41 l=11.735 ; about 3 kOhm, 0.14 V offset, 0.5 mA, at a drawn width
 
 * LO COMMON MODE
 * VCMLO is a diode replica of the quad at its LO-crossing density, stacked on
@@ -72,8 +72,8 @@ XRSREPHI VDD SREP VSS sky130_fd_pr__res_high_po w=1 l=8 ; about 3 kOhm, 0.14 V o
 * V1 at the crossing tracks VCMRF - VTH + margin.
 XMIRRORLO VCMLO mirror_gate VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.35 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 1/4 of the replica current, ITAIL/64
 XQREP VCMLO VCMLO v1_replica v1_replica sky130_fd_pr__nfet_01v8_lvt w=9.375 l=0.15 ad=2.71875 as=2.71875 pd=19.33 ps=19.33 ; 1/16 of one 150 um quad device, at its ITAIL/4 crossing current
-XRMA v1_replica margin_tap VSS sky130_fd_pr__res_high_po w=1 l=20 ; about 6.9 kOhm, gain setting margin at ITAIL/64
-XRMB margin_tap level VSS sky130_fd_pr__res_high_po w=1 l=3.5 ; about 1.5 kOhm, extra for the two-tone peak in the linearity setting
+XRMA v1_replica margin_tap VSS sky130_fd_pr__res_high_po w=1.41 l=28.66 ; about 6.9 kOhm, gain setting margin at ITAIL/64, at a drawn width
+XRMB margin_tap level VSS sky130_fd_pr__res_high_po w=1.41 l=5.385 ; about 1.5 kOhm, extra for the two-tone peak in the linearity setting, at a drawn width
 XRMSW margin_tap sel_lin_b level VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; shorts XRMB in the gain setting
 XLF VDD VCMRF level VSS sky130_fd_pr__nfet_01v8 w=20 l=0.2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; pair 1's device type and length, near weak inversion so VGS sits close to VTH
 XLFS level IREF VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; two tail units, 67 uA, always above the stack current
@@ -87,7 +87,7 @@ XLFS level IREF VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.5 ad=9.28 as=9.28 pd=64
 XHREF hold_ref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; about 33 uA, long for a flat output
 XHREFP hold_ref hold_ref VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 ; wide, so its copy still conducts 30 mV below VDD
 XHSRC VHOLD hold_ref VDD VDD sky130_fd_pr__pfet_01v8 w=320 l=1 ad=92.8 as=92.8 pd=640.58 ps=640.58 ; matches XHREFP
-XRH VHOLD VCMLO VSS sky130_fd_pr__res_high_po w=1 l=21.5 ; about 7.4 kOhm, 0.24 V at 33 uA, the settled gate amplitude
+XRH VHOLD VCMLO VSS sky130_fd_pr__res_high_po w=1.41 l=30.775 ; about 7.4 kOhm, 0.24 V at 33 uA, the settled gate amplitude, at a drawn width
 XHSINK VCMLO IREF VSS VSS sky130_fd_pr__nfet_01v8 w=18.4 l=1 ad=5.336 as=5.336 pd=37.38 ps=37.38 ; same current as XHREF at VCMLO
 
 * DECOUPLING

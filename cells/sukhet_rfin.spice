@@ -1,8 +1,8 @@
 .subckt sukhet_rfin RFP RFN G1P G1N G2P G2N G3P G3N VCMRF EN0 EN1 EN2 VDD VSS
 
 * PIN DC RETURN
-XRPP RFP VSS VSS sky130_fd_pr__res_high_po w=1 l=30          ; about 10 kOhm, 200 times the 50 Ohm source
-XRPN RFN VSS VSS sky130_fd_pr__res_high_po w=1 l=30          ; matches XRPP
+XRPP RFP VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.75   ; about 10 kOhm, 200 times the 50 Ohm source, at a drawn width
+XRPN RFN VSS VSS sky130_fd_pr__res_high_po w=1.41 l=42.75   ; matches XRPP
 
 * ENABLE BUFFERS
 XI0N E0B EN0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42   ; minimum inverter

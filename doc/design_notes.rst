@@ -359,6 +359,84 @@ Silent failures
    a message. ``make layout`` checks that the .mag was written, and the
    picture script exits 1 on an error.
 
+Drawing the leaves and the whole mixer
+--------------------------------------
+
+Each leaf is drawn by its own script in layout/ (sukhet_rfin.tcl,
+sukhet_load.tcl, sukhet_tail.tcl, sukhet_loin.tcl, sukhet_bias.tcl and
+sukhet_ifbuf.tcl), and layout/sukhet.tcl places them and joins them with
+straight wires (doc/layout.rst). These failures were met while writing
+them, each found by DRC, LVS or a run of the leaf's own configuration.
+
+Resistor widths the generator cannot draw
+   The kit's generator draws res_high_po at 0.35, 0.69, 1.41, 2.85 and
+   5.73 um only. The load's 3 um resistors are now 5.73 um wide (RG 5.23 um
+   long, RL 4.56 um), 369.0 and 331.0 Ohm at tt as before. The pins' return
+   resistors in sukhet_rfin and six resistors of sukhet_bias moved to 1.41
+   or 2.85 um with lengths that keep their values at tt. The wider head is a
+   smaller share of the load resistors, so their values move about +0.45 %
+   at 85 C and -0.4 % at -40 C against the 3 um design.
+
+Long bias resistors
+   The 1 MOhm LO gate resistors are 32 segments of 31.25 um and the 2 MOhm
+   RF gate resistors 41 segments of 50 um, in series on metal 1. LVS merges
+   the segments. Each segment adds its own contacts, so the extracted
+   2 MOhm resistors simulate about 2 % high, and the 0.35 um named-width
+   model gives the 1 MOhm ones about 15 % above the generic model of the
+   schematic (1.12 against 0.97 MOhm at tt). Both only move the coupling
+   corners, which stay far below 1 MHz.
+
+Capacitor size
+   The MIM generator stops at 30 um a side, so each 31 um capacitor of
+   pairs 2 and 3 is two halves of 22 by 21.73 um in parallel.
+
+Capacitor spacing
+   Vias and other metal 3 within 1.34 um of a bottom plate broke capm.11
+   and capm.2b_a. The plate contacts now sit 1.6 um out and the capacitor
+   rows are padded by 1.6 um.
+
+Integer division in Tcl
+   The tail's 1 um risers for IREF and CODE were never drawn, because
+   ``$width / 2`` on integers is 0. LVS found IREF and CODE open. The risers
+   divide by 2.0.
+
+Notches between n-wells
+   Adjacent PMOS of different widths in sukhet_bias left notches between
+   their n-wells (nwell.2a). One n-well now covers each row's PMOS.
+
+Span of a centred row
+   The core's span procedure, copied into the new scripts, returns a row
+   1.06 um narrower than it is drawn, so every centred row of the core sits
+   0.53 um right of its axis. The quads and switches are still mirrored
+   about their own centre, 42.635 um in the core's cell, which the top level
+   uses as the P/N axis. The core's V1 risers, placed from the axis, sit
+   0.5 and 1.5 um from the row ends. The new scripts start the sum at the
+   overlap and are centred exactly. The core was left as drawn.
+
+Reference of the follower bench
+   The ifbuf block bench mirrored IREF through a 12 um diode, so each sink
+   carried about 533 uA, four times the mixer's. It now uses the tail's
+   48 um diode, and each sink carries the mixer's 133 uA.
+
+Device readings in the block benches
+   The bias and ifbuf block benches read replica and sink currents from
+   devices by name, which an extracted leaf renames. They now read only
+   pins and labelled nets (the supply current of each state, the IF level
+   against the sink's largest VDSAT over the corners).
+
+Metal 4 pitch at a turn
+   The top level's first draw put two via4 of RLP 1.54 um apart and the
+   horizontal wires of EN1 and VCMRF 1.2 um apart on one height. A jog
+   shorter than two via4 pitches now stays on metal 4, and VCMRF has a
+   height of its own.
+
+Names of a drawn parent
+   Extracted flat with its leaves, the top level names a leaf's inner net
+   INSTANCE_NET (xcore_v1p) and numbers every device. Every bench finds its
+   devices by their connections and its inner nets in either form
+   (``sukhet::netlist``), so the schematic, a leaf extracted alone and the
+   whole mixer extracted all run the same benches.
+
 Model, sequencer and flow
 -------------------------
 

@@ -11,7 +11,7 @@ proc rect {layer x0 y0 x1 y1} {
 }
 
 proc cut {layer x y} {
-    set half [dict get {mcon 0.085 via1 0.13 via2 0.14} $layer]
+    set half [dict get {mcon 0.085 via1 0.13 via2 0.14 via3 0.16 via4 0.59} $layer]
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 

@@ -24,9 +24,7 @@ REN2 en12_drive en2 1k
 RSEL sel_lin_drive sel_lin 1k
 
 * TAIL DAC ON THE SAME REFERENCE LINE
-* The tail cell holds the reference diode. Its tail is fixed at 0.30 V so that
-* the replica current can be compared with ITAIL/16. The source is reversed so
-* that i(vtail) reads the sunk current as positive.
+* The tail cell holds the reference diode. Its tail is fixed at 0.30 V.
 VTAIL 0 tail -0.30
 XTAIL iref tail code0 code1 code2 vdd 0 sukhet_tail
 
@@ -35,15 +33,14 @@ XBIAS iref code0 code1 code2 en0 en1 en2 sel_lin vcmrf vcmlo vhold vdd 0 sukhet_
 .control
 set num_threads=1
 option interp
-save v(vdd) v(vcmrf) v(vcmlo) v(xbias.srep) i(vtail)
-save @m.xbias.xrep1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xrep2.msky130_fd_pr__nfet_01v8[id] @m.xbias.xrep3.msky130_fd_pr__nfet_01v8[id]
+save v(vdd) v(vcmrf) v(vcmlo) v(xbias.srep) i(vdd)
 tran 10n 30u
 
 * Output is interpolated onto the 10 ns grid, so a time is read by its index.
-let irep = @m.xbias.xrep1.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xrep2.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xrep3.msky130_fd_pr__nfet_01v8[id]
-let irep_ratio = 16*irep/i(vtail)
 let vdd_minus_vcmlo = v(vdd) - v(vcmlo)
 let srep = v(xbias.srep)
+let isupply_ua = -1e6*i(vdd)
+let headroom = vecmax(vdd_minus_vcmlo)
 
 let index = 0
 foreach state gain_c0 gain_c3 gain_c7 lin_c0 lin_c3 lin_c7
@@ -52,10 +49,12 @@ foreach state gain_c0 gain_c3 gain_c7 lin_c0 lin_c3 lin_c7
   let vcmrf_$state = v(vcmrf)[sample]
   let vcmlo_$state = v(vcmlo)[sample]
   let srep_$state = srep[sample]
-  let irep_$state = irep[sample]
-  let irep_ratio_$state = irep_ratio[sample]
+  let isupply_ua_$state = isupply_ua[sample]
   let vdd_minus_vcmlo_$state = vdd_minus_vcmlo[sample]
-  print vcmrf_$state vcmlo_$state srep_$state irep_$state irep_ratio_$state vdd_minus_vcmlo_$state
+  let headroom = min(headroom, vdd_minus_vcmlo_$state)
+  print vcmrf_$state vcmlo_$state srep_$state isupply_ua_$state vdd_minus_vcmlo_$state
 end
+let vcmlo_headroom_min = headroom
+print vcmlo_headroom_min
 .endc
 .end
