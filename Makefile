@@ -12,7 +12,8 @@ GNUPLOT = command -v gnuplot > /dev/null || { \
 	else sudo apt-get update -q && sudo apt-get install -y -q gnuplot-nox; fi; }
 
 .PHONY: sim test signoff sweep iip3-step blocks crossings mismatch ci clean layout layout-png \
-	model model-tables model-records model-trim datasheet code-step lo-drive iq-step space
+	model model-tables model-records model-trim datasheet code-step lo-drive iq-step space \
+	isolation p1db
 
 # Conversion gain at the design centre, typical corner. The bench
 # simulates the drawn core, so the layout and the model are built first.
@@ -99,6 +100,23 @@ mismatch:
 		--out $(MISMATCH)/trim > $(MISMATCH)/trim.out 2>&1; echo $$? > $(MISMATCH)/trim.rc
 	tclsh scripts/mismatch.tcl $(CONFIG) $(MISMATCH)/trim $(SAMPLES) "make mismatch" doc/mismatch.rst
 
+# LO isolation at tt, without mismatch and on fixed-seed mismatch samples
+ISOLATION := build/isolation
+isolation: layout
+	rm -rf $(ISOLATION) && mkdir -p $(ISOLATION)
+	$(SIGNOFF) sim $(CONFIG) isolation --corner tt --samples $(SAMPLES) -j 8 \
+		--out $(ISOLATION)/run > $(ISOLATION)/run.out 2>&1; echo $$? > $(ISOLATION)/run.rc
+	tclsh scripts/isolation.tcl $(ISOLATION)/run $(SAMPLES) "make isolation"
+
+# Input 1 dB compression at tt on the transistors, and on the model with
+# the card of the last whole run's model bench
+P1DB := build/p1db
+MODEL_RUNS ?= $(RUNS)/sukhet
+p1db: layout model
+	rm -rf $(P1DB) && mkdir -p $(P1DB)
+	$(SIGNOFF) sim $(CONFIG) p1db --corner tt --out $(P1DB)/run > $(P1DB)/run.out 2>&1; echo $$? > $(P1DB)/run.rc
+	tclsh scripts/p1db.tcl $(P1DB)/run $(MODEL_RUNS) $(P1DB)/work "make p1db"
+
 # The I/Q pair's time step: the iq_mismatch bench on two fixed-seed samples
 # at tt at each step, the three steps at once. signoff exits 1 on a missed
 # row too, so the page reads the logs and fails where one is missing.
@@ -158,7 +176,7 @@ model-trim: model
 # This bench prints no row, so any non-zero exit of signoff is a failed run.
 CODESTEP := build/codestep
 CODESTEP_HALF_STEP := 5e-9
-CODESTEP_CELLS := "sukhet_rfin", "sukhet_core", "sukhet_load", "sukhet_tail", "sukhet_loin", "sukhet_bias", "sukhet_ifbuf"
+CODESTEP_CELLS := "sukhet"
 code-step: model
 	rm -rf $(CODESTEP) && mkdir -p $(CODESTEP)
 	printf '%s\n' 'include = ["signoff/sukhet.toml"]' '' '[[bench]]' 'name = "codestep"' \

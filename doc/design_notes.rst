@@ -597,7 +597,7 @@ Departures from the architecture
 
 * The leg ratio r is 5/41 = 0.122, not 0.157, and the units are 36 um by
   0.2 um. The tail units are 16 um by 0.5 um.
-* CFIX is 0.58 dB, taken from the extracted core (doc/trim.rst).
+* CFIX is 0.47 dB, taken from the whole mixer drawn and extracted (doc/trim.rst).
 * The LO coupling capacitor divides the LO with the 150 um quad gates to
   about 0.21 V of settled amplitude on each gate at ss_hot.
 * The ceiling of the VCMLO generator is the headroom of its hold source,

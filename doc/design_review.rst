@@ -320,17 +320,30 @@ and the divider as schematics, unless the row says otherwise.
      - Drawing the other leaves renames the devices that the benches reach
        by their schematic names.
      - serious
-     - Open, for the drawing of the other leaves. The pair's benches
-       already find every bias resistor that they hold by its connections
-       and read back each altered value (``sukhet::bench::alter_checked``).
-     - Open. tcltest cases alter_checked-1.2 and 1.3 cover a read-back that
-       fails.
+     - Every bench finds what it reads or alters by its connections
+       (``sukhet::netlist``): the LO gate bias resistors as the chains of
+       segments from LOGP and LOGN to VCMLO, the replica mirror output as
+       the PMOS from VDD to VCMRF, the tail switches as the NMOS from TAIL
+       to a drain mirrored from IREF, the followers and sinks, pair 1's
+       fingers, the quad wells' capacitors and the RF enable switches
+       through their coupling capacitors. An inner net is found in the
+       schematic's form (xcore.v1p) or the flat extraction's (xcore_v1p).
+       Each held segment is read back after every alter
+       (``sukhet::bench::hold_chains``).
+     - Closed. signoff/sukhet.toml and signoff/sukhet_iq.toml with every
+       leaf drawn and the whole mixer extracted (the CI run); tcltest cases
+       in netlist.test, hold_chains-1.1 to 1.3 and alter_checked-1.2 and
+       1.3.
    * - RV-15
      - Planted faults in leaves that get drawn stop reaching the simulated
        netlist.
      - serious
-     - Open, for the drawing of the other leaves.
-     - Open.
+     - tail_weights, lift_gate and lo_bias_net patch the leaf's layout
+       script as well as its netlist, and each fault rebuilds the layout
+       (``make layout``), so LVS still matches and the row sees the fault
+       in the whole mixer extracted.
+     - Closed. The faults check of ``signoff run signoff/sukhet.toml`` in
+       the CI run.
    * - RV-16
      - The image rejection in dB under mismatch is far from normal, and
        0.1 dB with 1 degree gives 39.6 dB, not 40 dB.

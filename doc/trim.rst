@@ -69,13 +69,16 @@ CFIX
 ----
 
 CFIX is a positive loss, test-mode gain less 3.92 dB less conversion gain,
-taken once at typical and code 3 on the extracted core, and taken again
-whenever the core changes. The committed constant is 0.58 dB, in
-``tcl/sukhet/trim.tcl``. It comes from the trim bench at tt in
-``signoff run signoff/sukhet.toml`` with the core drawn with its isolated
-quad wells and extracted from its layout, which printed
-``cfix_db = 0.5761``. The core before the wells had given 0.4355 dB, and
-the schematic core 0.52 dB. CFIX is never refitted per corner.
+taken once at typical and code 3, and taken again whenever the mixer's
+netlist changes. The committed constant is 0.47 dB, in
+``tcl/sukhet/trim.tcl``. It comes from the trim bench at tt in ``signoff
+run signoff/sukhet.toml`` with the whole mixer drawn and extracted from its
+layout, which printed ``cfix_db = 0.468``. The extracted core with the
+other leaves schematic had given 0.5761 dB, the core before its wells
+0.4355 dB, and the schematic core 0.52 dB. The routes of the drawn top
+level load the quad's outputs and gates, which lowers the conversion gain
+at code 3 by about 0.17 dB at tt and the test-mode gain by about 0.28 dB.
+CFIX is never refitted per corner.
 
 Figures at every corner
 -----------------------

@@ -23,37 +23,18 @@ set codes {0 1 2 3 4 5 6 7}
 set tone_emf 0.0894427        ;# -20 dBm available per tone
 set step 20e-12
 
-# CORNER OF A RUN FOLDER
-# The model has no temperature or process of its own, so the supply and the
-# card are what the corner gives it.
-proc run_corner {runs work name} {
-    set dir [file join $runs spec model $name]
-    set header [sukhet::measure::ReadFile run_corner [file join $dir header.spice]]
-    if {![regexp -line {^\.param vdd=(\S+)$} $header -> vdd] || ![regexp -line {^\.temp (\S+)$} $header -> temp]} {
-        error "run_corner: no supply or temperature in $dir/header.spice"
-    }
-    set scratch [sukhet::model::model_folder [file join $work $name]]
-    return [dict create name $name dir $scratch vdd $vdd temp $temp \
-        card [sukhet::measure::ReadFile run_corner [file join $dir model_card.spice]] \
-        log [sukhet::measure::read_values [file join $dir command.log] {code error_db}]]
-}
-
-# The model in the fixture with its pins set. ngspice reads .spiceinit from
-# the folder that it starts in, which loads the compiled model.
-proc model_session {corner title setting code {params {}}} {
-    set here [pwd]
-    cd [dict get $corner dir]
-    set session [sukhet::model::open_model $corner [dict get $corner card] $title $params]
-    cd $here
-    set vdd [dict get $corner vdd]
-    sukhet::bench::set_pins $session $vdd {*}[dict get $sukhet::model::settings $setting pins]
-    sukhet::bench::set_code $session $vdd $code
-    return $session
+# Conversion gain of the model for one tone of LEVEL dBm available
+proc model_gain {corner setting code level} {
+    set session [sukhet::model::recorded_session $corner "Sukhet model, compression" $setting $code \
+        [list rf_amp [sukhet::measure::emf_peak $level 100]]]
+    set gain [sukhet::bench::conversion_db $session $corner compression]
+    sukhet::spice::close_session $session
+    return $gain
 }
 
 proc two_tone {corner setting code name settle length} {
     global tone_emf step
-    set session [model_session $corner "Sukhet model, two tones" $setting $code \
+    set session [sukhet::model::recorded_session $corner "Sukhet model, two tones" $setting $code \
         [list rf_amp $tone_emf rf2_amp $tone_emf]]
     set stop [expr {$settle + $length}]
     set table [sukhet::bench::transient $session $corner $name $step $stop {v(ifp) v(ifn)}]
@@ -64,11 +45,11 @@ proc two_tone {corner setting code name settle length} {
 # OVER THE CODES, EVERY CORNER
 set records {}
 foreach name $corners {
-    set corner [run_corner $runs $work $name]
+    set corner [sukhet::model::recorded_corner $runs $work $name]
     dict set records $name corner $corner
     foreach setting {gain linearity} {
         foreach code $codes {
-            set session [model_session $corner "Sukhet model, conversion gain" $setting $code]
+            set session [sukhet::model::recorded_session $corner "Sukhet model, conversion gain" $setting $code]
             set gain [sukhet::bench::conversion_db $session $corner conversion]
             sukhet::spice::close_session $session
             lassign [two_tone $corner $setting $code twotone 20e-9 200e-9] iip3
@@ -86,21 +67,8 @@ foreach setting {gain linearity} {
     for {set dbm -40} {$dbm <= 10} {incr dbm 2} {
         lappend levels $dbm
     }
-    set gains {}
-    foreach dbm $levels {
-        set emf [expr {sqrt(8.0 * 100.0 * 1e-3 * 10 ** ($dbm / 10.0))}]
-        set session [model_session $tt "Sukhet model, compression" $setting 3 [list rf_amp $emf]]
-        lappend gains [sukhet::bench::conversion_db $session $tt compression]
-        sukhet::spice::close_session $session
-    }
-    set small [lindex $gains 0]
-    set p1db ""
-    foreach dbm $levels gain $gains previous_dbm [concat {{}} $levels] previous [concat {{}} $gains] {
-        if {$p1db eq "" && $previous ne "" && $gain <= $small - 1.0} {
-            set p1db [expr {$previous_dbm + ($dbm - $previous_dbm) * ($small - 1.0 - $previous) / ($gain - $previous)}]
-        }
-    }
-    if {$p1db eq ""} {
+    set gains [lmap dbm $levels {model_gain $tt $setting 3 $dbm}]
+    if {[catch {sukhet::measure::compression_point $levels $gains 1.0} p1db]} {
         set p1db "not reached by 10 dBm"
     }
     dict set compression $setting [dict create levels $levels gains $gains p1db $p1db]

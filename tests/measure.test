@@ -335,6 +335,39 @@ test available_power_dbm-1.3 {zero resistance} -body {
     available_power_dbm 0.1 0
 } -returnCodes error -match glob -result {*positive*}
 
+test emf_peak-1.1 {the inverse of the available power, and -30 dBm from 100 Ohm} -body {
+    list [available_power_dbm [emf_peak -7.3 100] 100] [emf_peak -30 100]
+} -match within -result {{-7.3 0.028284271} 1e-9}
+
+test emf_peak-1.2 {zero resistance} -body {
+    emf_peak -30 0
+} -returnCodes error -match glob -result {*positive*}
+
+test compression_levels-1.1 {small-signal level first, then 2 dB steps} -body {
+    set levels [compression_levels]
+    list [lindex $levels 0] [lindex $levels 1] [lindex $levels end] [llength $levels]
+} -result {-30 -24 10 19}
+
+test compression_point-1.1 {crossing between the last two levels} -body {
+    compression_point {-30 -20 -10 -8} {7.0 6.9 6.4 5.6} 1.0
+} -match within -result {{-9.0} 1e-9}
+
+test compression_point-1.2 {a level exactly 1 dB down} -body {
+    compression_point {-30 -20 -10} {7.0 6.5 6.0} 1.0
+} -match within -result {{-10.0} 1e-9}
+
+test compression_point-1.3 {the gain never falls far enough} -body {
+    compression_point {-30 -20 -10} {7.0 6.8 6.5} 1.0
+} -returnCodes error -match glob -result {*never falls 1.0 dB, 0.500 dB at -10.0 dBm}
+
+test compression_point-1.4 {levels that do not rise} -body {
+    compression_point {-30 -20 -25} {7.0 6.8 5.5} 1.0
+} -returnCodes error -match glob -result {*do not rise*}
+
+test compression_point-1.5 {one level only} -body {
+    compression_point {-30} {7.0} 1.0
+} -returnCodes error -match glob -result {*1 levels and 1 gains}
+
 test iip3-1.1 {low side worse} -body {
     iip3 -30.0 0.2 0.1 0.002 0.0001
 } -match within -result {{low_dbm -10.0 high_dbm 0.0 iip3_dbm -10.0} 1e-9}

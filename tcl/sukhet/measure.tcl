@@ -3,6 +3,7 @@ package require Tcl 8.6
 namespace eval ::sukhet::measure {
     namespace export read_table read_values tone magnitude phase db20 db10 \
         testmode_gain span_step prediction pick_code available_power_dbm \
+        emf_peak compression_levels compression_point \
         iip3 im3_slope nf_dsb difference conversion_gain slope peak_after \
         polyfit compression_current tanh_width parallel_rc shunt_capacitance \
         period_amplitudes settling image_ratio iq_balance rising_edges
@@ -368,6 +369,48 @@ proc ::sukhet::measure::available_power_dbm {vemf_peak rsource} {
     set vemf [Positive available_power_dbm vemf_peak $vemf_peak]
     set resistance [Positive available_power_dbm rsource $rsource]
     return [expr {10.0 * log10($vemf * $vemf / (8.0 * $resistance) / 1.0e-3)}]
+}
+
+# EMF peak that gives LEVEL dBm available from RSOURCE
+proc ::sukhet::measure::emf_peak {level_dbm rsource} {
+    set level [Number emf_peak level_dbm $level_dbm]
+    set resistance [Positive emf_peak rsource $rsource]
+    return [expr {sqrt(8.0 * $resistance * 1.0e-3 * pow(10.0, $level / 10.0))}]
+}
+
+# Input levels of a compression search, in dBm: the small-signal level, then
+# 2 dB steps from -24 dBm to +10 dBm
+proc ::sukhet::measure::compression_levels {} {
+    set levels {-30}
+    for {set level -24} {$level <= 10} {incr level 2} {
+        lappend levels $level
+    }
+    return $levels
+}
+
+# Input level at which GAINS (dB, one for each of LEVELS in dBm, rising)
+# first fall DROP dB below the first gain, interpolated linearly between
+# the two levels around the crossing
+proc ::sukhet::measure::compression_point {levels gains drop} {
+    set levels [NumberList compression_point levels $levels]
+    set gains [NumberList compression_point gains $gains]
+    if {[llength $levels] != [llength $gains] || [llength $levels] < 2} {
+        error "compression_point: [llength $levels] levels and [llength $gains] gains"
+    }
+    set target [expr {[lindex $gains 0] - $drop}]
+    for {set index 1} {$index < [llength $gains]} {incr index} {
+        set below [lindex $gains $index]
+        if {$below <= $target} {
+            set above [lindex $gains [expr {$index - 1}]]
+            set low [lindex $levels [expr {$index - 1}]]
+            set high [lindex $levels $index]
+            if {$high <= $low} {
+                error "compression_point: levels do not rise at $high dBm"
+            }
+            return [expr {$low + ($high - $low) * ($above - $target) / ($above - $below)}]
+        }
+    }
+    error "compression_point: the gain never falls $drop dB, [format %.3f [expr {[lindex $gains 0] - [lindex $gains end]}]] dB at [lindex $levels end] dBm"
 }
 
 proc ::sukhet::measure::iip3 {pin_dbm fund_low fund_high im3_low im3_high} {

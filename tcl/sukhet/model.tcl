@@ -8,7 +8,7 @@ package require sukhet::bench
 
 namespace eval ::sukhet::model {
     namespace export settings open_blocks code_params setting_params \
-        pin_params card card_text open_model model_folder
+        pin_params card card_text open_model model_folder recorded_corner recorded_session
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     variable settings {
@@ -273,6 +273,37 @@ proc ::sukhet::model::model_folder {dir} {
     puts $channel "osdi $osdi"
     close $channel
     return $dir
+}
+
+# CORNER OF A RECORDED RUN
+# The corner of the model bench's run folder RUNS/spec/model/NAME, with a
+# scratch folder under WORK for the model's sessions. The model has no
+# temperature or process of its own, so the supply and the card are what
+# the corner gives it.
+proc ::sukhet::model::recorded_corner {runs work name} {
+    set dir [file join $runs spec model $name]
+    set header [sukhet::measure::ReadFile recorded_corner [file join $dir header.spice]]
+    if {![regexp -line {^\.param vdd=(\S+)$} $header -> vdd] || ![regexp -line {^\.temp (\S+)$} $header -> temp]} {
+        error "recorded_corner: no supply or temperature in $dir/header.spice"
+    }
+    set scratch [model_folder [file join $work $name]]
+    return [dict create name $name dir $scratch vdd $vdd temp $temp \
+        card [sukhet::measure::ReadFile recorded_corner [file join $dir model_card.spice]] \
+        log [sukhet::measure::read_values [file join $dir command.log] {code error_db}]]
+}
+
+# The model in the fixture with its pins set. ngspice reads .spiceinit from
+# the folder that it starts in, which loads the compiled model.
+proc ::sukhet::model::recorded_session {corner title setting code {params {}}} {
+    variable settings
+    set here [pwd]
+    cd [dict get $corner dir]
+    set session [open_model $corner [dict get $corner card] $title $params]
+    cd $here
+    set vdd [dict get $corner vdd]
+    sukhet::bench::set_pins $session $vdd {*}[dict get $settings $setting pins]
+    sukhet::bench::set_code $session $vdd $code
+    return $session
 }
 
 package provide sukhet::model 1.0

@@ -8,7 +8,7 @@ namespace eval ::sukhet::trim {
 
     # CFIX, the fixed loss of the quad between test mode and conversion,
     # from the recorded typical run named in doc/trim.rst
-    variable cfix_db 0.58
+    variable cfix_db 0.47
     variable target_db 7.0
     variable codes {0 1 2 3 4 5 6 7}
 }
