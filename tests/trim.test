@@ -257,6 +257,15 @@ test hold_chains-1.1 {a chain held at 20 kOhm in proportion, each segment read b
     }
 } -result {{5000.0 15000.0 20000.0} {1000.0 3000.0 1000.0}}
 
+test hold_chains-1.4 {segments whose shares of 20 kOhm need more digits than ngspice echoes} -constraints ngspice -body {
+    withSession uneven_chain.sp {
+        sukhet::bench::hold_chains $session {{r1 r2 r3}}
+        set held [lmap name {r1 r2 r3} {sukhet::spice::value $session "@$name\[resistance\]"}]
+        list [expr {abs([tcl::mathop::+ {*}$held] - 20000.0) < 0.1}] \
+            [expr {abs([lindex $held 0] - 20000.0 * 1234.5 / 6680.17) < 0.01}]
+    }
+} -result {1 1}
+
 test hold_chains-1.2 {a segment that is not in the circuit fails the hold} -constraints ngspice -body {
     withSession divider.sp {
         sukhet::bench::hold_chains $session {{r3 r.xdut.xloin.x0.x0.rbody}}

@@ -218,8 +218,10 @@ proc ::sukhet::bench::settled_tran {session step stop settle chains} {
 }
 
 # Each chain of CHAINS, a list of resistor body vectors in series, set to
-# 20 kOhm in all, each segment in proportion to its drawn value. The drawn
-# values come back as a dict for restore_chains.
+# 20 kOhm in all, each segment in proportion to its drawn value. ngspice
+# echoes seven significant digits, so a held value is given in six, where
+# a mismatch sample's segments would not read back. The drawn values come
+# back as a dict for restore_chains.
 proc ::sukhet::bench::hold_chains {session chains} {
     variable settle_resistance
     if {![llength $chains]} {
@@ -231,7 +233,8 @@ proc ::sukhet::bench::hold_chains {session chains} {
         set total [tcl::mathop::+ {*}$values]
         foreach resistor $chain value $values {
             dict set drawn $resistor $value
-            alter_checked $session $resistor resistance [expr {$settle_resistance * $value / $total}]
+            alter_checked $session $resistor resistance \
+                [format %.6g [expr {$settle_resistance * $value / $total}]]
         }
     }
     return $drawn
