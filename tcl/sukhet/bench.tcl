@@ -184,6 +184,11 @@ proc ::sukhet::bench::set_temperature {session temp} {
 # to that time and then restored.
 proc ::sukhet::bench::transient {session corner name step stop vectors {settle 0} {chains {}}} {
     set data [file join [dict get $corner dir] $name.dat]
+
+    # Only the vectors asked for are kept during the run. The whole mixer
+    # extracted has some 3,500 nodes, and keeping them all costs over 2 GB
+    # a run, more than eight runs at once leave the machine.
+    sukhet::spice::command $session "save [join $vectors]"
     if {$settle > 0} {
         if {![llength $chains]} {
             set chains [gate_bias_chains [dict get $corner sources] sukhet ""]
@@ -196,6 +201,7 @@ proc ::sukhet::bench::transient {session corner name step stop vectors {settle 0
     sukhet::spice::command $session "set wr_vecnames"
     sukhet::spice::command $session "option numdgt=9"
     sukhet::spice::command $session "wrdata $data [join $vectors]"
+    sukhet::spice::command $session "save all"
     return [sukhet::measure::read_table $data]
 }
 
