@@ -82,12 +82,13 @@ iip3-step:
 # crossings. Each run is one bench at one corner, two at a time. signoff
 # exits 1 on a missed row too, so the page script reads each run's state.
 CROSSINGS := build/crossings
+CROSSING_JOBS ?= 4
 crossings:
 	rm -rf $(CROSSINGS) && mkdir -p $(CROSSINGS)
 	tclsh scripts/crossings.tcl config > build/crossings.toml
 	$(SIGNOFF) validate build/crossings.toml
 	tclsh scripts/crossings.tcl runs > $(CROSSINGS)/runs
-	xargs -P 2 -L 1 sh -c '$(SIGNOFF) sim build/crossings.toml "$$0" --corner "$$1" -j 1 \
+	xargs -P $(CROSSING_JOBS) -L 1 sh -c '$(SIGNOFF) sim build/crossings.toml "$$0" --corner "$$1" -j 1 \
 		--out $(CROSSINGS)/$$0.$$1 > $(CROSSINGS)/$$0.$$1.out 2>&1; echo $$? > $(CROSSINGS)/$$0.$$1.rc' < $(CROSSINGS)/runs
 	tclsh scripts/crossings.tcl page build/crossings.toml $(CROSSINGS) "make crossings" doc/crossings.rst
 

@@ -1,37 +1,41 @@
 # FLOOR PLAN
-# Instance, leaf, the point where the leaf's own origin goes and its orientation (v is upside
-# down), from the bottom up. The P/N axis is x = 0: each leaf with P and N halves is centred on
-# it, the tail lines its TAIL pin up under the core's TAIL track, and the bias is turned over so
-# that its pins face the stack.
-set core_x -42.635    ;# the core's quads and switches are centred at x = 42.635 in its own cell
-set plan [list \
-    XRFIN  sukhet_rfin  -143.45   0       n \
-    XTAIL  sukhet_tail  -65.955   156.5   n \
-    XCORE  sukhet_core  $core_x   277.5   n \
-    XLOAD  sukhet_load  -24.345   349.18  n \
-    XIFBUF sukhet_ifbuf -24.265   379.63  n \
-    XLOIN  sukhet_loin  -36.475   424.43  n \
-    XBIAS  sukhet_bias  -96.55    669.47  v \
-]
+# Leaves from the bottom up, each on the P/N axis at x = 0 by the pair of pins that it mirrors,
+# except the tail, whose TAIL pin lies under the core's TAIL track, and the bias, which has no
+# P and N halves and is turned upside down (v) so that its pins face the stack. The gap below
+# each leaf is the band of horizontal wires that it needs.
+set core_axis 42.635  ;# the core's quads and switches are centred here in its own cell
+set stack {
+    XRFIN  sukhet_rfin  n {G1P G1N}
+    XTAIL  sukhet_tail  n {}
+    XCORE  sukhet_core  n {}
+    XLOAD  sukhet_load  n {OUTP OUTN}
+    XIFBUF sukhet_ifbuf n {OUTP OUTN}
+    XLOIN  sukhet_loin  n {LOP LON}
+    XBIAS  sukhet_bias  v {}
+}
 
 # LEVELS
-# Heights of the horizontal wires on metal 5, 3.2 um apart, in the bands between the leaves
-set band(A) [lmap k {0 1 2 3 4 5 6 7 8} {expr {129.6 + 3.2 * $k}}]
-set band(B) 276.09
-set band(C) 347.18
-set band(D) {370.23 373.43 376.63}
-set band(E) {408.63 411.83 415.03 418.23 421.43}
-set band(F) [lmap k {0 1 2 3 4 5 6 7} {expr {514.49 + 3.2 * $k}}]
+# Horizontal wires on metal 5, 3.2 um apart, in the band under a leaf: the band's name, the
+# leaf above it, the number of wires, and the first wire's height over the reference below
+set pitch5 3.2
+set bands {
+    A XTAIL  9 {top XRFIN 3.0}
+    B XCORE  1 {top XTAIL 2.2}
+    C XLOAD  1 {top XCORE 2.4}
+    D XIFBUF 3 {top XLOAD 2.0}
+    E XLOIN  5 {pin XIFBUF IFP 3.6}
+    F XBIAS  8 {pin XLOIN LOP 3.4}
+}
+set clearance 2.2     ;# from a band's last wire to the next leaf's lower edge
 
 # CORE PINS
 # The core labels its ports on metal 2 at the left end of each net's track. A port whose track
 # it shares with no other net is carried left on metal 2 to its own column outside the core,
 # where a via stack takes it to metal 4. The others are taken up at the metal 3 drop that lands
 # at the left end of their track.
-set stubs {
-    G1P -58.0  G1N -59.6  G2P -61.2  G2N -62.8  G3P -64.4  G3N -66.0  EN0 -67.6  EN1 -69.2
-    EN2 -70.8  SEL_LIN -72.4  LOGP -74.0  LOGN -75.6  VDD -77.2  VSS -78.8
-}
+set stub_order {G1P G1N G2P G2N G3P G3N EN0 EN1 EN2 SEL_LIN LOGP LOGN VDD VSS}
+set stub_pitch 1.6
+set stub_start -58.0  ;# or further left, 4 um clear of the tail's leftmost pin
 set picks {TAIL OUTP OUTN RGP RGN RLP RLN}
 
 # SUPPLY SPINES
@@ -41,9 +45,7 @@ set spine(VDD,left) -156
 set spine(VDD,right) 150
 set spine(VSS,right) 156
 set spine_width 3
-set spine_span {-4.5 671.5}
-set strap(VSS) -3
-set strap(VDD) 670
+set strap_margin 3.0  ;# from the lowest and highest leaf to its strap
 set edge(left) -162
 set edge(right) 162
 
@@ -274,15 +276,68 @@ cellname rename (UNNAMED) sukhet
 load sukhet
 
 # LEAVES
-foreach {instance cell x y orient} $plan {
+# Each leaf is placed with its origin at the parent's, measured, and moved to its place.
+proc measure {instance cell orient} {
     box values 0 0 0 0
     if {$orient eq "v"} {
-        getcell $cell child 0 0 parent $x $y v
+        getcell $cell child 0 0 parent 0 0 v
     } else {
-        getcell $cell child 0 0 parent $x $y
+        getcell $cell child 0 0 parent 0 0
     }
     identify $instance
-    read_pins $instance $cell $x $y $orient
+    return [bounds $instance]
+}
+proc level_base {reference} {
+    global placed pins
+    lassign $reference kind instance
+    if {$kind eq "top"} {
+        return [expr {[lindex $placed($instance) 3] + [lindex $reference 2]}]
+    }
+    return [expr {[lindex [pin $instance [lindex $reference 2]] 1] + [lindex $reference 3]}]
+}
+foreach {instance cell orient axis_pins} $stack {
+    lassign [measure $instance $cell $orient] x0 y0 x1 y1
+    read_pins $instance $cell 0 0 $orient
+    if {[llength $axis_pins]} {
+        set dx [expr {-([lindex [pin $instance [lindex $axis_pins 0]] 0] + [lindex [pin $instance [lindex $axis_pins 1]] 0]) / 2}]
+    } elseif {$instance eq "XCORE"} {
+        set dx [expr {-$core_axis}]
+    } elseif {$instance eq "XTAIL"} {
+        set dx [expr {-$core_axis + [lindex [pin XCORE_LABEL TAIL] 0] + 0.1 - [lindex [pin $instance TAIL] 0]}]
+    } else {
+        set dx [expr {-($x0 + $x1) / 2}]
+    }
+    set dy [expr {-$y0}]
+    foreach {name above count reference} $bands {
+        if {$above eq $instance} {
+            set first [level_base $reference]
+            set band($name) [lmap k [lrange {0 1 2 3 4 5 6 7 8 9} 0 [expr {$count - 1}]] {expr {$first + $pitch5 * $k}}]
+            set last [lindex $band($name) end]
+            if {$orient eq "v"} {
+                set lowest [tcl::mathfunc::min {*}[lmap key [array names pins $instance,*] {lindex $pins($key) 1}]]
+                set dy [expr {$last + 0.8 + $clearance + 0.4 - $lowest}]
+            } else {
+                set dy [expr {$last + 0.8 + $clearance - $y0}]
+            }
+        }
+    }
+    set dx [grid $dx]
+    set dy [grid $dy]
+    select cell $instance
+    move $dx $dy
+    set placed($instance) [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+    read_pins $instance $cell $dx $dy $orient
+    if {$instance eq "XRFIN"} {
+        read_pins XCORE_LABEL sukhet_core 0 0 n
+    }
+}
+
+# The column of core stubs stays clear of the tail's pins
+set tail_left [tcl::mathfunc::min {*}[lmap key [array names pins XTAIL,*] {lindex $pins($key) 0}]]
+set stub_start [expr {min($stub_start, $tail_left - 4.0)}]
+set stubs {}
+foreach net $stub_order {
+    dict set stubs $net [grid [expr {$stub_start - $stub_pitch * [llength [dict keys $stubs]]}]]
 }
 
 # The core's pins: stubs on metal 2 from each label to its column, and the drops taken up at
@@ -299,6 +354,11 @@ foreach net $picks {
 }
 
 # SPINES AND STRAPS
+set bottom [tcl::mathfunc::min {*}[lmap key [array names placed] {lindex $placed($key) 1}]]
+set top [tcl::mathfunc::max {*}[lmap key [array names placed] {lindex $placed($key) 3}]]
+set strap(VSS) [grid [expr {$bottom - $strap_margin}]]
+set strap(VDD) [grid [expr {$top + $strap_margin}]]
+set spine_span [list [expr {$strap(VSS) - 1.5}] [expr {$strap(VDD) + 1.5}]]
 foreach key [array names spine] {
     set x $spine($key)
     lassign $spine_span low high

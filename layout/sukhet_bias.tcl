@@ -15,14 +15,14 @@ set size(pair_switch) {4 0.15 1}
 set size(half_pair1)  {4.5 0.2 1}
 set size(half_pair2)  {4.5 0.2 2}       ;# W = 9
 set size(quad)        {3.125 0.15 3}     ;# W = 9.375
-set size(margin)      {4 0.15 2}         ;# W = 8
-set size(follower)    {5 0.2 4}          ;# W = 20
+set size(margin)      {8 0.15 1}
+set size(follower)    {10 0.2 2}         ;# W = 20
 set size(follower_sink) {8 0.5 4}        ;# W = 32
-set size(hold_n)      {5 1 4}            ;# W = 20
-set size(hold_sink)   {4.6 1 4}          ;# W = 18.4
-set size(mirror)      {8 0.35 16}        ;# W = 128
-set size(mirror_lo)   {8 0.35 4}         ;# W = 32
-set size(hold_p)      {10 1 32}          ;# W = 320
+set size(hold_n)      {10 1 2}           ;# W = 20
+set size(hold_sink)   {9.2 1 2}          ;# W = 18.4
+set size(mirror)      {16 0.35 8}        ;# W = 128
+set size(mirror_lo)   {16 0.35 2}        ;# W = 32
+set size(hold_p)      {20 1 16}          ;# W = 320
 set size(inv_n)       {0.42 0.15 1}
 set size(inv_p)       {1 0.15 1}
 set size(degeneration) {1p41 2.31 1}
@@ -76,12 +76,14 @@ set group(stack) {
     XHSINK     sink   hold_sink     {VSS VCMLO IREF}
     XQREP      quad   quad          {v1_replica VCMLO VCMLO}
 }
+# The hold pair comes first, so that the mirror's drain drops miss the replica switches' risers
+# coming up to the same channel.
 set group(mirror) {
+    XHREFP     mirror hold_p        {VDD hold_ref hold_ref}
+    XHSRC      mirror hold_p        {VDD VHOLD hold_ref}
     XMIRRORLO  mirror mirror_lo     {VDD VCMLO mirror_gate}
     XMIRRORIN  mirror mirror        {VDD mirror_gate mirror_gate}
     XMIRROROUT mirror mirror        {VDD VCMRF mirror_gate}
-    XHREFP     mirror hold_p        {VDD hold_ref hold_ref}
-    XHSRC      mirror hold_p        {VDD VHOLD hold_ref}
 }
 set group(ctl_n) {
     XCODE0INVN ctl_n  inv_n         {VSS code0_b CODE0}
@@ -275,21 +277,23 @@ proc wire_mos {name kind_name size_name nets below above} {
     set step [expr {($right - $to_stripe - $first) / $nf}]
 
     # SOURCE AND DRAIN STRAPS
-    set high [expr {$yc + $w / 2 - 0.25}]
-    set low [expr {$yc - $w / 2 + 0.25}]
+    # Strap levels and via centres are snapped to the grid, because a via1 rounded to 0.255 um
+    # on one side is written to GDS without its cut.
+    set high [grid [expr {$yc + $w / 2 - 0.25}]]
+    set low [grid [expr {$yc - $w / 2 + 0.25}]]
     if {$nf == 1} {
-        array set level [list outer $yc inner $yc]
+        array set level [list outer [grid $yc] inner [grid $yc]]
     } elseif {$outer_dir eq $inner_dir || $inner_dir eq "up"} {
         array set level [list outer $low inner $high]
     } else {
         array set level [list outer $high inner $low]
     }
     foreach set {outer inner} parity {0 1} offset {-0.4 0.4} dir [list $outer_dir $inner_dir] net [list $outer_net $inner_net] {
-        set xv [expr {$xc + $offset}]
+        set xv [grid [expr {$xc + $offset}]]
         set y $level($set)
         set xs {}
         for {set i $parity} {$i <= $nf} {incr i 2} {
-            set x [expr {$first + $i * $step}]
+            set x [grid [expr {$first + $i * $step}]]
             lappend xs $x
             rect m1 [expr {$x - 0.145}] [expr {$y - 0.16}] [expr {$x + 0.145}] [expr {$y + 0.16}]
             cut via1 $x $y

@@ -1,11 +1,12 @@
 # SIZES
 # Finger width and length in um, and the number of fingers. Each half of a device is one
 # instance, and follower and sink halves have the same finger count and length, so the two rows
-# line up column by column.
-set size(follower)       {6 0.5 10}     ;# half of W = 120
-set size(follower_dummy) {6 0.5 2}
-set size(sink)           {3.2 0.5 10}   ;# half of W = 64
-set size(sink_dummy)     {3.2 0.5 2}
+# line up column by column. With an odd finger count the last stripe counts as an inner one, so
+# the source and drain of a half end on opposite sides.
+set size(follower)       {12 0.5 5}     ;# half of W = 120
+set size(follower_dummy) {12 0.5 1}
+set size(sink)           {6.4 0.5 5}    ;# half of W = 64
+set size(sink_dummy)     {6.4 0.5 1}
 
 # KINDS
 # Device, the way out (up or down) of its outer stripes, inner stripes and gate, the side of

@@ -1,10 +1,10 @@
 # SIZES
 # Finger width and length in um, and the number of fingers
-set size(unit)     {8 0.5 2}      ;# mirror unit, W = 16
-set size(sw_base)  {2 0.15 41}    ;# 2 um for each unit of its leg
-set size(sw_leg0)  {2 0.15 5}
-set size(sw_leg1)  {2 0.15 10}
-set size(sw_leg2)  {2 0.15 20}
+set size(unit)     {16 0.5 1}     ;# mirror unit, one finger
+set size(sw_base)  {10.25 0.15 8} ;# 2 um for each unit of its leg, 82 in all
+set size(sw_leg0)  {10 0.15 1}
+set size(sw_leg1)  {10 0.15 2}
+set size(sw_leg2)  {10 0.15 4}
 set size(inv_n)    {0.42 0.15 1}
 set size(inv_p)    {1 0.15 1}
 
@@ -20,10 +20,9 @@ array set kind {
 }
 
 # MIRROR ARRAY
-# Common-centroid map of the 80 unit places, bottom row first. Each row has a dummy at both ends
-# and a row of dummies lies above and below. Pairs of places opposite the centre hold one leg,
-# except the four middle places, which take the odd unit of the base, leg 0 and the diode and
-# one spare dummy.
+# Common-centroid map of the 80 unit places, bottom row first. Each row has a dummy at both ends.
+# Pairs of places opposite the centre hold one leg, except the four middle places, which take the
+# odd unit of the base, leg 0 and the diode and one spare dummy.
 set array {
     {C D A B D A B A B A C A A E A C A B B A}
     {A C B B A B B B A X D C A A A A A A A A}
@@ -64,7 +63,7 @@ set group(ctl_p) {
     XCODE2BUFP ctl_p inv_p {code2_on VDD code2_b}
 }
 
-# Array rows, then the dummy rows
+# Array rows
 foreach key [array names leg] {
     set count($key) 0
 }
@@ -81,36 +80,28 @@ foreach places $array {
     lappend members D${row_index}R unit_dummy unit {VSS VSS VSS}
     set group(array$row_index) $members
 }
-foreach name {bottom top} prefix {DB DT} {
-    set group($name) {}
-    for {set i 1} {$i <= [llength [lindex $array 0]] + 2} {incr i} {
-        lappend group($name) $prefix$i unit_dummy unit {VSS VSS VSS}
-    }
-}
 
 # FLOOR PLAN
 # Rows and channels from the bottom up. A channel lists its metal 2 tracks, and nets that share
 # a track are listed from left to right. Wires that come up into a channel on metal 3 reach lower
-# tracks than those that come down into it.
+# tracks than those that come down into it. The last array row and the switches have a channel
+# each, so that their drain wires never meet.
 set legs {base_drain leg0_drain leg1_drain leg2_drain}
 set plan [list \
-    C0 {VSS} \
-    R0 {{centre bottom}} \
-    C1 {IREF VSS} \
-    R1 {{centre array1}} \
+    C0 {IREF VSS} \
+    R0 {{centre array1}} \
+    C1 [concat $legs IREF VSS] \
+    R1 {{centre array2}} \
     C2 [concat $legs IREF VSS] \
-    R2 {{centre array2}} \
+    R2 {{centre array3}} \
     C3 [concat $legs IREF VSS] \
-    R3 {{centre array3}} \
-    C4 [concat $legs IREF VSS] \
-    R4 {{centre array4}} \
-    C5 [concat $legs IREF VSS] \
-    R5 {{centre top}} \
-    C6 [concat $legs VSS] \
-    R6 {{left ctl_n} {centre switch}} \
-    C7 {code0_b code1_b code2_b code0_on code1_on code2_on CODE0 CODE1 CODE2 VDD TAIL} \
-    R7 {{left ctl_p}} \
-    C8 {VDD} \
+    R3 {{centre array4}} \
+    C4 [concat $legs IREF] \
+    C5 [concat $legs VSS] \
+    R4 {{left ctl_n} {centre switch}} \
+    C6 {code0_b code1_b code2_b code0_on code1_on code2_on CODE0 CODE1 CODE2 VDD TAIL} \
+    R5 {{left ctl_p}} \
+    C7 {VDD} \
 ]
 set ports {IREF TAIL CODE0 CODE1 CODE2 VDD VSS}
 array set track_width {VSS 1.2 TAIL 1.2}  ;# keeps the sources along a row within 1 mV
@@ -320,18 +311,18 @@ set array_left [expr {$axis - $edge}]
 set array_right [expr {$axis + $edge}]
 set inner_left [expr {[lindex [span ctl_n] 0] + 1}]
 set risers [list \
-    VSS        {C0 C1 C2 C3 C4 C5 C6}     [expr {$array_left - 1.1}]  1.2 \
-    base_drain {C2 C3 C4 C5 C6}           [expr {$array_left - 2.3}]  0.4 \
-    leg0_drain {C2 C3 C4 C5 C6}           [expr {$array_left - 3.1}]  0.4 \
-    leg1_drain {C2 C3 C4 C5 C6}           [expr {$array_left - 3.9}]  0.4 \
-    leg2_drain {C2 C3 C4 C5 C6}           [expr {$array_left - 4.7}]  0.4 \
-    VSS        {C0 C1 C2 C3 C4 C5 C6 top} [expr {$array_right + 1.5}] $pad \
-    IREF       {C1 C2 C3 C4 C5 top}       [expr {$array_right + 4}]   1 \
-    VDD        {C7 C8 top}                [expr {$inner_left + 1}]    $pad \
-    CODE0      {C7 top}                   [expr {$inner_left + 3.5}]  1 \
-    CODE1      {C7 top}                   [expr {$inner_left + 5.5}]  1 \
-    CODE2      {C7 top}                   [expr {$inner_left + 7.5}]  1 \
-    TAIL       {C7 top}                   $axis                       3 \
+    VSS        {C0 C1 C2 C3 C5}           [expr {$array_left - 1.1}]  1.2 \
+    base_drain {C1 C2 C3 C4 C5}           [expr {$array_left - 2.3}]  0.4 \
+    leg0_drain {C1 C2 C3 C4 C5}           [expr {$array_left - 3.1}]  0.4 \
+    leg1_drain {C1 C2 C3 C4 C5}           [expr {$array_left - 3.9}]  0.4 \
+    leg2_drain {C1 C2 C3 C4 C5}           [expr {$array_left - 4.7}]  0.4 \
+    VSS        {C0 C1 C2 C3 C5 top}       [expr {$array_right + 1.5}] $pad \
+    IREF       {C0 C1 C2 C3 C4 top}       [expr {$array_right + 4}]   1 \
+    VDD        {C6 C7 top}                [expr {$inner_left + 1}]    $pad \
+    CODE0      {C6 top}                   [expr {$inner_left + 3.5}]  1 \
+    CODE1      {C6 top}                   [expr {$inner_left + 5.5}]  1 \
+    CODE2      {C6 top}                   [expr {$inner_left + 7.5}]  1 \
+    TAIL       {C6 top}                   $axis                       3 \
 ]
 foreach {net channels x width} $risers {
     set ys {}

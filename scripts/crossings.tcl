@@ -37,9 +37,8 @@ variable benches {
             vdd_minus_vcmlo_gain_c0 vdd_minus_vcmlo_gain_c3 vdd_minus_vcmlo_gain_c7
             vdd_minus_vcmlo_lin_c0 vdd_minus_vcmlo_lin_c3 vdd_minus_vcmlo_lin_c7
             srep_gain_c0 srep_gain_c3 srep_gain_c7 srep_lin_c0 srep_lin_c3 srep_lin_c7
-            irep_gain_c0 irep_gain_c3 irep_gain_c7 irep_lin_c0 irep_lin_c3 irep_lin_c7
-            irep_ratio_gain_c0 irep_ratio_gain_c3 irep_ratio_gain_c7
-            irep_ratio_lin_c0 irep_ratio_lin_c3 irep_ratio_lin_c7
+            isupply_ua_gain_c0 isupply_ua_gain_c3 isupply_ua_gain_c7
+            isupply_ua_lin_c0 isupply_ua_lin_c3 isupply_ua_lin_c7 vcmlo_headroom_min
         }
     }
     loin {
