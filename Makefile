@@ -95,9 +95,10 @@ crossings:
 # Trim bench at tt with fixed-seed mismatch samples
 SAMPLES := 30
 MISMATCH := build/mismatch
+MISMATCH_JOBS ?= 2
 mismatch:
 	rm -rf $(MISMATCH) && mkdir -p $(MISMATCH)
-	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(SAMPLES) -j 2 \
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(SAMPLES) -j $(MISMATCH_JOBS) \
 		--out $(MISMATCH)/trim > $(MISMATCH)/trim.out 2>&1; echo $$? > $(MISMATCH)/trim.rc
 	tclsh scripts/mismatch.tcl $(CONFIG) $(MISMATCH)/trim $(SAMPLES) "make mismatch" doc/mismatch.rst
 
