@@ -15,7 +15,7 @@ dict for {setting info} $sukhet::model::settings {
     set levels {}
     set gains {}
     foreach level [sukhet::measure::compression_levels] {
-        set_tones $session [sukhet::measure::emf_peak $level 100] 0
+        set_tones $session [format %.6g [sukhet::measure::emf_peak $level 100]] 0
         lappend levels $level
         lappend gains [conversion_db $session $corner p1db_$setting]
         set name [string map {- m} [format "%s%d" [expr {$level < 0 ? "" : "p"}] $level]]
