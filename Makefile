@@ -106,9 +106,11 @@ mismatch:
 ISOLATION := build/isolation
 isolation: layout
 	rm -rf $(ISOLATION) && mkdir -p $(ISOLATION)
+	$(SIGNOFF) sim $(CONFIG) isolation --corner tt --out $(ISOLATION)/nominal \
+		> $(ISOLATION)/nominal.out 2>&1; echo $$? > $(ISOLATION)/nominal.rc
 	$(SIGNOFF) sim $(CONFIG) isolation --corner tt --samples $(SAMPLES) -j 8 \
 		--out $(ISOLATION)/run > $(ISOLATION)/run.out 2>&1; echo $$? > $(ISOLATION)/run.rc
-	tclsh scripts/isolation.tcl $(ISOLATION)/run $(SAMPLES) "make isolation"
+	tclsh scripts/isolation.tcl $(ISOLATION)/nominal $(ISOLATION)/run $(SAMPLES) "make isolation"
 
 # Input 1 dB compression at tt on the transistors, and on the model with
 # the card of the last whole run's model bench

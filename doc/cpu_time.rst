@@ -107,8 +107,48 @@ In ``signoff run`` the pair takes 41 runs: iq and divider at five corners,
 iq_power at tt, and iq_mismatch on its 30 samples at tt, which alone costs
 some 50 CPU minutes on an idle machine and more on a loaded one.
 
-The whole CI
-------------
+The whole mixer drawn
+---------------------
+
+With every leaf drawn, every bench of the mixer and of the pair simulates
+the whole mixer extracted flat, and each run carries its 626 MOS fingers
+and about 2,000 wiring capacitors (twice that in the pair). A run of the
+mixer's benches holds about 0.7 GB, and a run of the pair about 2.7 GB
+(``ps`` while the runs went on).
+
+The whole CI, ``.ci/run`` in a fresh clone of the commit that drew the
+tail, the IF followers and the bias with fewer fingers, with an empty HOME
+(``make sim`` on the bare clone, the tcltest cases, ``make layout`` and
+``make model``, then ``signoff run`` on the six leaves' configurations,
+signoff/sukhet_core.toml, signoff/sukhet_top.toml, signoff/sukhet.toml and
+signoff/sukhet_iq.toml), took 56 min 11 s of wall time and 359.5 min of
+CPU time (21267 s user, 300 s system). Its run of the pair failed: during
+its first minutes our own isolation, mismatch and crossing runs shared the
+machine, memory ran out, and the kernel ended six of the pair's ngspice
+runs (the iq bench at four corners and two iq_mismatch samples). The pair's
+configuration now runs on six cores (``signoff run -j 6``). signoff printed
+these stage times:
+
+=============== ========== ======== ============================================
+Configuration   Spec (s)   Faults   Other stages (s)
+                           (s)
+=============== ========== ======== ============================================
+each leaf       1 to 5     12       pex 1 to 2, lvs 1 to 3, drc 4 to 6
+                           (tail)
+sukhet_core     29         12       pex 2, lvs 2, drc 6
+sukhet_top      65         none     pex 8, lvs 9, drc 34
+sukhet          732        225      lock 0
+sukhet_iq       1824       350      lock 0
+=============== ========== ======== ============================================
+
+The wall time was 1.25 times the CPU time divided by eight.
+
+.. generated final-ci begin
+
+.. generated final-ci end
+
+The CI with the core alone drawn
+--------------------------------
 
 The whole CI, ``.ci/run`` in a fresh clone of the commit that added the
 widened LO drivers and their time step record, with an empty HOME (``make

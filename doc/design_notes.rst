@@ -430,6 +430,36 @@ Metal 4 pitch at a turn
    shorter than two via4 pitches now stays on metal 4, and VCMRF has a
    height of its own.
 
+Read-back of held segments
+   The benches hold each LO gate resistor at 20 kOhm in all while the gate
+   bias settles, each of its 32 segments in proportion to its own value.
+   On a mismatch sample the segments differ, so a segment's share is no
+   round number, and ngspice echoes it with seven significant digits, which
+   the read-back refused (620.301 against 620.3010231969572 Ohm). Every
+   isolation sample failed on it. A held value is now given in six
+   significant digits, and tcltest case hold_chains-1.4 holds such a chain.
+
+Run time of the whole mixer extracted
+   The first drawing of the leaves extracted to 964 MOS fingers in the
+   whole mixer, 130 of them dummies, against about 420 devices with only
+   the core drawn. ngspice's time goes almost all into the transistors
+   (taking the 130 dummies out of a 20 ns transient by hand cut it by a
+   fifth), and the benches ran four to five times slower. At tt, with four
+   to six runs sharing the machine, ps showed about 8 minutes of CPU for
+   the iip3 bench, 7 for the trim bench and nearly 10 for the pair's iq
+   bench as each ended, so a CI run would have passed its 120 minutes. The
+   tail's units are now single 16 um fingers with dummies at the row ends
+   only (352 fingers to 115), the IF followers and sinks have half as many
+   fingers (88 to 44), and the bias's mirrors and hold sources take 16 to
+   20 um fingers (172 to 115). The whole mixer extracts to 626 MOS fingers.
+
+Memory of eight runs
+   The whole mixer extracted has about 3,500 nodes, and a bench that kept
+   every vector of its transients took up to 2.6 GB (the trim bench at tt).
+   Eight runs at once with other runs beside them came within a few GB of
+   the machine's 23 GB. A transient now keeps only the vectors that it
+   writes, and a run of the power bench takes 0.7 GB with the same figures.
+
 Names of a drawn parent
    Extracted flat with its leaves, the top level names a leaf's inner net
    INSTANCE_NET (xcore_v1p) and numbers every device. Every bench finds its

@@ -14,10 +14,10 @@ simulation by stand-in CMOS drivers (rows R4). Each finding below changed
 the plan, the circuit or a bench. The table gives the failing case, its
 severity, the fix (or the reason for none) and the test or run that covers
 it, with the state of the design today. Figures are from ``signoff run
-signoff/sukhet.toml`` with the core extracted from its layout and the
-other leaves as schematics (the CI run), and the pair's from ``signoff run
-signoff/sukhet_iq.toml`` with both cores extracted and the other leaves
-and the divider as schematics, unless the row says otherwise.
+signoff/sukhet.toml`` with every leaf and the top level drawn and the whole
+mixer extracted from its layout (the CI run), and the pair's from
+``signoff run signoff/sukhet_iq.toml`` with both mixers extracted whole and
+the divider as a schematic, unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -88,21 +88,22 @@ and the divider as schematics, unless the row says otherwise.
        (r = 0.122), chosen from the exponent measured at every corner
        (RV-2).
      - The codes bench prints the exponent at every corner (table below).
-       conversion_gain_typical is met at code 3 (7.01 dB), and trim_span
+       conversion_gain_typical is met at code 3 (6.84 dB), and trim_span
        and trim_step at every corner.
    * - DR-7
      - The gain chain omits the input divider and over-allocates CFIX.
      - moderate
      - Each coupling capacitor is at least ten times its pair's gate node,
        and CFIX is a positive loss taken from a recorded run.
-     - conversion_gain_typical, 7.01 dB at tt. CFIX is 0.58 dB, taken again
-       from the trim bench at tt on the extracted core (doc/trim.rst).
+     - conversion_gain_typical, 6.84 dB at tt. CFIX is 0.47 dB, taken again
+       from the trim bench at tt on the whole mixer extracted (doc/trim.rst).
    * - DR-8
      - The load resistor's head mismatch alone exceeds the IF offset row
        with a 1 um wide RG.
      - moderate
-     - RG and RL are 3 um wide.
-     - if_offset with 30 fixed-seed samples at tt: 22.4 mV at 3-sigma, met.
+     - RG and RL were made 3 um wide, and are drawn 5.73 um wide, the
+       generator's nearest width above.
+     - if_offset with 30 fixed-seed samples at tt: 22.1 mV at 3-sigma, met.
    * - DR-9
      - The CPU budget was short by half for the two-tone run and the
        extracted core.
@@ -124,13 +125,14 @@ and the divider as schematics, unless the row says otherwise.
        trimmed_gain_over_temperature, prediction_error, model_agreement) were
        judged on the schematic core.
      - serious
-     - The core is drawn, and signoff/sukhet.toml gives it its layout, so
-       every bench simulates the extracted core. CI builds the layout with
-       ``make layout`` before sign-off, and a missing layout fails the run.
-     - The CI run notes only the other six leaves as simulated from their
-       netlists. The three trim rows are met on the extracted core, and the
-       model bench fits the model from block runs on the extracted core and
-       compares it with the extracted transistors (model_agreement).
+     - Every leaf and the top level are drawn, and signoff/sukhet.toml gives
+       them their layouts, so every bench simulates the whole mixer
+       extracted. CI builds the layouts with ``make layout`` before sign-off,
+       and a missing layout fails the run.
+     - The CI run notes no leaf as simulated from its netlist. The three
+       trim rows are met on the whole mixer extracted, and the model bench
+       fits the model from block runs on the leaves extracted and compares
+       it with the whole mixer extracted (model_agreement).
    * - RV-1
      - The load carries the whole tail current, so at ss_hot OUT falls from
        1.28 to 0.87 V over the codes, the held quad leaves saturation, the
@@ -201,11 +203,11 @@ and the divider as schematics, unless the row says otherwise.
        27 C, with a prediction error of 0.20 dB, and drawn wiring lowers the
        900 MHz gain more than the test-mode gain.
      - moderate
-     - CFIX is taken again at tt and code 3 from the trim bench on the
-       extracted core whenever the core changes (0.576 dB, committed as
-       0.58 dB), and every trim row is judged with the core extracted.
-     - trimmed_gain 7.01 to 7.15 dB, trimmed_gain_over_temperature 6.19 to 8.25 dB,
-       prediction_error -0.089 to +0.093 dB (doc/trim.rst).
+     - CFIX is taken again at tt and code 3 from the trim bench whenever the
+       mixer's netlist changes, now on the whole mixer extracted (0.4705 dB,
+       committed as 0.47 dB), and every trim row is judged on it.
+     - trimmed_gain 6.84 to 7.30 dB, trimmed_gain_over_temperature 6.11 to 8.33 dB,
+       prediction_error -0.076 to +0.089 dB (doc/trim.rst).
    * - RV-7
      - The design has no feedback amplifier and no self-biased block, but no
        document said so.

@@ -1,24 +1,24 @@
-# Fills the datasheet's isolation section from a run of the isolation bench
-# at tt without mismatch and on fixed-seed mismatch samples:
-#   tclsh scripts/isolation.tcl RUN COUNT COMMAND
+# Fills the datasheet's isolation section from two runs of the isolation
+# bench at tt, one without mismatch and one on fixed-seed mismatch samples:
+#   tclsh scripts/isolation.tcl NOMINAL RUN COUNT COMMAND
 set root [file normalize [file join [file dirname [file normalize [info script]]] ..]]
 lappend auto_path [file join $root tcl]
 package require sukhet::measure
 source [file join $root scripts pages.tcl]
 
-if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh scripts/isolation.tcl RUN COUNT COMMAND"
+if {[llength $argv] != 4} {
+    puts stderr "usage: tclsh scripts/isolation.tcl NOMINAL RUN COUNT COMMAND"
     exit 2
 }
-lassign $argv run count command
+lassign $argv nominal_run run count command
 set names {lo_rf_isolation_db lo_if_isolation_db lo_at_rf_uv lo_at_if_uv lo_pins_mv}
 
 # NOMINAL RUN AND SAMPLES
-set status [sukhet::pages::run_status $run isolation tt]
+set status [sukhet::pages::run_status $nominal_run isolation tt]
 if {[dict get $status state] eq "failed"} {
     error "isolation: the run without mismatch failed: [dict get $status message]"
 }
-set nominal [sukhet::pages::read_run [file join $run spec isolation tt] $names]
+set nominal [sukhet::pages::read_run [file join $nominal_run spec isolation tt] $names]
 set present [glob -nocomplain -tails -directory [file join $run spec isolation] tt_sample_*]
 if {[llength $present] != $count} {
     error "isolation: $run holds [llength $present] samples, not $count"
