@@ -146,7 +146,6 @@ proc ::codestep::run {} {
             v(ifp) v(ifn) v(rfp) v(rfn) v(c2s) v(c1s) v(c0s) v(tests) v(pols)
             v(xdut.vcmrf) v(xdut.g2p) v(xdut.g2n)
         }
-        sukhet::spice::command $session "save [join $vectors]"
         set table [sukhet::bench::transient $session $corner codestep $step $stop $vectors]
         sukhet::spice::close_session $session
     } finally {

@@ -187,7 +187,10 @@ proc ::sukhet::bench::transient {session corner name step stop vectors {settle 0
 
     # Only the vectors asked for are kept during the run. The whole mixer
     # extracted has some 3,500 nodes, and keeping them all costs over 2 GB
-    # a run, more than eight runs at once leave the machine.
+    # a run, more than eight runs at once leave the machine. ngspice adds
+    # each save to a list that only delete all clears, and a list that
+    # holds all keeps every vector, so the list is cleared before and after.
+    sukhet::spice::command $session "delete all"
     sukhet::spice::command $session "save [join $vectors]"
     if {$settle > 0} {
         if {![llength $chains]} {
@@ -201,7 +204,7 @@ proc ::sukhet::bench::transient {session corner name step stop vectors {settle 0
     sukhet::spice::command $session "set wr_vecnames"
     sukhet::spice::command $session "option numdgt=9"
     sukhet::spice::command $session "wrdata $data [join $vectors]"
-    sukhet::spice::command $session "save all"
+    sukhet::spice::command $session "delete all"
     return [sukhet::measure::read_table $data]
 }
 

@@ -109,10 +109,8 @@ proc ::sukhet::pair::run {session corner name} {
             lappend vectors [dict get $probes $mixer.$node]
         }
     }
-    sukhet::spice::command $session "save [join $vectors]"
     set table [sukhet::bench::transient $session $corner $name $runStep $stop $vectors \
         $bias_settle [bias_resistors $netlist]]
-    sukhet::spice::command $session "save all"
 
     # Both paths and their balance
     lassign $window tstart tstop
