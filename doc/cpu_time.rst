@@ -113,7 +113,7 @@ The whole mixer drawn
 With every leaf drawn, every bench of the mixer and of the pair simulates
 the whole mixer extracted flat, and each run carries its 626 MOS fingers
 and about 2,000 wiring capacitors (twice that in the pair). A run of the
-mixer's benches holds about 0.7 GB, and a run of the pair about 2.7 GB
+mixer's benches holds 0.5 to 1.1 GB, and a run of the pair about 2.3 to 2.7 GB
 (``ps`` while the runs went on).
 
 The whole CI, ``.ci/run`` in a fresh clone of the commit that drew the
@@ -143,9 +143,39 @@ sukhet_iq       1824       350      lock 0
 
 The wall time was 1.25 times the CPU time divided by eight.
 
-.. generated final-ci begin
+The whole CI again, in a fresh clone of the commit that clears ngspice's
+save list around each transient, with an empty HOME and the machine
+otherwise idle, took 69 min 17 s of wall time and 378.6 min of CPU time
+(22504 s user, 213 s system), and exited 0. The tcltest cases gave 363
+passed and 0 failed, and every configuration ended SIGNOFF PASS. signoff
+printed these stage times:
 
-.. generated final-ci end
+=============== ========== ======== ============================================
+Configuration   Spec (s)   Faults   Other stages (s)
+                           (s)
+=============== ========== ======== ============================================
+sukhet_rfin     2          none     pex 2, lvs 2, drc 6
+sukhet_load     1          none     pex 1, lvs 1, drc 3
+sukhet_tail     4          12       pex 2, lvs 3, drc 6
+sukhet_loin     6          none     pex 1, lvs 1, drc 5
+sukhet_bias     5          none     pex 2, lvs 2, drc 7
+sukhet_ifbuf    5          none     pex 1, lvs 1, drc 5
+sukhet_core     27         12       pex 2, lvs 2, drc 7
+sukhet_top      72         none     pex 7, lvs 8, drc 36
+sukhet          677        226      lock 0
+sukhet_iq       2666       339      lock 0
+=============== ========== ======== ============================================
+
+The wall time is 1.46 times the CPU time divided by eight, over the aim
+of 1.3. The pair's stages cost it: they take 50 of the 69 minutes, and
+run on six cores because each of their runs holds about 2.7 GB, so two
+cores stand idle through them. Its faults stage reruns the divider bench
+at five corners on five cores. The mixer's spec stage and the six leaves'
+and the core's short stages keep the machine nearly full.
+
+The ``make isolation``, ``make mismatch``, ``make crossings`` and ``make
+p1db`` runs for this change were made beside each other and partly beside
+the CI runs, and were not timed.
 
 The CI with the core alone drawn
 --------------------------------

@@ -230,19 +230,19 @@ the divider as a schematic, unless the row says otherwise.
        VCMRF less a threshold plus the margin) with a ceiling at VDD less
        the gate amplitude. The degeneration stays at 100 Ohm, because 62 Ohm
        cost 2.3 dB of IIP3.
-     - lo_gate_headroom_linearity (lowest 0.033 V) and pair1_margin_code7
-       (lowest 0.131 V), both at ss_hot, met at every corner, and
-       ``make crossings`` (doc/crossings.rst). The power deck prints the
+     - lo_gate_headroom_linearity (lowest 0.037 V) and pair1_margin_code7
+       (lowest 0.138 V), both at ss_hot, met at every corner, and
+       ``make crossings`` (doc/crossings.rst). The power bench prints the
        whole stack. The gatepeak bench prints the wells' capacitance from the
        extraction (85 fF on V1P and V1N together) and the conversion gain
-       that it costs at code 3 (0.057 dB at tt, at most 0.069 dB).
+       that it costs at code 3 (0.056 dB at tt, at most 0.068 dB).
    * - RV-9
      - Resistively loaded LO buffers for the I/Q pair take 5.5 to 7.2 mW
        against 6 mW for the divider.
      - serious
      - Each latch output drives one LO pin through a CMOS driver and a
        series MIM capacitor, which takes C VDD^2 f.
-     - lodiv_power, 3.96 mW at tt, and iq_power, 21.7 mW for the whole
+     - lodiv_power, 4.04 mW at tt, and iq_power, 21.7 mW for the whole
        pair in the linearity setting at code 7 (signoff/sukhet_iq.toml).
    * - RV-10
      - Divider start-up leaves the LO coupling capacitors up to 0.19 V off.
@@ -372,7 +372,7 @@ the divider as a schematic, unless the row says otherwise.
      - moderate
      - 167 fF, from the signed-off mixer's 185 fF pin load and 15 fF of
        route, for about 0.41 V peak per side at 1.8 V.
-     - iq_prediction_error at every corner: -0.142 to +0.150 dB.
+     - iq_prediction_error at every corner: -0.112 to +0.173 dB.
    * - RV-19
      - The pending list omitted the unbuilt I/Q pair.
      - moderate

@@ -153,16 +153,16 @@ Simulating the drawn mixer
 --------------------------
 
 signoff/sukhet.toml and signoff/sukhet_iq.toml list the top level sukhet
-with its layout in [library], and the seven leaves with theirs. We read the
-run folder's netlist (``build/signoff/sukhet/spec/power/tt/cells.spice``
-from ``signoff sim signoff/sukhet.toml power --corner tt``): it holds one
-subcircuit, sukhet, extracted flat from the top level with every leaf, 970
-devices (626 of them MOS fingers) and 2033 capacitors, and no subcircuit of
-a leaf. So this form
-simulates the whole mixer extracted, capacitance only, and signoff reports
-no leaf as simulated from its schematic. A leaf's inner net is named
-INSTANCE_NET there (xcore_v1p), and the benches find it, and every device
-that they read or alter, by its connections (``sukhet::netlist``).
+with its layout, and the seven leaves with theirs. We read the netlist of
+the power bench's run at tt in the CI run of ``signoff run
+signoff/sukhet.toml`` (``build/signoff/sukhet/spec/power/tt/cells.spice``):
+it holds one subcircuit, sukhet, extracted flat from the top level with
+every leaf, 970 devices (626 of them MOS fingers) and 2033 capacitors, and
+no subcircuit of a leaf. So this form simulates the whole mixer extracted,
+capacitance only, and signoff notes no leaf as simulated from its
+schematic. A leaf's inner net is named INSTANCE_NET there (xcore_v1p), and
+the benches find it, and every device that they read or alter, by its
+connections (``sukhet::netlist``).
 
 The model bench's block runs take each leaf alone. Its configuration lists
 the leaves beside the top level, so the run's netlist holds each leaf

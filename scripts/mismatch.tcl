@@ -91,7 +91,7 @@ proc write_page {configPath folder count command output} {
     set lines {}
     lappend lines "Trim under mismatch" "===================" ""
     lappend lines [sukhet::pages::paragraph "The trim bench is run at tt, with\
-        the core extracted from its layout and the other leaves as schematics,\
+        the whole mixer extracted from its layout (capacitance only),\
         on $count fixed-seed mismatch samples. Each sample makes\
         its own 27 C trim search from its test-mode gains and then measures the\
         conversion gain at the code that it picked, so the spread below is that\

@@ -86,9 +86,18 @@ Revision 3 of the plan: the quad moved into isolated p-wells and VCMLO got
 a generator of its own (design notes, section "Linearity setting at code
 7"). The gatepeak bench prints the wells' capacitance on V1 from the
 extraction, 85 fF on V1P and V1N together, and the conversion gain that it
-costs at code 3, 0.056 dB at tt (CI run). The corner crossings are in
-doc/crossings.rst (`make crossings`) and the trim under 30 mismatch samples
-in doc/mismatch.rst (`make mismatch`), both on the whole mixer extracted.
+costs at code 3, 0.056 dB at tt (CI run). At the corner crossings
+(`make crossings`, doc/crossings.rst, the whole mixer extracted) every row
+is met, and only the printed untrimmed gain lies outside its window. Under
+30 fixed-seed mismatch samples at tt (`make mismatch`, doc/mismatch.rst)
+the trimmed gain at 27 C has a mean of 6.93 dB and a sigma of 0.17 dB, and
+the prediction error stays within 0.016 dB. At tt the LO reaches the RF
+pins 110 dB down without mismatch and 90 dB down at the worst of 30
+samples, and the IF outputs 83 and 40 dB down (`make isolation`), from an
+extraction that holds no substrate or package coupling. Input P1dB is
+-17.4 dBm in the gain setting and -4.9 dBm in the linearity setting at
+code 3 on the transistors, against -16.9 and -1.8 dBm on the model
+(`make p1db`). The datasheet gives both.
 The conversion gain at every code in both settings at every corner
 (doc/code_sweep.rst, `make sweep`) and the gain against LO drive
 (doc/lo_drive.rst, `make lo-drive`) were recorded with the core extracted
@@ -135,29 +144,32 @@ section "I/Q pair", and its design in the design notes.
 
 The pair is judged by `signoff run signoff/sukhet_iq.toml` (kind models,
 with limits of the project's own in signoff/sukhet_iq.limits.toml), with
-both mixers' cores extracted and the other leaves and the divider
-schematic. It ends SIGNOFF PASS, and its planted fault (the slave latch
-clocked from LO2P) is caught by divider_range.
+both mixers extracted whole from the drawn mixer's layout and the divider
+schematic, on six cores (`-j 6`, because a run of the pair holds about
+2.7 GB). It ends SIGNOFF PASS in the CI run, and its planted fault (the
+slave latch clocked from LO2P) is caught by divider_range. signoff's table
+says "met on the schematic" for every row, because the divider is not yet
+drawn.
 
 | Row | Limit | Figure | Where | Run | Netlist | State |
 |---|---|---|---|---|---|---|
-| Image rejection, every corner | at least 40 dB | 90.8 dB | tt | `signoff run signoff/sukhet_iq.toml`, iq | extracted cores | met |
-| I/Q phase error, every corner | at most 0.9 deg | 0.0027 deg | tt | same, iq | extracted cores | met |
-| I/Q gain imbalance, every corner | at most 0.1 dB | 0.0003 dB | tt | same, iq | extracted cores | met |
-| Divider fails to divide at 1.5, 1.71 or 2.0 GHz | 0 | 0 | every corner | same, divider | extracted cores | met |
-| Image-to-wanted ratio, 3-sigma of 30 samples | at most 0.00316 | 0.00051 (32.9 dB) | tt | same, iq_mismatch | extracted cores | met |
-| Image rejection, every one of the 30 samples | at least 25 dB | 32.4 dB | tt, sample 18 | same, iq_mismatch | extracted cores | met |
-| Prediction error of each path, shared code | +/- 0.5 dB | -0.142 to +0.150 dB | ff, ss | same, iq | extracted cores | met |
-| Trimmed gain of each path at 27 C | 7 +/- 1 dB | 7.03 to 7.15 dB | tt, ff | same, iq | extracted cores | met |
-| Divider and drivers power | at most 6 mW | 3.96 mW | tt | same, divider | extracted cores | met |
-| Pair power, linearity setting, code 7 | at most 24 mW | 21.67 mW | tt | same, iq_power | extracted cores | met |
+| Image rejection, every corner | at least 40 dB | 86.8 dB | ss_cold | `signoff run signoff/sukhet_iq.toml` (CI), iq | whole mixers extracted | met |
+| I/Q phase error, every corner | at most 0.9 deg | 0.0051 deg | ss_cold | same, iq | whole mixers extracted | met |
+| I/Q gain imbalance, every corner | at most 0.1 dB | 0.0002 dB | ss_cold | same, iq | whole mixers extracted | met |
+| Divider fails to divide at 1.5, 1.71 or 2.0 GHz | 0 | 0 | every corner | same, divider | whole mixers extracted | met |
+| Image-to-wanted ratio, 3-sigma of 30 samples | at most 0.00316 | 0.00039 (34.1 dB) | tt | same, iq_mismatch | whole mixers extracted | met |
+| Image rejection, every one of the 30 samples | at least 25 dB | 34.1 dB | tt, sample 8 | same, iq_mismatch | whole mixers extracted | met |
+| Prediction error of each path, shared code | +/- 0.5 dB | -0.112 to +0.173 dB | ff, ss | same, iq | whole mixers extracted | met |
+| Trimmed gain of each path at 27 C | 7 +/- 1 dB | 6.83 to 7.34 dB | tt, ff | same, iq | whole mixers extracted | met |
+| Divider and drivers power | at most 6 mW | 4.04 mW | tt | same, divider | whole mixers extracted | met |
+| Pair power, linearity setting, code 7 | at most 24 mW | 21.67 mW | tt | same, iq_power | whole mixers extracted | met |
 
-"Extracted cores" means both mixers' cores extracted from the layout,
-capacitance only, with the other leaves and the divider as schematics.
+"Whole mixers extracted" means both mixers as the drawn mixer extracted
+flat from its layout, capacitance only, with the divider as a schematic.
 The corners show the pair's symmetry alone, so the image rejection there
 is far above its row. Under 30 fixed-seed mismatch samples at tt the
-phase error spreads by 0.65 degree sigma and the gain imbalance by
-0.15 dB sigma, which sets the mismatch rows. The pair's transients run at
+phase error spreads by 0.69 degree sigma and the gain imbalance by
+0.13 dB sigma, which sets the mismatch rows. The pair's transients run at
 10 ps (doc/iq_step.rst, `make iq-step`).
 
 ![I/Q pair image rejection](doc/plot_iq.png)
