@@ -83,7 +83,7 @@ set title "I/Q pair image rejection, gain setting, trimmed code"
 set xlabel ""
 set ylabel "Image rejection (dB)"
 set xrange [-0.5:5.5]
-set yrange [20:100]
+set yrange [20:110]
 set xtics ("tt" 0, "ss_cold" 1, "ss_hot" 2, "ff_cold" 3, "ff_hot" 4, "tt, 30 samples" 5)
 set ytics 10
 set key left center
