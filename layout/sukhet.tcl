@@ -141,14 +141,13 @@ source layout/draw.tcl
 # Pad sizes that hold the vias and the metals' least areas
 array set pad {m2 0.4 m3 0.6 m4 0.6 m5 1.6}
 array set via_below {m3 via2 m4 via3 m5 via4}
-array set layer_below {m3 m2 m4 m3 m5 m4}
 set wire_width(m4) 0.4
 set wire_width(m5) 1.6
 
 # Vias from layer FROM up to layer TO at (x, y), with a pad on each metal between. A core drop
 # is as wide as its via, so it takes no pad of metal 3.
 proc stack {x y from to} {
-    global pad via_below layer_below
+    global pad via_below
     set layers {m2 m3 m4 m5}
     if {$from eq "drop"} {
         set from m3
@@ -295,6 +294,8 @@ proc level_base {reference} {
     }
     return [expr {[lindex [pin $instance [lindex $reference 2]] 1] + [lindex $reference 3]}]
 }
+# The core's labels in its own cell, for the tail placed before it
+read_pins XCORE_LABEL sukhet_core 0 0 n
 foreach {instance cell orient axis_pins} $stack {
     lassign [measure $instance $cell $orient] x0 y0 x1 y1
     read_pins $instance $cell 0 0 $orient
@@ -327,9 +328,6 @@ foreach {instance cell orient axis_pins} $stack {
     move $dx $dy
     set placed($instance) [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
     read_pins $instance $cell $dx $dy $orient
-    if {$instance eq "XRFIN"} {
-        read_pins XCORE_LABEL sukhet_core 0 0 n
-    }
 }
 
 # The column of core stubs stays clear of the tail's pins

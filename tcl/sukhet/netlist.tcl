@@ -10,12 +10,26 @@ namespace eval ::sukhet::netlist {
     namespace export elements defines node mos resistor_chains capacitors model_of instances mos_vector \
         resistor_vector capacitor_vector
     variable cache {}
+    variable read {}
 }
 
 # READING
 # Subcircuits of a netlist file as a dict of name and {ports lines}, with
-# continuation lines joined and every word in lower case
+# continuation lines joined and every word in lower case. A file is read
+# once for each time that it is written.
 proc ::sukhet::netlist::Subcircuits {path} {
+    variable read
+    if {![file isfile $path]} {
+        error "netlist: no such file: $path"
+    }
+    set key [list [file normalize $path] [file mtime $path]]
+    if {![dict exists $read $key]} {
+        dict set read $key [ReadSubcircuits $path]
+    }
+    return [dict get $read $key]
+}
+
+proc ::sukhet::netlist::ReadSubcircuits {path} {
     set lines {}
     foreach line [split [sukhet::measure::ReadFile netlist $path] \n] {
         regsub {\s[;$].*$} $line "" line
@@ -73,12 +87,16 @@ proc ::sukhet::netlist::defines {path cell} {
 }
 
 # Every element under subcircuit TOP of the netlist files PATHS, each as
-# {path model nets value}. A net
+# {path model nets value}, and beside them the set of their nets. A net
 # inside an instance reads INSTANCE.NET, as ngspice names it, and a port
 # takes the name of the net that it joins. An instance of a subcircuit that
 # the netlist does not hold (a device of the kit) is an element, as is a
 # plain capacitor or resistor, whose value is then its fourth word.
 proc ::sukhet::netlist::elements {paths top} {
+    return [lindex [Flat $paths $top] 0]
+}
+
+proc ::sukhet::netlist::Flat {paths top} {
     variable cache
     set top [string tolower $top]
     set key [list $top]
@@ -88,17 +106,22 @@ proc ::sukhet::netlist::elements {paths top} {
         }
         lappend key [file normalize $path] [file mtime $path]
     }
-    if {[dict exists $cache $key]} {
-        return [dict get $cache $key]
+    if {![dict exists $cache $key]} {
+        set cells [Cells $paths]
+        if {![dict exists $cells $top]} {
+            error "netlist: no subcircuit $top in [join $paths {, }]"
+        }
+        set ports [lindex [dict get $cells $top] 0]
+        set found [Expand $cells $top "" [lmap port $ports {list $port $port}]]
+        set nets {}
+        foreach element $found {
+            foreach net [lindex $element 2] {
+                dict set nets $net 1
+            }
+        }
+        dict set cache $key [list $found $nets]
     }
-    set cells [Cells $paths]
-    if {![dict exists $cells $top]} {
-        error "netlist: no subcircuit $top in [join $paths {, }]"
-    }
-    set ports [lindex [dict get $cells $top] 0]
-    set found [Expand $cells $top "" [lmap port $ports {list $port $port}]]
-    dict set cache $key $found
-    return $found
+    return [dict get $cache $key]
 }
 
 proc ::sukhet::netlist::Expand {cells cell prefix joins} {
@@ -141,12 +164,7 @@ proc ::sukhet::netlist::Expand {cells cell prefix joins} {
 # as an underscore. Exactly one form must be there.
 proc ::sukhet::netlist::node {path top name} {
     set name [string tolower $name]
-    set nets {}
-    foreach element [elements $path $top] {
-        foreach net [lindex $element 2] {
-            dict set nets $net 1
-        }
-    }
+    set nets [lindex [Flat $path $top] 1]
     set parts [split $name .]
     set forms {}
     set count [expr {[llength $parts] - 1}]
