@@ -11,9 +11,9 @@ at the worst corners in simulation. The plan's I/Q pair was reviewed the
 same way from the specification, the plan's section on the pair and the
 signed-off mixer, without the divider's circuit, with the mixer driven in
 simulation by stand-in CMOS drivers (rows R4). Each finding below changed
-the plan, the circuit or a bench. The table gives the failing case, its
-severity, the fix (or the reason for none) and the test or run that covers
-it, with the state of the design today. Figures are from ``signoff run
+the plan, the circuit, a bench or a document. The table gives the failing
+case, its severity, the fix (or the reason for none) and the test or run
+that covers it, with the state of the design today. Figures are from ``signoff run
 signoff/sukhet.toml`` with every leaf and the top level drawn and the whole
 mixer extracted from its layout (the CI run), and the pair's from
 ``signoff run signoff/sukhet_iq.toml`` with both mixers extracted whole and
@@ -437,6 +437,13 @@ the divider as a schematic, unless the row says otherwise.
        divider with its pulse, and no bench lowers TEST during a transient.
      - doc/trim.rst, section The I/Q pair. The exit from test mode was not
        simulated.
+   * - TP-1
+     - The trim procedure gave CFIX twice as 0.58 dB, not the committed
+       0.47 dB, so a tester could pick one code higher.
+     - minor
+     - One statement of 0.47 dB, which the plot takes too.
+     - A search of doc/ and scripts/ for CFIX.
+
 Gain exponent
 -------------
 

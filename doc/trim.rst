@@ -58,7 +58,7 @@ Arithmetic
 For each code the tester has two gains, g+ and g-, of opposite sign.
 
 * Test-mode gain: T = 20 log10((abs(g+) + abs(g-)) / 2), in dB.
-* Prediction: P = T - 3.92 dB - CFIX, with CFIX = 0.58 dB.
+* Prediction: P = T - 3.92 dB - CFIX, with CFIX = 0.47 dB (see CFIX below).
 * Choice: the code whose P lies nearest 7.0 dB. A tie within 1e-9 dB goes
   to the lower code.
 
@@ -109,10 +109,10 @@ sample, and the trimmed gain has a sigma of 0.12 dB (doc/mismatch.rst,
 from the spread of its parameters on 30 samples (doc/model_trim.rst,
 ``make model-trim``) picks code 3 in 968 draws and spreads the trimmed
 gain by 0.129 dB sigma. Its prediction error sits at -0.43 dB in every
-draw, because the model carries only about 0.15 dB of the 0.58 dB CFIX (it
-has no V1 split, well capacitance or quad gate capacitance at 900 MHz).
-The 0.43 dB that it lacks is about the 0.43 dB by which its conversion
-gain reads above the transistors'.
+draw, because the model carries only about 0.15 dB of the 0.58 dB CFIX in
+use when that record was made (it has no V1 split, well capacitance or
+quad gate capacitance at 900 MHz). The 0.43 dB that it lacks is about the
+0.43 dB by which its conversion gain reads above the transistors'.
 
 The I/Q pair
 ------------
@@ -127,7 +127,7 @@ paths. A separate code for each path would leave up to half a step (about
   step. No LO2 is needed, because TEST stops the divider and parks its
   drivers.
 * For each code the tester forms the prediction of each path, P_I and P_Q,
-  as above with the same CFIX = 0.58 dB, and programs the code whose mean
+  as above with the same CFIX, and programs the code whose mean
   (P_I + P_Q) / 2 lies nearest 7.0 dB, the lower code on a tie.
 * After test_in falls, wait 10 us before the pair is used. The drivers
   leave their parked level at VDD, so each LO pin steps by about 0.4 V and

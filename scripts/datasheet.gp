@@ -6,7 +6,7 @@ corners = "tt ss_cold ss_hot ff_cold ff_hot"
 colors = "#000000 #1f5fbf #bf1f1f #1f9f3f #cf7f00"
 set grid
 set key top left font ",9"
-cfix = 0.58
+cfix = 0.47
 switching = 3.92
 
 # CONVERSION GAIN OVER THE CODES
