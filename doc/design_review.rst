@@ -13,9 +13,9 @@ signed-off mixer, without the divider's circuit, with the mixer driven in
 simulation by stand-in CMOS drivers (rows R4). Each finding below changed
 the plan, the circuit, a bench or a document. The table gives the failing
 case, its severity, the fix (or the reason for none) and the test or run
-that covers it, with the state of the design today. Figures are from ``signoff run
-signoff/sukhet.toml`` with every leaf and the top level drawn and the whole
-mixer extracted from its layout (the CI run), and the pair's from
+that covers it, with the state of the design today. Figures are from
+``signoff run signoff/sukhet.toml`` with every leaf and the top level drawn
+and the whole mixer extracted from its layout (the CI run), and the pair's from
 ``signoff run signoff/sukhet_iq.toml`` with both mixers extracted whole and
 the divider as a schematic, unless the row says otherwise.
 
@@ -441,7 +441,7 @@ the divider as a schematic, unless the row says otherwise.
      - The trim procedure gave CFIX twice as 0.58 dB, not the committed
        0.47 dB, so a tester could pick one code higher.
      - minor
-     - One statement of 0.47 dB, which the plot takes too.
+     - One statement of 0.47 dB. The plot reads tcl/sukhet/trim.tcl.
      - A search of doc/ and scripts/ for CFIX.
 
 Gain exponent

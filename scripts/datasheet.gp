@@ -6,8 +6,11 @@ corners = "tt ss_cold ss_hot ff_cold ff_hot"
 colors = "#000000 #1f5fbf #bf1f1f #1f9f3f #cf7f00"
 set grid
 set key top left font ",9"
-cfix = 0.47
-switching = 3.92
+# CFIX and the switching loss from the trim package, which the benches use
+constants = system("echo 'lappend auto_path tcl; package require sukhet::trim; puts \"$sukhet::trim::cfix_db $sukhet::measure::switching_loss_db\"' | tclsh")
+if (words(constants) != 2) { print "datasheet.gp: no CFIX from the trim package"; exit status 1 }
+cfix = real(word(constants, 1))
+switching = real(word(constants, 2))
 
 # CONVERSION GAIN OVER THE CODES
 set terminal pngcairo noenhanced size 900,380 font "sans,10"
@@ -37,7 +40,7 @@ set terminal pngcairo noenhanced size 480,420 font "sans,10"
 set output "doc/plot_prediction.png"
 set title "Prediction against conversion gain, gain setting"
 set xlabel "Conversion gain (dB)"
-set ylabel "Test-mode gain - 3.92 dB - CFIX (dB)"
+set ylabel sprintf("Test-mode gain - %.2f dB - CFIX (dB)", switching)
 set xrange [4:10]
 set yrange [4:10]
 set xtics 1
