@@ -377,7 +377,8 @@ the divider as a schematic, unless the row says otherwise.
      - The pending list omitted the unbuilt I/Q pair.
      - moderate
      - sukhet_lodiv and sukhet_iq stood in signoff/pending from the first
-       change for the pair until both were built.
+       change for the pair until both were built in transistors. The
+       divider stands there again until it is drawn.
      - The pending list that CI prints.
    * - RV-20
      - Planted faults took half of CI's wall time, because each reran a

@@ -76,7 +76,10 @@ the trim's reach from code 3; ff_cold passes it by 1.3 %.
 
 Every configuration in signoff/ ends SIGNOFF PASS in the CI run: the six
 leaves', the core's, the drawn top's, the mixer's and the I/Q pair's below.
-signoff/pending is empty. The
+signoff/pending holds no row of a configuration, so it lets no check off.
+It lists what is not built yet (the divider and the pair drawn, the
+model's pair, the quad's compression in the model) and the review faults
+still open (RV-21 to RV-24 and RV-26). The
 noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench takes the .noise factor at 45 MHz with the quad held static and
 multiplies it by pi^2/8. The headroom rows are taken after the LO gates'
