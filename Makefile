@@ -12,8 +12,8 @@ GNUPLOT = command -v gnuplot > /dev/null || { \
 	else sudo apt-get update -q && sudo apt-get install -y -q gnuplot-nox; fi; }
 
 .PHONY: sim test signoff sweep iip3-step blocks crossings mismatch ci clean layout layout-png \
-	model model-tables model-records model-trim datasheet code-step lo-drive iq-step space \
-	isolation p1db
+	model model-tables model-records model-trim datasheet code-step lo-drive lo2-drive \
+	mixer-step mixer-settle iq-step iq-settle sideband cpu-time space isolation p1db
 
 # Conversion gain at the design centre, typical corner. The bench
 # simulates the drawn core, so the layout and the model are built first.
@@ -124,7 +124,7 @@ p1db: layout model
 # The I/Q pair's time step: the iq_mismatch bench on two fixed-seed samples
 # at tt at each step, the three steps at once. signoff exits 1 on a missed
 # row too, so the page reads the logs and fails where one is missing.
-IQ_STEPS_PS := 20 10 5
+IQ_STEPS_PS := 40 20 10
 IQ_STEP := build/iq_step
 iq-step: layout
 	rm -rf $(IQ_STEP) && mkdir -p $(IQ_STEP)
@@ -136,6 +136,114 @@ iq-step: layout
 		"$(IQ_STEP)/$(step)/spec/iq_mismatch/tt_sample_1/command.log $(IQ_STEP)/$(step)/spec/iq_mismatch/tt_sample_2/command.log") \
 		> doc/iq_step.rst.new
 	mv doc/iq_step.rst.new doc/iq_step.rst
+
+# The mixer's conversion transients at each time step in turn, at tt: the
+# trim and gatepeak benches, all six runs at once
+MIXER_STEPS_PS := 20 10 5
+MIXER_STEP := build/mixer_step
+mixer-step: layout
+	rm -rf $(MIXER_STEP) && mkdir -p $(MIXER_STEP)
+	for step in $(MIXER_STEPS_PS); do \
+		for bench in trim gatepeak; do \
+			( SUKHET_STEP=$${step}e-12 $(SIGNOFF) sim $(CONFIG) $$bench --corner tt \
+				--out $(MIXER_STEP)/$$step/$$bench > $(MIXER_STEP)/$$step.$$bench.out 2>&1; \
+				echo $$? > $(MIXER_STEP)/$$step.$$bench.rc ) & \
+		done; \
+	done; wait
+	tclsh scripts/record.tcl mixer-step "make mixer-step" $(foreach step,$(MIXER_STEPS_PS),$(step) \
+		"$(foreach bench,trim gatepeak,$(MIXER_STEP)/$(step)/$(bench)/spec/$(bench)/tt/command.log)") \
+		> doc/mixer_step.rst.new
+	mv doc/mixer_step.rst.new doc/mixer_step.rst
+
+# The mixer's settle hold at each length in turn, at tt: the iip3, gatepeak
+# and power benches, all nine runs at once
+MIXER_SETTLES_NS := 80 40 20
+MIXER_SETTLE := build/mixer_settle
+mixer-settle: layout
+	rm -rf $(MIXER_SETTLE) && mkdir -p $(MIXER_SETTLE)
+	for settle in $(MIXER_SETTLES_NS); do \
+		for bench in iip3 gatepeak power; do \
+			( SUKHET_SETTLE=$${settle}e-9 $(SIGNOFF) sim $(CONFIG) $$bench --corner tt \
+				--out $(MIXER_SETTLE)/$$settle/$$bench > $(MIXER_SETTLE)/$$settle.$$bench.out 2>&1; \
+				echo $$? > $(MIXER_SETTLE)/$$settle.$$bench.rc ) & \
+		done; \
+	done; wait
+	tclsh scripts/record.tcl mixer-settle "make mixer-settle" $(foreach settle,$(MIXER_SETTLES_NS),$(settle) \
+		"$(foreach bench,iip3 gatepeak power,$(MIXER_SETTLE)/$(settle)/$(bench)/spec/$(bench)/tt/command.log)") \
+		> doc/mixer_settle.rst.new
+	mv doc/mixer_settle.rst.new doc/mixer_settle.rst
+
+# The pair's settle hold at each length in turn, at the bench's time step
+IQ_SETTLES_NS := 80 40 20
+IQ_SETTLE := build/iq_settle
+iq-settle: layout
+	rm -rf $(IQ_SETTLE) && mkdir -p $(IQ_SETTLE)
+	for settle in $(IQ_SETTLES_NS); do \
+		( SUKHET_IQ_SETTLE=$${settle}e-9 $(SIGNOFF) sim $(IQ_CONFIG) iq_mismatch --corner tt --samples 2 -j 2 \
+			--out $(IQ_SETTLE)/$$settle > $(IQ_SETTLE)/$$settle.out 2>&1; echo $$? > $(IQ_SETTLE)/$$settle.rc ) & \
+	done; wait
+	tclsh scripts/record.tcl iq-settle "make iq-settle" $(foreach settle,$(IQ_SETTLES_NS),$(settle) \
+		"$(IQ_SETTLE)/$(settle)/spec/iq_mismatch/tt_sample_1/command.log $(IQ_SETTLE)/$(settle)/spec/iq_mismatch/tt_sample_2/command.log") \
+		> doc/iq_settle.rst.new
+	mv doc/iq_settle.rst.new doc/iq_settle.rst
+
+# The pair against LO2's duty cycle at the nominal drive, then against its
+# drive at 50 % duty, at tt. signoff exits 1 only for a failed run, as the
+# bench has no row, and the page fails where a run left no log.
+LO2DRIVE := build/lo2drive
+LO2_DUTIES := 46,47,48,49,50,51,52,53,54
+LO2_DRIVES := -6,-3,3
+lo2-drive: layout
+	$(GNUPLOT)
+	rm -rf $(LO2DRIVE) && mkdir -p $(LO2DRIVE)
+	$(SIGNOFF) sim $(IQ_CONFIG) lo2drive --corner tt --at duty=$(LO2_DUTIES) -j 6 \
+		--out $(LO2DRIVE)/duty > $(LO2DRIVE)/duty.out 2>&1 & \
+	$(SIGNOFF) sim $(IQ_CONFIG) lo2drive --corner tt --at drive=$(LO2_DRIVES) -j 2 \
+		--out $(LO2DRIVE)/drive > $(LO2DRIVE)/drive.out 2>&1 & \
+	wait
+	tclsh scripts/record.tcl lo2drive "make lo2-drive" $(LO2DRIVE)/duty 9 $(LO2DRIVE)/drive 3 \
+		> doc/lo2_drive.rst.new
+	tclsh scripts/record.tcl lo2drive-data "make lo2-drive" $(LO2DRIVE)/duty 9 $(LO2DRIVE)/drive 3 \
+		> doc/data/lo2_drive.csv.new
+	mv doc/lo2_drive.rst.new doc/lo2_drive.rst
+	mv doc/data/lo2_drive.csv.new doc/data/lo2_drive.csv
+	gnuplot scripts/lo2_drive.gp
+
+# Wall time, CPU time and peak memory of each bench of the mixer and of the
+# pair at tt, each in a run of its own, CPU_JOBS at once. The benches with
+# mismatch samples run two, the others none.
+CPU := build/cpu_time
+CPU_JOBS ?= 4
+MIXER_BENCHES := iip3 trim noise codes gatepeak conversion offset power model logic flow
+PAIR_BENCHES := iq divider iq_power iq_mismatch
+SAMPLED_BENCHES := offset iq_mismatch
+cpu-time: layout model
+	test -x /usr/bin/time
+	rm -rf $(CPU) && mkdir -p $(CPU)
+	printf '%s %s %s\n' \
+		$(foreach bench,$(MIXER_BENCHES),$(CONFIG) $(bench) $(if $(filter $(bench),$(SAMPLED_BENCHES)),2,0)) \
+		$(foreach bench,$(PAIR_BENCHES),$(IQ_CONFIG) $(bench) $(if $(filter $(bench),$(SAMPLED_BENCHES)),2,0)) | \
+		xargs -P $(CPU_JOBS) -L 1 sh -c '/usr/bin/time -f "%e %U %S %M" -o $(CPU)/$$1.time \
+		$(SIGNOFF) sim $$0 $$1 --corner tt --samples $$2 -j 1 --out $(CPU)/$$1 > $(CPU)/$$1.out 2>&1; \
+		echo $$? > $(CPU)/$$1.rc'
+	tclsh scripts/cpu_time.tcl "make cpu-time" $(CPU) $(CPU_JOBS) $(MIXER_BENCHES) $(PAIR_BENCHES) \
+		> doc/bench_time.rst.new
+	mv doc/bench_time.rst.new doc/bench_time.rst
+
+# The pair on the wrong sideband: a copy with Q's LO pins crossed by the
+# deliberate test bug, its iq bench at tt. signoff exits 1 on the rows that
+# the slip misses, so the page reads the log and fails where it is missing.
+SIDEBAND := build/sideband
+sideband: layout
+	rm -rf $(SIDEBAND) && mkdir -p $(SIDEBAND)/tree/build
+	tar --exclude=./build --exclude=./.git -cf - . | tar -C $(SIDEBAND)/tree -xf -
+	cp -r build/layout $(SIDEBAND)/tree/build/layout
+	cd $(SIDEBAND)/tree && patch -p1 < tests/faults/iq_q_lo_crossed.patch
+	cd $(SIDEBAND)/tree && { $(SIGNOFF) sim signoff/sukhet_iq.toml iq --corner tt --out ../run \
+		> ../run.out 2>&1; echo $$? > ../run.rc; }
+	tclsh scripts/record.tcl sideband "make sideband" $(SIDEBAND)/run/spec/iq/tt/command.log \
+		$(SIDEBAND)/run.out > doc/sideband.rst.new
+	mv doc/sideband.rst.new doc/sideband.rst
 
 # Every control word at tt, one run for each EN and SEL_LIN with its eight
 # codes, then the words at the extremes of the space at ss_hot and ff_cold.

@@ -10,10 +10,14 @@ set wr_vecnames
 option numdgt=9
 
 * TWO IF PERIODS, THE SECOND MEASURED
-tran 5p 44.5n 0 5p
+* 20 ps is the mixer's conversion step (doc/mixer_step.rst).
+save v(ifp) v(ifn) v(rfp) v(rfn) v(vdd) v(xdut.logp) v(xdut.logn)
+tran 20p 44.5n 0 20p
 wrdata conversion.dat v(ifp) v(ifn) v(rfp) v(rfn)
 
 * LO GATE PEAK
+* At the conversion step the peak reads a few mV off. The gatepeak bench
+* takes the headroom row's at 5 ps.
 meas tran supply_voltage avg v(vdd) from=22.2222222n to=44.4444444n
 meas tran logp_peak max v(xdut.logp) from=22.2222222n to=44.4444444n
 meas tran logn_peak max v(xdut.logn) from=22.2222222n to=44.4444444n

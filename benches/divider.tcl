@@ -2,9 +2,9 @@ lappend auto_path [file join [file dirname [file normalize [info script]]] .. tc
 package require sukhet::bench
 namespace import sukhet::bench::*
 
-# The divider in the pair, loaded by both mixers. Each run starts it with a
-# pulse into the master latch and counts the edges on the four LO pins
-# after it has started.
+# The divider alone, each driver loaded by a mixer's LO pin. Each run
+# starts it with a pulse into the master latch and counts the edges on the
+# four LO pins after it has started.
 set frequencies {1.5e9 1.71e9 2.0e9}
 set stop 16e-9
 set count_start 6e-9
@@ -25,11 +25,10 @@ proc Label {frequency kick} {
 proc divider_run {frequency kick} {
     global corner stop count_start step kick_time tolerance
     set name divider_[Label $frequency $kick]
-    set session [open_pair $corner "Sukhet LO divider at [expr {$frequency / 1e9}] GHz" \
+    set session [open_divider $corner "Sukhet LO divider at [expr {$frequency / 1e9}] GHz" \
         [list lo2_freq $frequency kick $kick]]
     set table [transient $session $corner $name $step $stop {
-        v(lo2p) v(lo2n) v(xdut.ilop) v(xdut.ilon) v(xdut.qlop) v(xdut.qlon)
-        v(xdut.xdiv.mp) v(xdut.xdiv.mn) i(vddlo)
+        v(lo2p) v(lo2n) v(ilop) v(ilon) v(qlop) v(qlon) v(xdiv.mp) v(xdiv.mn) i(vddlo)
     }]
     sukhet::spice::close_session $session
 
@@ -38,7 +37,7 @@ proc divider_run {frequency kick} {
     set expected [expr {int(($stop - $count_start) / $period)}]
     set result [dict create divides 1 expected $expected]
     foreach {path positive negative} {i ilop ilon q qlop qlon} {
-        set pin [sukhet::measure::difference [dict get $table v(xdut.$positive)] [dict get $table v(xdut.$negative)]]
+        set pin [sukhet::measure::difference [dict get $table v($positive)] [dict get $table v($negative)]]
         set edges [sukhet::measure::rising_edges $time $pin $count_start $stop]
         set wrong 0
         foreach earlier [lrange $edges 0 end-1] later [lrange $edges 1 end] {
@@ -57,7 +56,7 @@ proc divider_run {frequency kick} {
     set current [sukhet::measure::average_after $time [dict get $table i(vddlo)] [expr {$stop - $whole}]]
     dict set result power [expr {-1000.0 * [dict get $corner vdd] * $current}]
 
-    set latch [sukhet::measure::difference [dict get $table v(xdut.xdiv.mp)] [dict get $table v(xdut.xdiv.mn)]]
+    set latch [sukhet::measure::difference [dict get $table v(xdiv.mp)] [dict get $table v(xdiv.mn)]]
     set windows [sukhet::measure::period_amplitudes $time $latch [expr {$frequency / 2.0}] \
         $kick_time $stop [expr {$period / 2.0}]]
     dict set result startup [dict get [sukhet::measure::settling $windows $kick_time 1.0] settle]

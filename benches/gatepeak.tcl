@@ -9,8 +9,11 @@ set session [open_bench $corner "Sukhet LO gate peak at code 7 and the quad well
 # LO GATE PEAK AT CODE 7, FOUR LO PERIODS AFTER THE GATE BIAS SETTLES
 set_code $session $vdd 7
 set_pins $session $vdd test 0 pol 0
-set table [transient $session $corner lo_peak 5p 84.7e-9 {v(xdut.logp) v(xdut.logn) i(vdd)} 80e-9]
-set supply [sukhet::measure::average_after [dict get $table time] [dict get $table i(vdd)] 80.02e-9]
+set hold [bias_hold]
+set table [transient $session $corner lo_peak 5p [expr {$hold + 4.7e-9}] \
+    {v(xdut.logp) v(xdut.logn) i(vdd)} $hold]
+set supply [sukhet::measure::average_after [dict get $table time] [dict get $table i(vdd)] \
+    [expr {$hold + 0.02e-9}]]
 
 # QUAD WELLS ON V1, CODE 3
 # The extraction puts the isolated wells' junction to the deep n-well, with
@@ -59,7 +62,7 @@ dict for {name value} $well_caps {
 set without_wells [conversion_db $session $corner no_wells]
 sukhet::spice::close_session $session
 
-puts [format "lo_headroom_v = %.4f" [expr {$vdd - [gate_peak $table 80.02e-9]}]]
+puts [format "lo_headroom_v = %.4f" [expr {$vdd - [gate_peak $table [expr {$hold + 0.02e-9}]]}]]
 puts [format "supply_c7_ma = %.4f" [expr {-1000 * $supply}]]
 dict for {pair value} $overdrives {
     puts [format "switch%d_overdrive_v = %.4f" $pair $value]
@@ -67,3 +70,5 @@ dict for {pair value} $overdrives {
 puts [format "well_caps = %d" [dict size $well_caps]]
 puts [format "well_cap_ff = %.2f" [expr {1e15 * $well_cap}]]
 puts [format "well_cost_db = %.4f" [expr {$without_wells - $with_wells}]]
+puts [format "step_ps = %.2f" [expr {1e12 * [conversion_step]}]]
+puts [format "settle_ns = %.2f" [expr {1e9 * $hold}]]

@@ -4,10 +4,11 @@ namespace import sukhet::bench::*
 
 # Two tones of -20 dBm available each, at 900 and 905 MHz. 200 ns holds
 # whole periods of both tones, the LO and the four IF products. The LO gate
-# bias is settled over the first 80 ns.
+# bias is held while it settles, and the tones are measured from 20 ns
+# after the hold.
 set tone_emf 0.0894427
-set bias_settle 80e-9
-set settle 100e-9
+set bias_settle [bias_hold]
+set settle [expr {$bias_settle + 20e-9}]
 set length 200e-9
 
 # IM3 moves less than 0.2 dB when this step is halved
@@ -92,6 +93,7 @@ puts [format "iip3_high_dbm = %.4f" [dict get $trimmed high_dbm]]
 puts [format "im3_low_dbc = %.4f" [dict get $trimmed im3_low_dbc]]
 puts [format "im3_high_dbc = %.4f" [dict get $trimmed im3_high_dbc]]
 puts [format "step_ps = %.2f" [expr {1e12 * $step}]]
+puts [format "settle_ns = %.2f" [expr {1e9 * $bias_settle}]]
 puts [format "pair_margin_v = %.4f" [dict get $trimmed pair_margin]]
 puts [format "vcmlo_margin_v = %.4f" $vcmlo_margin]
 puts [format "lo_headroom_v = %.4f" [expr {$vdd - [dict get $trimmed lo_peak]}]]

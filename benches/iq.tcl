@@ -35,7 +35,8 @@ foreach mixer {i q} index {0 1} {
     puts [format "gain_%s_db = %.4f" $mixer [dict get $atCorner gain_$mixer]]
 }
 puts [format "mean_prediction_db = %.4f" [lindex [dict get $trim mean_prediction_db] $code]]
-foreach {name format} {image_rejection_db %.4f image_ratio %.4e phase_error_deg %.4f gain_imbalance_db %.4f} {
+foreach {name format} {image_rejection_db %.4f image_ratio %.4e phase_difference_deg %.4f
+        phase_error_deg %.4f gain_imbalance_db %.4f} {
     puts [format "%s = $format" $name [dict get $atCorner $name]]
 }
 puts [format "phase_error_abs_deg = %.4f" [expr {abs([dict get $atCorner phase_error_deg])}]]
@@ -43,6 +44,8 @@ puts [format "gain_imbalance_abs_db = %.4f" [expr {abs([dict get $atCorner gain_
 puts [format "image_rejection_27c_db = %.4f" [dict get $at27 image_rejection_db]]
 puts [format "startup_ns = %.3f" [expr {1e9 * [dict get $atCorner startup]}]]
 puts [format "step_ps = %.2f" [expr {1e12 * [dict get $atCorner step]}]]
+puts [format "settle_ns = %.2f" [expr {1e9 * [dict get $atCorner settle]}]]
+puts [format "lo2_duty_pct = %.3f" [expr {100.0 * [dict get $atCorner lo2_duty]}]]
 puts [format "driver_op_spread_mv = %.3f" [expr {1000 * [dict get $atCorner driver_op_spread]}]]
 foreach pin {ilop ilon qlop qlon} {
     puts [format "duty_%s = %.4f" $pin [dict get $atCorner duty_$pin]]

@@ -1,8 +1,9 @@
 * The I/Q pair in its test fixture. The deck that includes this file sets
 * the parameters en0 en1 en2 sel code0 code1 code2 test pol (0 or 1),
 * rf_amp and rf2_amp (differential EMF peaks at 900 and 905 MHz), rf_ac
-* (.ac magnitude), lo2_amp (EMF peak per side), lo2_freq, and kick, the
-* start-up pulse into the master latch's output (A, either sign).
+* (.ac magnitude), lo2_amp (EMF peak per side), lo2_freq, lo2_h2 (second
+* harmonic over fundamental, 0 for a plain sine), and kick, the start-up
+* pulse into the master latch's output (A, either sign).
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
@@ -38,8 +39,11 @@ RSRFP rfsp rfp 50
 RSRFN rfsn rfn 50
 
 * LO2, 50 OHM PER SIDE
-VLO2P lo2sp 0 sin(0 {lo2_amp} {lo2_freq} 0 0 0)
-VLO2N lo2sn 0 sin(0 {-lo2_amp} {lo2_freq} 0 0 0)
+* A second harmonic in antiphase on the two sides moves LO2's duty cycle
+VLO2P lo2sp lo2hp sin(0 {lo2_amp} {lo2_freq} 0 0 0)
+VLO2N lo2sn lo2hn sin(0 {-lo2_amp} {lo2_freq} 0 0 0)
+VLO2HP lo2hp 0 sin(0 {lo2_h2*lo2_amp} {2*lo2_freq} 0 0 90)
+VLO2HN lo2hn 0 sin(0 {-lo2_h2*lo2_amp} {2*lo2_freq} 0 0 90)
 RSLO2P lo2sp lo2p 50
 RSLO2N lo2sn lo2n 50
 

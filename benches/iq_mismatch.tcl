@@ -12,8 +12,8 @@ set result [sukhet::pair::run $session $corner pair]
 sukhet::spice::close_session $session
 
 puts "code = [dict get $trim code]"
-foreach {name format} {image_rejection_db %.4f image_ratio %.4e phase_error_deg %.4f
-        gain_imbalance_db %.4f} {
+foreach {name format} {image_rejection_db %.4f image_ratio %.4e phase_difference_deg %.4f
+        phase_error_deg %.4f gain_imbalance_db %.4f} {
     puts [format "%s = $format" $name [dict get $result $name]]
 }
 foreach mixer {i q} {
@@ -21,3 +21,4 @@ foreach mixer {i q} {
 }
 puts [format "startup_ns = %.3f" [expr {1e9 * [dict get $result startup]}]]
 puts [format "step_ps = %.2f" [expr {1e12 * [dict get $result step]}]]
+puts [format "settle_ns = %.2f" [expr {1e9 * [dict get $result settle]}]]

@@ -1,6 +1,6 @@
 * Sukhet I/Q pair supply power, linearity setting, code 7, LO2 and RF running
 .param en0=1 en1=0 en2=0 sel=1 code0=1 code1=1 code2=1 test=0 pol=0
-.param rf_amp=28.284m rf2_amp=0 rf_ac=0 lo2_amp=0.3 lo2_freq=1.71g kick=100u
+.param rf_amp=28.284m rf2_amp=0 rf_ac=0 lo2_amp=0.3 lo2_freq=1.71g lo2_h2=0 kick=100u
 .include ../cells/sukhet.spice
 .include ../cells/sukhet_iq.spice
 .include iq_fixture.spice

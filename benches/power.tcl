@@ -13,13 +13,14 @@ sukhet::spice::command $session "op"
 set replica_margin [saturation_margin $session [replica_mirror $netlist] sky130_fd_pr__pfet_01v8]
 
 # ONE IF PERIOD AFTER THE LO GATE BIAS SETTLES
-set start 102.2222222e-9
-set stop 124.4444444e-9
+set hold [bias_hold]
+set start [expr {$hold + 22.2222222e-9}]
+set stop [expr {$hold + 44.4444444e-9}]
 set nodes {}
 foreach name {logp logn tail xcore.s1p g1p xcore.v1p vcmlo vhold} {
     dict set nodes $name [probe $corner $name]
 }
-set table [transient $session $corner power 5p $stop [concat i(vdd) [dict values $nodes]] 80e-9]
+set table [transient $session $corner power 5p $stop [concat i(vdd) [dict values $nodes]] $hold]
 sukhet::spice::close_session $session
 
 set time [dict get $table time]
@@ -38,6 +39,7 @@ set v1_crossing [expr {-[sukhet::measure::peak_after $time \
 
 puts [format "power_mw = %.6g" [expr {-1000 * $vdd * $supply_current}]]
 puts [format "lo_headroom_v = %.6g" [expr {$vdd - $lo_peak}]]
+puts [format "settle_ns = %.2f" [expr {1e9 * $hold}]]
 puts [format "replica_margin_v = %.6g" $replica_margin]
 puts [format "supply_ma = %.6g" [expr {-1000 * $supply_current}]]
 puts [format "tail_v = %.6g" [average tail]]

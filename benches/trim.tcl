@@ -37,6 +37,7 @@ foreach {name value} [list \
         cfix_db $cfix] {
     puts [format "%s = %.4f" $name $value]
 }
+puts [format "step_ps = %.2f" [expr {1e12 * [conversion_step]}]]
 foreach testmode [dict get $trim testmode_db] index {0 1 2 3 4 5 6 7} {
     puts [format "testmode_c%d_db = %.4f" $index $testmode]
 }

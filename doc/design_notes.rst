@@ -618,9 +618,35 @@ LO duty cycle at the pins
    Cross-coupling the first stages of a mixer's two chains may restore it.
    That was not tried.
 
-The time step of the pair's transients is 10 ps, half the largest step
-that passes the check in doc/iq_step.rst. The conversion and headroom
-benches of the mixer keep their own steps.
+Wrong sideband read as good
+   The pair's phase error was taken as the magnitude of the IF phase
+   difference less 90 degrees, so a pair with Q's LO pins crossed read the
+   same 0.003 degree and 105 dB as a good one. The error is now the phase of
+   IFI less the phase of IFQ, less the wanted sideband's -90 degrees, with
+   its sign. The crossed pair then reads -179.997 degrees and -91.6 dB and
+   misses both rows (doc/sideband.rst).
+
+A landing over its time limit
+   With the whole mixer drawn, CI took 69 minutes and 378 CPU minutes on
+   eight cores, and on a landing machine it passed its 120 minutes. A run
+   of the pair held 2.3 GB, of which the sixteen .ac plots of the trim
+   search held 1.3 GB, so the pair ran on six cores, and the divider's edge
+   counts and its fault reran whole-pair transients. The trim search now
+   saves only the nodes that it reads and drops each plot (0.94 GB a pair
+   run), the divider bench runs the divider alone, and the step and holds
+   come from the checks below. The CI record is in doc/cpu_time.rst.
+
+Transient steps and holds
+   The pair's transients run at 20 ps, the largest step that passes the
+   check in doc/iq_step.rst, with the bias resistors held for 40 ns, the
+   shortest hold that passes the check in doc/iq_settle.rst. The mixer's
+   conversion transients run at 20 ps (doc/mixer_step.rst). Its LO
+   transients, which read the gate peak, keep 5 ps, because in a run of the
+   power bench at 20, 10 and 5 ps the headroom read 192.0, 192.9 and 188.5
+   mV, and they keep the 80 ns hold, because 40 ns moved the headroom by
+   7.4 mV and the code-7 IIP3 by 0.12 dB (doc/mixer_settle.rst). All the
+   checks were made on the whole mixer drawn and extracted. The pair's
+   headroom figures are printed at 20 ps and hold no row.
 
 Departures from the architecture
 --------------------------------

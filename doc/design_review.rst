@@ -361,8 +361,9 @@ the divider as a schematic, unless the row says otherwise.
        common mode relaxes over about 0.65 us.
      - serious
      - The pair's benches hold every gate and pin bias resistor at 20 kOhm
-       for the first 80 ns, found by connection and read back, then restore
-       them. The pin resistors are 20 kOhm as drawn (see R4-2).
+       for the first 40 ns, found by connection and read back, then restore
+       them. The pin resistors are 20 kOhm as drawn (see R4-2). 40 ns moves
+       no figure by its limit against 80 ns (doc/iq_settle.rst).
      - The iq bench prints each gate's DC less VCMLO and each pin's DC less
        VSS in the measurement window at every corner: 6.8 mV and 1.0 mV at
        the most. Its CPU time is in doc/cpu_time.rst.
@@ -390,15 +391,75 @@ the divider as a schematic, unless the row says otherwise.
      - doc/cpu_time.rst: the codes bench at tt fell from 79.2 to 6.6 CPU s,
        and the mixer's faults stage from 348 s to 70 s in a whole CI of
        27 min 13 s with the pair's run added.
+   * - RV-21
+     - The pair's fixture pulse and the iq bench reach the divider by its
+       schematic names (xdut.xdiv.mp and each driver's a and d), which a
+       flat extraction of the drawn divider renames.
+     - serious
+     - Open until the divider is drawn. The look-ups are to go through the
+       netlist package by connection, with a tcltest case on a flat
+       extracted-style pair netlist. The divider bench now runs the divider
+       alone, where MP and MN are the nets that its layout is to label.
+     - Listed in signoff/pending.
+   * - RV-22
+     - The divider's fault patched only its netlist and reran four
+       whole-pair transients at every corner.
+     - serious
+     - The fault reruns the divider bench, which now simulates the divider
+       alone (RV-24). Its layout patch waits for the divider to be drawn
+       with its own configuration.
+     - The faults check of ``signoff run signoff/sukhet_iq.toml`` in the CI
+       run. Listed in signoff/pending until the divider is drawn.
+   * - RV-23
+     - The phase error was abs(difference) - 90 degrees, so a pair on the
+       wrong sideband read as a good one.
+     - serious
+     - The departure is the phase of IFI less the phase of IFQ, less -90
+       degrees, with its sign. The iq and iq_mismatch benches print the
+       difference, and the datasheet states the sideband and the combiner.
+     - tcltest cases iq_balance-1.1 to 1.4b in both orders. ``make
+       sideband``: with Q's LO pins crossed the pair reads a departure of
+       -179.997 degrees and -91.6 dB, and misses image_rejection and
+       iq_phase_error (doc/sideband.rst).
+   * - RV-24
+     - CI took 69 minutes and 378 CPU minutes on eight cores, and a landing
+       on a slower machine passed its time limit.
+     - serious
+     - The divider bench runs the divider alone into the mixer's LO pin
+       load. The trim search keeps only the nodes it reads and drops each
+       plot, so a pair run holds 0.93 GB, not 2.3 GB. The pair runs at 20
+       ps with a 40 ns hold, from recorded checks. The pair's and the
+       mixer's configurations run side by side, as many runs as the cores
+       and memory allow.
+     - RV24_COVERED
+   * - RV-25
+     - A model row on image rejection at the nominal drive would compare
+       numerical noise.
+     - moderate
+     - The model's pair is to take its phase error from LO2's duty by an
+       equation and be compared with the extracted pair at 48 % duty, where
+       ``make lo2-drive`` reads 31.1 dB at tt.
+     - Listed in signoff/pending (the model's pair is not built).
+   * - RV-26
+     - No bench drove LO2 off 50 % duty, and the datasheet gave no LO2
+       window.
+     - moderate
+     - ``make lo2-drive`` records the pair's gains, signed phase error and
+       image rejection against LO2 duty and drive at tt, and the datasheet
+       states the window.
+     - doc/lo2_drive.rst: 1.59 degrees a percent, 40 dB from 49.05 to
+       50.95 % duty, 30 dB from 47.68 to 52.32 %, and above 93 dB from
+       -6 to +3 dB of drive.
    * - R4-1
      - The pair's benches break CI's CPU budget: two mixers with drivers
        over a 124.5 ns settled transient take 282 to 302 CPU s a run, and
        30 mismatch samples alone take some 150 CPU min.
      - serious
-     - The pair's transients run at 10 ps, where halving the step moves the
-       phase error by 0.0011 degree and each path's gain by 0.0010 dB on
-       two mismatch samples (doc/iq_step.rst), and are measured over one IF period
-       from 84 ns. The fault is aimed at the short divider bench.
+     - The pair's transients run at 20 ps, where halving the step moves the
+       phase error by 0.0125 degree and each path's gain by 0.0044 dB on
+       two mismatch samples (doc/iq_step.rst), and are measured over one IF
+       period from 44 ns. The fault is aimed at the divider bench, which
+       now runs the divider alone (RV-24).
      - doc/cpu_time.rst, with the whole CI timed.
    * - R4-2
      - Restoring the 20 kOhm settling resistors freezes part of each node's

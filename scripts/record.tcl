@@ -3,7 +3,7 @@ package require sukhet::measure
 source [file join [file dirname [file normalize [info script]]] pages.tcl]
 
 # Pages for doc/ from the runs of the make targets sweep, iip3-step,
-# lo-drive and iq-step.
+# lo-drive, lo2-drive, mixer-step, mixer-settle, iq-step, iq-settle and sideband.
 # Each page names the command that made it.
 
 proc sweep_page {command config tables} {
@@ -221,68 +221,115 @@ proc lodrive_data {command logs} {
     }
 }
 
-# The I/Q pair's time step: two mismatch samples of the iq_mismatch bench
-# at each step. RUNS holds a step in ps and the command logs of its
-# samples, in turn.
-proc iq_step_page {command runs} {
-    if {[llength $runs] < 4 || [llength $runs] % 2} {
-        error "iq_step_page: need a step and its logs for two or more steps, got \"$runs\""
+# The largest step of VERDICTS (step and pass in turn, from the largest
+# step down) whose halving passes, as does every halving below it
+proc LargestPassing {verdicts} {
+    set largest {}
+    for {set index [expr {[llength $verdicts] - 2}]} {$index >= 0} {incr index -2} {
+        if {![lindex $verdicts $index+1]} {
+            break
+        }
+        set largest [lindex $verdicts $index]
     }
-    set steps {}
-    foreach {step logs} $runs {
+    return $largest
+}
+
+# The I/Q pair's time step or settle hold (KIND step or settle): two
+# mismatch samples of the iq_mismatch bench at each value. RUNS holds a
+# value (ps for a step, ns for a hold) and the command logs of its samples,
+# in turn. A step passes where halving it moves no figure by its limit, a
+# hold where no figure lies its limit away from the longest hold's.
+proc iq_resolution_page {kind command runs} {
+    switch -- $kind {
+        step {
+            set title "I/Q pair time step"
+            set figure step_ps
+            set unit ps
+            set heading "Step (ps)"
+            set other settle_ns
+            set held "each time step below, with the LO gate and pin bias resistors held at 20 kOhm for the first %g ns"
+        }
+        settle {
+            set title "I/Q pair settle hold"
+            set figure settle_ns
+            set unit ns
+            set heading "Hold (ns)"
+            set other step_ps
+            set held "each settle hold below (the time for which the LO gate and pin bias resistors are held at 20 kOhm), at a time step of %g ps"
+        }
+        default {
+            error "iq_resolution_page: kind must be step or settle, got \"$kind\""
+        }
+    }
+    if {[llength $runs] < 4 || [llength $runs] % 2} {
+        error "iq_resolution_page: need a value and its logs for two or more values, got \"$runs\""
+    }
+    set values {}
+    foreach {value logs} $runs {
         set samples {}
         foreach log $logs {
             lappend samples [sukhet::measure::read_values $log \
-                {step_ps phase_error_deg gain_imbalance_db gain_i_db gain_q_db image_rejection_db}]
+                [list $figure $other phase_error_deg gain_imbalance_db gain_i_db gain_q_db image_rejection_db]]
         }
         if {[llength $samples] != [llength [lindex $runs 1]]} {
-            error "iq_step_page: $step ps has [llength $samples] samples, not [llength [lindex $runs 1]]"
+            error "iq_resolution_page: $value $unit has [llength $samples] samples, not [llength [lindex $runs 1]]"
         }
-        foreach values $samples {
-            if {abs([dict get $values step_ps] - $step) > 1e-6 * $step} {
-                error "iq_step_page: a log of the $step ps run printed step_ps = [dict get $values step_ps]"
+        foreach sample $samples {
+            if {abs([dict get $sample $figure] - $value) > 1e-6 * $value} {
+                error "iq_resolution_page: a log of the $value $unit run printed $figure = [dict get $sample $figure]"
+            }
+            if {![info exists fixed]} {
+                set fixed [dict get $sample $other]
+            } elseif {[dict get $sample $other] != $fixed} {
+                error "iq_resolution_page: $other is $fixed in one log and [dict get $sample $other] in another"
             }
         }
-        lappend steps [list $step $samples]
+        lappend values [list $value $samples]
     }
-    set steps [lsort -real -decreasing -index 0 $steps]
+    set values [lsort -real -decreasing -index 0 $values]
     set limits {phase_error_deg 0.05 gain_imbalance_db 0.01 gain_i_db 0.02 gain_q_db 0.02}
 
-    puts "I/Q pair time step"
-    puts "=================="
+    puts $title
+    puts [string repeat = [string length $title]]
     puts ""
-    puts "The iq_mismatch bench at tt (1.80 V, 27 C) on the same fixed-seed"
-    puts "mismatch samples at each time step below, both mixers' cores extracted"
-    puts "and the other leaves and the divider schematic. The change is the"
-    puts "largest move over the samples when the step is halved. The step"
-    puts "passes where the phase error moves less than 0.05 degree, the gain"
-    puts "imbalance less than 0.01 dB and each path's gain less than 0.02 dB."
+    puts [sukhet::pages::paragraph "The iq_mismatch bench at tt (1.80 V, 27 C) on the same two fixed-seed\
+        mismatch samples at [format $held $fixed], both mixers as the whole mixer drawn and extracted\
+        (capacitance only) and the divider schematic. The change is the largest move\
+        over the samples when the value is halved ([expr {$kind eq "step" ? "for a step" : "for a hold, against the longest hold"}]).\
+        A value passes where the phase error moves less than 0.05 degree, the gain\
+        imbalance less than 0.01 dB and each path's gain less than 0.02 dB."]
     puts ""
     set rule "========= ====== =========== =========== ========== ========== ==========="
     puts $rule
-    puts [string trimright [format "%-9s %-6s %-11s %-11s %-10s %-10s %-11s" "Step (ps)" "Sample" "Phase (deg)" "Imbalance" "I (dB)" "Q (dB)" "IR (dB)"]]
+    puts [string trimright [format "%-9s %-6s %-11s %-11s %-10s %-10s %-11s" $heading "Sample" "Phase (deg)" "Imbalance" "I (dB)" "Q (dB)" "IR (dB)"]]
     puts [string trimright [format "%-9s %-6s %-11s %-11s %-10s %-10s %-11s" "" "" "" "(dB)" "" "" ""]]
     puts $rule
-    foreach entry $steps {
-        lassign $entry step samples
+    foreach entry $values {
+        lassign $entry value samples
         set index 1
-        foreach values $samples {
+        foreach sample $samples {
             puts [string trimright [format "%-9s %-6d %-11.4f %-11.4f %-10.4f %-10.4f %-11.2f" \
-                [expr {$index == 1 ? [format %g $step] : ""}] $index \
-                [dict get $values phase_error_deg] [dict get $values gain_imbalance_db] \
-                [dict get $values gain_i_db] [dict get $values gain_q_db] \
-                [dict get $values image_rejection_db]]]
+                [expr {$index == 1 ? [format %g $value] : ""}] $index \
+                [dict get $sample phase_error_deg] [dict get $sample gain_imbalance_db] \
+                [dict get $sample gain_i_db] [dict get $sample gain_q_db] \
+                [dict get $sample image_rejection_db]]]
             incr index
         }
     }
     puts $rule
     puts ""
     set largest {}
-    for {set index 0} {$index + 1 < [llength $steps]} {incr index} {
-        lassign [lindex $steps $index] step coarse
-        lassign [lindex $steps $index+1] finer fine
-        if {abs($finer - 0.5 * $step) > 1e-6 * $step} {
-            error "iq_step_page: $finer ps is not half of $step ps"
+    set verdicts {}
+    for {set index 0} {$index + 1 < [llength $values]} {incr index} {
+        lassign [lindex $values $index] value coarse
+        lassign [lindex $values $index+1] finer fine
+        if {abs($finer - 0.5 * $value) > 1e-6 * $value} {
+            error "iq_resolution_page: $finer $unit is not half of $value $unit"
+        }
+        # A hold is held against the longest, so that small moves at each
+        # halving cannot add up unseen
+        if {$kind eq "settle"} {
+            lassign [lindex $values 0] value coarse
         }
         set moves {}
         set passes 1
@@ -296,20 +343,404 @@ proc iq_step_page {command runs} {
                 set passes 0
             }
         }
-        puts "* From [format %g $step] to [format %g $finer] ps: [join $moves {, }]."
-        if {$passes && $largest eq ""} {
-            set largest $step
+        puts "* From [format %g $value] to [format %g $finer] $unit: [join $moves {, }]."
+        if {$kind eq "step"} {
+            lappend verdicts $value $passes
+        }
+        if {$kind eq "settle" && $passes} {
+            set largest $finer
+        }
+        if {$kind eq "settle" && !$passes} {
+            break
         }
     }
     puts ""
+    if {$kind eq "step"} {
+        set largest [LargestPassing $verdicts]
+    }
+    if {$largest eq ""} {
+        puts "No $kind in this run passes."
+    } elseif {$kind eq "step"} {
+        puts "The largest step that passes is [format %g $largest] ps."
+    } else {
+        puts "The shortest hold that passes is [format %g $largest] ns."
+    }
+    puts ""
+    puts "This page is generated by ``$command`` from the iq_mismatch bench"
+    puts "(benches/iq_mismatch.tcl) and scripts/record.tcl."
+}
+
+# The mixer's conversion step: the trim and gatepeak benches at tt at each
+# step. RUNS holds a step in ps and the command logs of the two benches,
+# in turn. A step passes where halving it, and halving every finer step of
+# the run, moves no figure by its limit.
+proc mixer_step_page {command runs} {
+    set figures {
+        trim gain_27c_db 0.02 "Trimmed gain at 27 C (dB)"
+        trim gain_db 0.02 "Trimmed gain at the corner (dB)"
+        trim untrimmed_gain_db 0.02 "Untrimmed gain (dB)"
+        trim setting_span_db 0.02 "Gain over linearity setting (dB)"
+        gatepeak well_cost_db 0.01 "Quad wells' cost (dB)"
+    }
+    if {[llength $runs] < 4 || [llength $runs] % 2} {
+        error "mixer_step_page: need a step and its logs for two or more steps, got \"$runs\""
+    }
+    set steps {}
+    foreach {step logs} $runs {
+        if {[llength $logs] != 2} {
+            error "mixer_step_page: $step ps needs the trim and gatepeak logs, got \"$logs\""
+        }
+        set values {}
+        foreach bench {trim gatepeak} log $logs {
+            set names [list step_ps]
+            foreach {owner name limit label} $figures {
+                if {$owner eq $bench} {
+                    lappend names $name
+                }
+            }
+            set read [sukhet::measure::read_values $log $names]
+            if {abs([dict get $read step_ps] - $step) > 1e-6 * $step} {
+                error "mixer_step_page: the $bench log of the $step ps run printed step_ps = [dict get $read step_ps]"
+            }
+            dict for {name value} $read {
+                dict set values $bench.$name $value
+            }
+        }
+        lappend steps [list $step $values]
+    }
+    set steps [lsort -real -decreasing -index 0 $steps]
+
+    puts "Mixer time step"
+    puts "==============="
+    puts ""
+    puts [sukhet::pages::paragraph "The trim and gatepeak benches at tt (1.80 V, 27 C) at each\
+        time step below, the whole mixer drawn and extracted (capacitance only), without\
+        mismatch. The step is that of every conversion transient of 44.5 ns (the trim\
+        bench's four, the gatepeak bench's two and the conversion deck's). A step passes\
+        where halving it, and halving every finer step below it, moves no figure by its\
+        limit: 0.02 dB for a gain and 0.01 dB for the wells' cost."]
+    puts ""
+    set header [list Figure]
+    foreach entry $steps {
+        lappend header "[format %g [lindex $entry 0]] ps"
+    }
+    set rows {}
+    foreach {bench name limit label} $figures {
+        set row [list $label]
+        foreach entry $steps {
+            lappend row [format %.4f [dict get [lindex $entry 1] $bench.$name]]
+        }
+        lappend rows $row
+    }
+    puts [sukhet::pages::rst_table $header $rows]
+    puts ""
+    set verdicts {}
+    for {set index 0} {$index + 1 < [llength $steps]} {incr index} {
+        lassign [lindex $steps $index] step coarse
+        lassign [lindex $steps $index+1] finer fine
+        if {abs($finer - 0.5 * $step) > 1e-6 * $step} {
+            error "mixer_step_page: $finer ps is not half of $step ps"
+        }
+        set worst {}
+        set passes 1
+        foreach {bench name limit label} $figures {
+            set move [expr {abs([dict get $coarse $bench.$name] - [dict get $fine $bench.$name])}]
+            lappend worst [format "%s %s %.4f" $bench $name $move]
+            if {$move >= $limit} {
+                set passes 0
+            }
+        }
+        puts "* From [format %g $step] to [format %g $finer] ps: [join $worst {, }]."
+        lappend verdicts $step $passes
+    }
+    puts ""
+    set largest [LargestPassing $verdicts]
     if {$largest eq ""} {
         puts "No step in this run passes."
     } else {
         puts "The largest step that passes is [format %g $largest] ps."
     }
     puts ""
-    puts "This page is generated by ``$command`` from the iq_mismatch bench"
-    puts "(benches/iq_mismatch.tcl) and scripts/record.tcl."
+    puts "This page is generated by ``$command`` from the trim and gatepeak"
+    puts "benches and scripts/record.tcl."
+}
+
+# The mixer's settle hold: the iip3, gatepeak and power benches at tt at
+# each hold. RUNS holds a hold in ns and the command logs of the three
+# benches, in turn. A hold passes where no figure lies its limit away from
+# the longest hold's.
+proc mixer_settle_page {command runs} {
+    set figures {
+        iip3 iip3_dbm 0.1 "IIP3, linearity, trimmed code (dBm)"
+        iip3 iip3_c7_dbm 0.1 "IIP3, linearity, code 7 (dBm)"
+        iip3 pair_margin_v 0.003 "Pair 1 margin, trimmed code (V)"
+        iip3 pair_margin_c7_v 0.003 "Pair 1 margin, code 7 (V)"
+        gatepeak lo_headroom_v 0.003 "VDD less gate peak, gain, code 7 (V)"
+        power power_mw 0.05 "Supply power, linearity, code 7 (mW)"
+        power lo_headroom_v 0.003 "VDD less gate peak, linearity (V)"
+    }
+    set benches {iip3 gatepeak power}
+    if {[llength $runs] < 4 || [llength $runs] % 2} {
+        error "mixer_settle_page: need a hold and its logs for two or more holds, got \"$runs\""
+    }
+    set holds {}
+    foreach {hold logs} $runs {
+        if {[llength $logs] != [llength $benches]} {
+            error "mixer_settle_page: $hold ns needs the [join $benches {, }] logs, got \"$logs\""
+        }
+        set values {}
+        foreach bench $benches log $logs {
+            set names [list settle_ns]
+            foreach {owner name limit label} $figures {
+                if {$owner eq $bench} {
+                    lappend names $name
+                }
+            }
+            set read [sukhet::measure::read_values $log $names]
+            if {abs([dict get $read settle_ns] - $hold) > 1e-6 * $hold} {
+                error "mixer_settle_page: the $bench log of the $hold ns run printed settle_ns = [dict get $read settle_ns]"
+            }
+            dict for {name value} $read {
+                dict set values $bench.$name $value
+            }
+        }
+        lappend holds [list $hold $values]
+    }
+    set holds [lsort -real -decreasing -index 0 $holds]
+
+    puts "Mixer settle hold"
+    puts "================="
+    puts ""
+    puts [sukhet::pages::paragraph "The iip3, gatepeak and power benches at tt (1.80 V, 27 C) at\
+        each hold below, the time for which the LO gate bias resistors are held at 20 kOhm\
+        before the LO transients are measured, the whole mixer drawn and extracted\
+        (capacitance only), without mismatch. Each bench measures at the same time after\
+        the hold ends. A hold passes where no figure lies its limit away from the longest\
+        hold's: 0.1 dB for an IIP3, 3 mV for a margin or a headroom and 0.05 mW for the\
+        supply power."]
+    puts ""
+    set header [list Figure]
+    foreach entry $holds {
+        lappend header "[format %g [lindex $entry 0]] ns"
+    }
+    set rows {}
+    foreach {bench name limit label} $figures {
+        set row [list $label]
+        foreach entry $holds {
+            lappend row [format %.4f [dict get [lindex $entry 1] $bench.$name]]
+        }
+        lappend rows $row
+    }
+    puts [sukhet::pages::rst_table $header $rows]
+    puts ""
+    lassign [lindex $holds 0] longest reference
+    set shortest {}
+    foreach entry [lrange $holds 1 end] {
+        lassign $entry hold values
+        set moves {}
+        set passes 1
+        foreach {bench name limit label} $figures {
+            set move [expr {abs([dict get $values $bench.$name] - [dict get $reference $bench.$name])}]
+            lappend moves [format "%s %s %.4f" $bench $name $move]
+            if {$move >= $limit} {
+                set passes 0
+            }
+        }
+        puts "* From [format %g $longest] to [format %g $hold] ns: [join $moves {, }]."
+        if {!$passes} {
+            break
+        }
+        set shortest $hold
+    }
+    puts ""
+    if {$shortest eq ""} {
+        puts "No hold shorter than [format %g $longest] ns passes."
+    } else {
+        puts "The shortest hold that passes is [format %g $shortest] ns."
+    }
+    puts ""
+    puts "This page is generated by ``$command`` from the iip3, gatepeak and"
+    puts "power benches and scripts/record.tcl."
+}
+
+# The pair against LO2's duty and drive. SETS holds a run folder of
+# signoff sim and the number of runs that it must hold, in turn. Each run
+# is a dict of its printed figures, sorted by drive and then duty.
+proc lo2drive_runs {sets} {
+    if {![llength $sets] || [llength $sets] % 2} {
+        error "lo2drive_runs: need a run folder and its count for each set, got \"$sets\""
+    }
+    set names {duty_pct drive_db lo2_duty_pct code gain_i_db gain_q_db phase_difference_deg
+        phase_error_deg gain_imbalance_db image_rejection_db}
+    set runs {}
+    foreach {folder count} $sets {
+        set logs [lsort [glob -nocomplain [file join $folder spec lo2drive * command.log]]]
+        if {[llength $logs] != $count} {
+            error "lo2drive_runs: $folder holds [llength $logs] logs, not $count"
+        }
+        foreach log $logs {
+            lappend runs [sukhet::measure::read_values $log $names]
+        }
+    }
+    return [lsort -command {apply {{a b} {
+        set order [expr {[dict get $a drive_db] - [dict get $b drive_db]}]
+        if {$order == 0} {
+            set order [expr {[dict get $a duty_pct] - [dict get $b duty_pct]}]
+        }
+        expr {$order < 0 ? -1 : ($order > 0 ? 1 : 0)}
+    }}} $runs]
+}
+
+# The span of LO2 duty around 50 % over which the nominal drive's image
+# rejection stays at or above FLOOR dB, each end interpolated in dB between
+# the two runs around it. An end that the runs do not reach is given as
+# the last duty run, with its sign.
+proc lo2drive_window {runs floor} {
+    set points [lsort -real -index 0 [lmap run $runs {
+        if {[dict get $run drive_db] != 0} continue
+        list [dict get $run duty_pct] [dict get $run image_rejection_db]
+    }]]
+    set centre [lsearch -exact -real -index 0 $points 50.0]
+    if {$centre < 0} {
+        error "lo2drive_window: no run at 50 % duty and the nominal drive"
+    }
+    if {[lindex $points $centre 1] < $floor} {
+        return {}
+    }
+    set ends {}
+    foreach direction {-1 1} {
+        set index $centre
+        set end [list [lindex $points $index 0] ""]
+        while 1 {
+            set next [expr {$index + $direction}]
+            if {$next < 0 || $next >= [llength $points]} {
+                set end [list [lindex $points $index 0] [expr {$direction < 0 ? "<=" : ">="}]]
+                break
+            }
+            lassign [lindex $points $index] duty rejection
+            lassign [lindex $points $next] nextDuty nextRejection
+            if {$nextRejection < $floor} {
+                set share [expr {($rejection - $floor) / ($rejection - $nextRejection)}]
+                set end [list [expr {$duty + $share * ($nextDuty - $duty)}] ""]
+                break
+            }
+            set index $next
+        }
+        lappend ends $end
+    }
+    return $ends
+}
+
+proc lo2drive_page {command sets} {
+    set runs [lo2drive_runs $sets]
+    puts "LO2 drive of the I/Q pair"
+    puts "========================="
+    puts ""
+    puts [sukhet::pages::paragraph "The lo2drive bench at tt (1.80 V, 27 C), both mixers as the\
+        whole mixer drawn and extracted (capacitance only) and the divider schematic, gain\
+        setting, one code trimmed for both paths at each point. LO2's duty cycle is set by\
+        a second harmonic in antiphase on the two sides of its 1.71 GHz sine, and its\
+        drive is the sine's peak per side from 50 Ohm against the nominal 0.3 V. The duty\
+        at the pins is where LO2P stands above LO2N, from the transient. The phase\
+        difference is the phase of IFI less the phase of IFQ, -90 degrees on the wanted\
+        sideband, and the departure is taken from -90 degrees with its sign."]
+    puts ""
+    set rows {}
+    foreach run $runs {
+        lappend rows [list [format %.0f [dict get $run duty_pct]] \
+            [format %.2f [dict get $run lo2_duty_pct]] [format %+.0f [dict get $run drive_db]] \
+            [format %.0f [dict get $run code]] [format %.3f [dict get $run gain_i_db]] \
+            [format %.3f [dict get $run gain_q_db]] [format %.3f [dict get $run phase_difference_deg]] \
+            [format %+.3f [dict get $run phase_error_deg]] [format %+.4f [dict get $run gain_imbalance_db]] \
+            [format %.1f [dict get $run image_rejection_db]]]
+    }
+    puts [sukhet::pages::rst_table {"Duty set (%)" "At pins (%)" "Drive (dB)" Code "I (dB)" "Q (dB)"
+        "Difference (deg)" "Departure (deg)" "Imbalance (dB)" "IR (dB)"} $rows]
+    puts ""
+    foreach floor {40 30} {
+        set ends [lo2drive_window $runs $floor]
+        if {![llength $ends]} {
+            puts "* $floor dB of image rejection: not met at 50 % duty."
+            continue
+        }
+        lassign $ends low high
+        puts [format "* %d dB of image rejection at the nominal drive: LO2 duty from %s%.2f %% to %s%.2f %%." \
+            $floor [lindex $low 1] [lindex $low 0] [lindex $high 1] [lindex $high 0]]
+    }
+    set drives [lmap run $runs {
+        if {[dict get $run duty_pct] != 50} continue
+        list [dict get $run drive_db] [dict get $run image_rejection_db]
+    }]
+    set lowest [lindex [lsort -real -index 1 $drives] 0]
+    puts [format "* Over drives of %+.0f to %+.0f dB at 50 %% duty, the lowest image rejection is %.1f dB (at %+.0f dB)." \
+        [tcl::mathfunc::min {*}[lmap d $drives {lindex $d 0}]] \
+        [tcl::mathfunc::max {*}[lmap d $drives {lindex $d 0}]] [lindex $lowest 1] [lindex $lowest 0]]
+    puts ""
+    puts "An end marked <= or >= is the last duty run, where the floor still held."
+    puts ""
+    puts "This page is generated by ``$command`` from the lo2drive bench"
+    puts "(benches/lo2drive.tcl) and scripts/record.tcl."
+}
+
+proc lo2drive_data {command sets} {
+    set runs [lo2drive_runs $sets]
+    puts "# Generated by $command from the lo2drive bench and scripts/record.tcl"
+    puts "duty_pct,lo2_duty_pct,drive_db,code,gain_i_db,gain_q_db,phase_error_deg,gain_imbalance_db,image_rejection_db"
+    foreach run $runs {
+        puts [format "%.0f,%.3f,%.1f,%.0f,%.4f,%.4f,%.4f,%.4f,%.3f" [dict get $run duty_pct] \
+            [dict get $run lo2_duty_pct] [dict get $run drive_db] [dict get $run code] \
+            [dict get $run gain_i_db] [dict get $run gain_q_db] [dict get $run phase_error_deg] \
+            [dict get $run gain_imbalance_db] [dict get $run image_rejection_db]]
+    }
+}
+
+# The pair with Q's LO pins crossed: the iq bench's log at tt and signoff's
+# printed rows from the same run
+proc sideband_page {command log output} {
+    set values [sukhet::measure::read_values $log \
+        {code phase_difference_deg phase_error_deg image_rejection_db gain_i_db gain_q_db}]
+    set rows {}
+    set reader [open $output]
+    foreach line [split [read $reader] \n] {
+        if {[regexp {^row (\S+), (met|missed)} $line -> name verdict]} {
+            lappend rows $name $verdict
+        }
+    }
+    close $reader
+    if {![llength $rows]} {
+        error "sideband_page: no row verdicts in $output"
+    }
+    foreach name {image_rejection iq_phase_error} {
+        if {![dict exists $rows $name]} {
+            error "sideband_page: no verdict for $name in $output"
+        }
+    }
+
+    puts "I/Q pair on the wrong sideband"
+    puts "=============================="
+    puts ""
+    puts [sukhet::pages::paragraph "The iq bench at tt (1.80 V, 27 C) on a copy of the pair whose\
+        mixer Q takes QLON on its LOP pin and QLOP on its LON pin\
+        (tests/faults/iq_q_lo_crossed.patch, a deliberate test bug), both mixers\
+        as the whole mixer drawn and extracted (capacitance only) and the divider\
+        schematic. RF is above the LO and I comes from the master latch, so the\
+        wanted sideband has the phase of IFI less the phase of IFQ at -90 degrees."]
+    puts ""
+    puts [sukhet::pages::rst_table {Figure Value} [list \
+        [list "Trimmed code" [format %.0f [dict get $values code]]] \
+        [list "Phase of IFI less phase of IFQ (deg)" [format %.4f [dict get $values phase_difference_deg]]] \
+        [list "Departure from -90 degrees (deg)" [format %.4f [dict get $values phase_error_deg]]] \
+        [list "Image rejection (dB)" [format %.2f [dict get $values image_rejection_db]]] \
+        [list "Conversion gain, path I (dB)" [format %.4f [dict get $values gain_i_db]]] \
+        [list "Conversion gain, path Q (dB)" [format %.4f [dict get $values gain_q_db]]]]]
+    puts ""
+    set missed [dict keys [dict filter $rows value missed]]
+    set met [dict keys [dict filter $rows value met]]
+    puts [sukhet::pages::paragraph "Rows missed in this run: [expr {[llength $missed] ? [join $missed {, }] : {none}}].\
+        Rows met: [expr {[llength $met] ? [join $met {, }] : {none}}]."]
+    puts ""
+    puts "This page is generated by ``$command`` from the iq bench"
+    puts "(benches/iq.tcl) and scripts/record.tcl."
 }
 
 lassign $argv page command
@@ -319,6 +750,12 @@ switch -- $page {
     step {step_page [lrange $argv 2 end] $command}
     lodrive {lodrive_page $command [lrange $argv 2 end]}
     lodrive-data {lodrive_data $command [lrange $argv 2 end]}
-    iq-step {iq_step_page $command [lrange $argv 2 end]}
-    default {error "record.tcl: page must be sweep, sweep-data, step, lodrive, lodrive-data or iq-step, got \"$page\""}
+    iq-step {iq_resolution_page step $command [lrange $argv 2 end]}
+    iq-settle {iq_resolution_page settle $command [lrange $argv 2 end]}
+    mixer-step {mixer_step_page $command [lrange $argv 2 end]}
+    mixer-settle {mixer_settle_page $command [lrange $argv 2 end]}
+    sideband {sideband_page $command {*}[lrange $argv 2 end]}
+    lo2drive {lo2drive_page $command [lrange $argv 2 end]}
+    lo2drive-data {lo2drive_data $command [lrange $argv 2 end]}
+    default {error "record.tcl: page must be sweep, sweep-data, step, lodrive, lodrive-data, lo2drive, lo2drive-data, mixer-step, mixer-settle, iq-step, iq-settle or sideband, got \"$page\""}
 }

@@ -703,33 +703,112 @@ test image_ratio-1.6 {gain ratio not positive} -body {
     image_ratio 0 1.0
 } -returnCodes error -match glob -result {image_ratio: gain ratio must be positive*}
 
-test iq_balance-1.1 {Q lagging by 90 degrees and 0.1 dB low} -body {
+test iq_balance-1.1 {Q leading by 90 degrees and 0.1 dB low, the wanted sideband} -body {
+    set q [list 0.0 [expr {10 ** (-0.1 / 20.0)}]]
+    set result [iq_balance {1.0 0.0} $q]
+    lmap key {gain_imbalance_db phase_difference_deg phase_error_deg image_rejection_db} {
+        dict get $result $key
+    }
+} -match within -result {{0.1 -90.0 0.0 44.7970} 1e-4}
+
+test iq_balance-1.2 {Q lagging by 90 degrees, the image sideband} -body {
     set q [list 0.0 [expr {-(10 ** (-0.1 / 20.0))}]]
     set result [iq_balance {1.0 0.0} $q]
     lmap key {gain_imbalance_db phase_difference_deg phase_error_deg image_rejection_db} {
         dict get $result $key
     }
-} -match within -result {{0.1 90.0 0.0 44.7970} 1e-4}
-
-test iq_balance-1.2 {the same pair in the other order} -body {
-    set q [list 0.0 [expr {-(10 ** (-0.1 / 20.0))}]]
-    set result [iq_balance $q {1.0 0.0}]
-    lmap key {gain_imbalance_db phase_difference_deg phase_error_deg} {dict get $result $key}
-} -match within -result {{-0.1 -90.0 0.0} 1e-9}
+} -match within -result {{0.1 90.0 180.0 -44.7970} 1e-4}
 
 test iq_balance-1.3 {91 degrees apart, across the branch cut} -body {
-    set angle [expr {-179.5 * acos(-1.0) / 180.0}]
+    set angle [expr {179.5 * acos(-1.0) / 180.0}]
     set i [list [expr {cos($angle)}] [expr {sin($angle)}]]
-    set angle [expr {(-179.5 - 91.0) * acos(-1.0) / 180.0}]
+    set angle [expr {(179.5 + 91.0) * acos(-1.0) / 180.0}]
     set q [list [expr {cos($angle)}] [expr {sin($angle)}]]
     set result [iq_balance $i $q]
     lmap key {phase_difference_deg phase_error_deg image_ratio} {dict get $result $key}
-} -match within -result [list [list 91.0 1.0 [image_ratio 1.0 1.0]] 1e-9]
+} -match within -result [list [list -91.0 -1.0 [image_ratio 1.0 1.0]] 1e-9]
 
-test iq_balance-1.4 {89 degrees reads a negative departure} -body {
+test iq_balance-1.4 {Q leading by 89 degrees reads a positive departure} -body {
     set angle [expr {89.0 * acos(-1.0) / 180.0}]
-    dict get [iq_balance [list [expr {cos($angle)}] [expr {sin($angle)}]] {1.0 0.0}] phase_error_deg
-} -match within -result {-1.0 1e-9}
+    dict get [iq_balance {1.0 0.0} [list [expr {cos($angle)}] [expr {sin($angle)}]]] phase_error_deg
+} -match within -result {1.0 1e-9}
+
+test iq_balance-1.4b {the same pair in the other order is the image sideband} -body {
+    set angle [expr {89.0 * acos(-1.0) / 180.0}]
+    set result [iq_balance [list [expr {cos($angle)}] [expr {sin($angle)}]] {1.0 0.0}]
+    list [dict get $result phase_error_deg] [expr {[dict get $result image_rejection_db] < -30.0}]
+} -match within -result {{179.0 1} 1e-9}
+
+# Share of one period of sin(x) + k cos(2x) above zero, by sampling
+proc sampled_duty {k} {
+    set count 200000
+    set above 0
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {2.0 * acos(-1.0) * ($index + 0.5) / $count}]
+        if {sin($x) + $k * cos(2.0 * $x) > 0.0} {
+            incr above
+        }
+    }
+    return [expr {double($above) / $count}]
+}
+
+test harmonic_for_duty-1.1 {a plain sine at 50 percent} -body {
+    harmonic_for_duty 0.5
+} -match within -result {0.0 1e-12}
+
+test harmonic_for_duty-1.2 {54 percent, by sampling the waveform} -body {
+    sampled_duty [harmonic_for_duty 0.54]
+} -match within -result {0.54 1e-4}
+
+test harmonic_for_duty-1.3 {46 percent, by sampling the waveform} -body {
+    sampled_duty [harmonic_for_duty 0.46]
+} -match within -result {0.46 1e-4}
+
+test harmonic_for_duty-1.4 {the two sides of 50 percent in both orders} -body {
+    list [harmonic_for_duty 0.48] [harmonic_for_duty 0.52]
+} -match within -result {{-0.0633 0.0633} 1e-4}
+
+test harmonic_for_duty-1.5 {a duty past the range} -body {
+    harmonic_for_duty 0.8
+} -returnCodes error -match glob -result {harmonic_for_duty: duty must lie between*}
+
+test harmonic_for_duty-1.6 {a garbled duty} -body {
+    harmonic_for_duty 0.5x
+} -returnCodes error -match glob -result {harmonic_for_duty: duty is not a finite number*}
+
+test duty_cycle-1.1 {a plain sine spends half of each cycle above zero} -body {
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 4000} {incr index} {
+        set t [expr {$index * 1e-12}]
+        lappend times $t
+        lappend values [expr {sin(2.0 * acos(-1.0) * 1e9 * $t)}]
+    }
+    duty_cycle $times $values 0.1e-9 3.9e-9
+} -match within -result {0.5 1e-6}
+
+test duty_cycle-1.2 {54 and 46 percent from the second harmonic, coarse samples} -body {
+    lmap duty {0.54 0.46} {
+        set k [harmonic_for_duty $duty]
+        set times {}
+        set values {}
+        for {set index 0} {$index <= 400} {incr index} {
+            set t [expr {$index * 20e-12}]
+            set x [expr {2.0 * acos(-1.0) * 1.71e9 * $t}]
+            lappend times $t
+            lappend values [expr {sin($x) + $k * cos(2.0 * $x)}]
+        }
+        duty_cycle $times $values 0.2e-9 7.8e-9
+    }
+} -match within -result {{0.54 0.46} 2e-3}
+
+test duty_cycle-1.3 {a signal that never crosses} -body {
+    duty_cycle {0 1 2 3} {1 1 1 1} 0 3
+} -returnCodes error -match glob -result {duty_cycle: fewer than two rises*}
+
+test duty_cycle-1.4 {a garbled value} -body {
+    duty_cycle {0 1 2 3} {1 -1 x 1} 0 3
+} -returnCodes error -match glob -result {*not a finite number*}
 
 test iq_balance-1.5 {a zero tone} -body {
     iq_balance {0.0 0.0} {1.0 0.0}

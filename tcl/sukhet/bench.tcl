@@ -7,10 +7,11 @@ package require sukhet::netlist
 # that signoff hands over in the environment.
 
 namespace eval ::sukhet::bench {
-    namespace export corner open_bench open_pair set_pins set_code set_temperature \
-        transient conversion_db two_tone_iip3 gate_peak alter_checked \
+    namespace export corner open_bench open_pair open_divider set_pins set_code \
+        set_temperature transient conversion_db two_tone_iip3 gate_peak alter_checked \
         set_word set_tones held_quad held_quad_margin probe gate_bias_chains \
-        hold_chains restore_chains tail_switches saturation_margin replica_mirror
+        hold_chains restore_chains tail_switches saturation_margin replica_mirror \
+        conversion_step bias_hold
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # gain setting, code 3, quad switching
@@ -22,20 +23,26 @@ namespace eval ::sukhet::bench {
     # a pulse into the master latch
     variable pair_defaults {
         en0 1 en1 1 en2 1 sel 0 code0 1 code1 1 code2 0 test 0 pol 0
-        rf_amp 28.284m rf2_amp 0 rf_ac 1 lo2_amp 0.3 lo2_freq 1.71e9 kick 100u
+        rf_amp 28.284m rf2_amp 0 rf_ac 1 lo2_amp 0.3 lo2_freq 1.71e9 lo2_h2 0 kick 100u
     }
+    # the divider alone, running
+    variable divider_defaults {test 0 lo2_amp 0.3 lo2_freq 1.71e9 kick 100u}
     variable sources {
         en0 VEN0 en1 VEN1 en2 VEN2 sel VSEL code0 VCODE0 code1 VCODE1
         code2 VCODE2 test VTEST pol VPOL
     }
 
-    # -30 dBm available at 900 MHz, the second of two IF periods measured
+    # -30 dBm available at 900 MHz, the second of two IF periods measured.
+    # The conversion transients run at the largest step that moves no gain
+    # by 0.02 dB when halved (doc/mixer_step.rst).
     variable window {22.2222222e-9 44.4444444e-9}
     variable stop 44.5e-9
-    variable step 5e-12
+    variable step 20e-12
 
-    # LO gate bias resistors while the gate bias settles
+    # LO gate bias resistors while the gate bias settles, and how long the
+    # LO transients hold them there
     variable settle_resistance 20e3
+    variable bias_hold 80e-9
 }
 
 proc ::sukhet::bench::corner {} {
@@ -100,6 +107,15 @@ proc ::sukhet::bench::open_pair {corner title {params {}}} {
     variable pair_defaults
     set deck [WriteDeck $corner pair.sp $title [dict merge $pair_defaults $params] [concat \
         [top_files $corner] [list [file join $root benches iq_fixture.spice]]]]
+    return [sukhet::spice::open_session $deck]
+}
+
+# The divider alone in its fixture, each driver loaded by a mixer's LO pin
+proc ::sukhet::bench::open_divider {corner title {params {}}} {
+    variable root
+    variable divider_defaults
+    set deck [WriteDeck $corner divider.sp $title [dict merge $divider_defaults $params] \
+        [list [file join $root benches divider_fixture.spice]]]
     return [sukhet::spice::open_session $deck]
 }
 
@@ -301,9 +317,38 @@ proc ::sukhet::bench::alter_checked {session device parameter value} {
 proc ::sukhet::bench::conversion_db {session corner name} {
     variable window
     variable stop
-    variable step
-    set table [transient $session $corner $name $step $stop {v(ifp) v(ifn) v(rfp) v(rfn)}]
+    set table [transient $session $corner $name [conversion_step] $stop {v(ifp) v(ifn) v(rfp) v(rfn)}]
     return [sukhet::measure::conversion_gain $table {*}$window]
+}
+
+# The time step of the mixer's conversion transients. The make target that
+# checks it sets SUKHET_STEP.
+proc ::sukhet::bench::conversion_step {} {
+    global env
+    variable step
+    if {![info exists env(SUKHET_STEP)]} {
+        return $step
+    }
+    set value $env(SUKHET_STEP)
+    if {![string is double -strict $value] || $value <= 0} {
+        error "SUKHET_STEP is not a positive time step: $value"
+    }
+    return $value
+}
+
+# How long the mixer's LO transients hold the gate bias resistors at
+# 20 kOhm. The make target that checks it sets SUKHET_SETTLE.
+proc ::sukhet::bench::bias_hold {} {
+    global env
+    variable bias_hold
+    if {![info exists env(SUKHET_SETTLE)]} {
+        return $bias_hold
+    }
+    set value $env(SUKHET_SETTLE)
+    if {![string is double -strict $value] || $value <= 0} {
+        error "SUKHET_SETTLE is not a positive time: $value"
+    }
+    return $value
 }
 
 # Highest level of either quad gate at or after tstart, from a table

@@ -6,7 +6,8 @@ namespace eval ::sukhet::measure {
         emf_peak compression_levels compression_point \
         iip3 im3_slope nf_dsb difference conversion_gain slope peak_after \
         polyfit compression_current tanh_width parallel_rc shunt_capacitance \
-        period_amplitudes settling image_ratio iq_balance rising_edges
+        period_amplitudes settling image_ratio iq_balance harmonic_for_duty \
+        rising_edges duty_cycle
 
     variable boltzmann 1.380649e-23
     variable switching_loss_db 3.92    ;# 20 log10(pi/2), switching function
@@ -592,9 +593,11 @@ proc ::sukhet::measure::image_ratio {gain error_deg} {
 }
 
 # Balance of the complex IF tones ZI and ZQ of an I/Q pair: the amplitude
-# ratio I over Q in dB, the departure of their phase difference from 90
-# degrees (the difference taken in magnitude, so either sideband reads
-# the same), and the image rejection and image-to-wanted ratio that follow
+# ratio I over Q in dB, the phase of I less the phase of Q, its signed
+# departure from the wanted sideband's -90 degrees, and the image rejection
+# and image-to-wanted ratio that follow. With RF above the LO and I from
+# the master latch, IFQ leads IFI by 90 degrees. A pair on the other
+# sideband reads about 180 degrees of error and a rejection below 0 dB.
 proc ::sukhet::measure::iq_balance {zi zq} {
     set magnitudeI [magnitude [Complex iq_balance "I tone" $zi]]
     set magnitudeQ [magnitude [Complex iq_balance "Q tone" $zq]]
@@ -602,18 +605,36 @@ proc ::sukhet::measure::iq_balance {zi zq} {
         error "iq_balance: zero tone (I $magnitudeI, Q $magnitudeQ)"
     }
     set gain [expr {$magnitudeI / $magnitudeQ}]
-    set difference [expr {([phase $zi] - [phase $zq]) * 180.0 / acos(-1.0)}]
-    while {$difference > 180.0} {
-        set difference [expr {$difference - 360.0}]
-    }
-    while {$difference <= -180.0} {
-        set difference [expr {$difference + 360.0}]
-    }
-    set error [expr {abs($difference) - 90.0}]
+    set difference [Wrap [expr {([phase $zi] - [phase $zq]) * 180.0 / acos(-1.0)}]]
+    set error [Wrap [expr {$difference + 90.0}]]
     set ratio [image_ratio $gain $error]
     return [dict create gain_imbalance_db [db20 $gain] phase_difference_deg $difference \
         phase_error_deg $error image_ratio $ratio \
         image_rejection_db [expr {$ratio > 0.0 ? -10.0 * log10($ratio) : Inf}]]
+}
+
+# An angle in degrees brought into (-180, 180]
+proc ::sukhet::measure::Wrap {degrees} {
+    while {$degrees > 180.0} {
+        set degrees [expr {$degrees - 360.0}]
+    }
+    while {$degrees <= -180.0} {
+        set degrees [expr {$degrees + 360.0}]
+    }
+    return $degrees
+}
+
+# The second harmonic, relative to the fundamental, that gives the
+# differential sine sin(x) + k cos(2x) a share DUTY of its period above
+# zero. The zero crossings sit where sin(x) = -sin(theta) with theta =
+# pi (DUTY - 0.5), so k = sin(theta) / cos(2 theta).
+proc ::sukhet::measure::harmonic_for_duty {duty} {
+    set duty [Number harmonic_for_duty duty $duty]
+    if {$duty <= 0.25 || $duty >= 0.75} {
+        error "harmonic_for_duty: duty must lie between 0.25 and 0.75, got $duty"
+    }
+    set theta [expr {acos(-1.0) * ($duty - 0.5)}]
+    return [expr {sin($theta) / cos(2.0 * $theta)}]
 }
 
 # Times at which VALUES crosses zero going up, from TSTART to TSTOP, each
@@ -648,6 +669,34 @@ proc ::sukhet::measure::rising_edges {times values tstart tstop} {
 }
 
 # SETTLING
+
+# Share of each whole cycle from TSTART to TSTOP that VALUES spends above
+# zero, from its interpolated crossings in both directions
+proc ::sukhet::measure::duty_cycle {times values tstart tstop} {
+    set rises [rising_edges $times $values $tstart $tstop]
+    set falls [rising_edges $times [lmap x [NumberList duty_cycle values $values] {expr {-$x}}] \
+        $tstart $tstop]
+    set high 0.0
+    set whole 0.0
+    foreach rise [lrange $rises 0 end-1] next [lrange $rises 1 end] {
+        set fall {}
+        foreach candidate $falls {
+            if {$candidate > $rise} {
+                set fall $candidate
+                break
+            }
+        }
+        if {$fall eq "" || $fall > $next} {
+            error "duty_cycle: no fall between the rises at $rise and $next"
+        }
+        set high [expr {$high + $fall - $rise}]
+        set whole [expr {$whole + $next - $rise}]
+    }
+    if {$whole <= 0.0} {
+        error "duty_cycle: fewer than two rises from $tstart to $tstop"
+    }
+    return [expr {$high / $whole}]
+}
 
 # One-period amplitude of FREQ in VALUES, for windows that start every
 # STRIDE from TSTART and end at or before TSTOP: a list of {start amplitude}

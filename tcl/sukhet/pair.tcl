@@ -14,14 +14,17 @@ namespace eval ::sukhet::pair {
     variable paths {{ifip ifin} {ifqp ifqn}}
 
     # Every gate and pin bias resistor is held at 20 kOhm for the first
-    # 80 ns, then the pair is measured over one IF period.
-    variable bias_settle 80e-9
-    variable window {84.4444444e-9 106.6666667e-9}
-    variable stop 106.7e-9
-    # Half the largest step at which the phase error moves less than
-    # 0.05 degree and each path's gain less than 0.02 dB when the step is
+    # 40 ns, the shortest hold that moves no figure by its limit against
+    # 80 ns (doc/iq_settle.rst). The pair is then measured over one IF
+    # period that starts 4.44 ns after the resistors are restored.
+    variable bias_settle 40e-9
+    variable window_delay 4.4444444e-9
+    variable window_length 22.2222222e-9
+    variable stop_margin 0.0333333e-9
+    # The largest step at which the phase error moves less than 0.05
+    # degree and each path's gain less than 0.02 dB when the step is
     # halved (doc/iq_step.rst)
-    variable step 10e-12
+    variable step 20e-12
     variable kick_time 0.1e-9
 }
 
@@ -56,25 +59,23 @@ proc ::sukhet::pair::search {session vdd} {
 }
 
 # One settled transient at the pins as they stand. The make target that
-# checks the time step sets SUKHET_IQ_STEP.
+# checks the time step and the settle hold sets SUKHET_IQ_STEP or
+# SUKHET_IQ_SETTLE.
 proc ::sukhet::pair::run {session corner name} {
-    global env
     variable mixers
     variable paths
     variable bias_settle
-    variable window
-    variable stop
+    variable window_delay
+    variable window_length
+    variable stop_margin
     variable step
     variable kick_time
     set netlist [dict get $corner sources]
     set vdd [dict get $corner vdd]
-    set runStep $step
-    if {[info exists env(SUKHET_IQ_STEP)]} {
-        set runStep $env(SUKHET_IQ_STEP)
-        if {![string is double -strict $runStep] || $runStep <= 0} {
-            error "SUKHET_IQ_STEP is not a positive time step: $runStep"
-        }
-    }
+    set runStep [Override SUKHET_IQ_STEP $step]
+    set settle [Override SUKHET_IQ_SETTLE $bias_settle]
+    set window [list [expr {$settle + $window_delay}] [expr {$settle + $window_delay + $window_length}]]
+    set stop [expr {[lindex $window 1] + $stop_margin}]
 
     # Driver outputs at the operating point, where each should sit at its
     # first stage's trip level
@@ -101,7 +102,7 @@ proc ::sukhet::pair::run {session corner name} {
     }
 
     set vectors {v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(xdut.xdiv.mp) v(xdut.xdiv.mn)
-        v(xdut.ilop) v(xdut.ilon) v(xdut.qlop) v(xdut.qlon)}
+        v(xdut.ilop) v(xdut.ilon) v(xdut.qlop) v(xdut.qlon) v(lo2p) v(lo2n)}
     set probes {}
     foreach mixer $mixers {
         foreach node {logp logn vcmlo vhold xcore.v1p xcore.v1n g1p g1n} {
@@ -110,14 +111,14 @@ proc ::sukhet::pair::run {session corner name} {
         }
     }
     set table [sukhet::bench::transient $session $corner $name $runStep $stop $vectors \
-        $bias_settle [bias_resistors $netlist]]
+        $settle [bias_resistors $netlist]]
 
     # Both paths and their balance
     lassign $window tstart tstop
     set time [dict get $table time]
     set rf [sukhet::measure::tone $time [sukhet::measure::difference \
         [dict get $table v(rfp)] [dict get $table v(rfn)]] 900e6 $tstart $tstop]
-    set result [dict create driver_op_spread $spread step $runStep]
+    set result [dict create driver_op_spread $spread step $runStep settle $settle]
     set tones {}
     foreach mixer $mixers path $paths {
         lassign $path positive negative
@@ -165,12 +166,31 @@ proc ::sukhet::pair::run {session corner name} {
         dict set result duty_$pin [sukhet::measure::average_after $times $high $tstart]
     }
 
+    # LO2's duty cycle at the pair's pins, where the LO2P side is above
+    # the LO2N side
+    dict set result lo2_duty [sukhet::measure::duty_cycle $time [sukhet::measure::difference \
+        [dict get $table v(lo2p)] [dict get $table v(lo2n)]] $tstart $tstop]
+
     # Start-up, from the pulse until the master latch's swing at 855 MHz
     # stays within 1 dB of its swing at the end of the run
     set latch [sukhet::measure::difference [dict get $table v(xdut.xdiv.mp)] [dict get $table v(xdut.xdiv.mn)]]
     set windows [sukhet::measure::period_amplitudes $time $latch 855e6 $kick_time $tstop [expr {1.0 / 855e6}]]
     dict set result startup [dict get [sukhet::measure::settling $windows $kick_time 1.0] settle]
     return $result
+}
+
+# The value of the environment variable NAME where it is set, a positive
+# time, or DEFAULT
+proc ::sukhet::pair::Override {name default} {
+    global env
+    if {![info exists env($name)]} {
+        return $default
+    }
+    set value $env($name)
+    if {![string is double -strict $value] || $value <= 0} {
+        error "$name is not a positive time: $value"
+    }
+    return $value
 }
 
 # The samples of VECTOR from TSTART to TSTOP, as {times values}

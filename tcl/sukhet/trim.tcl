@@ -14,9 +14,17 @@ namespace eval ::sukhet::trim {
 }
 
 # Test-mode gain in dB at 1 MHz, quad held in each polarity in turn, for
-# each path of PATHS (its two IF output nodes)
+# each path of PATHS (its two IF output nodes). Each .ac keeps only the nodes that it reads, and its plot is dropped once
+# read. With every node kept, the sixteen plots of a search held about
+# 1.3 GB in a run of the pair.
 proc ::sukhet::trim::testmode_db {session vdd {paths {{ifp ifn}}}} {
     set gains [lrepeat [llength $paths] {}]
+    set nodes {v(rfp) v(rfn)}
+    foreach path $paths {
+        lappend nodes {*}[lmap node $path {string cat v( $node )}]
+    }
+    sukhet::spice::command $session "delete all"
+    sukhet::spice::command $session "save [join $nodes]"
     foreach pol {0 1} {
         sukhet::bench::set_pins $session $vdd test 1 pol $pol
         sukhet::spice::command $session "ac lin 1 1meg 1meg"
@@ -27,7 +35,9 @@ proc ::sukhet::trim::testmode_db {session vdd {paths {{ifp ifn}}}} {
                 "(v($positive)-v($negative))/(v(rfp)-v(rfn))"]
             incr index
         }
+        sukhet::spice::command $session "destroy"
     }
+    sukhet::spice::command $session "delete all"
     return [lmap pair $gains {sukhet::measure::db20 [sukhet::measure::testmode_gain {*}$pair]}]
 }
 

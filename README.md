@@ -148,9 +148,12 @@ section "I/Q pair", and its design in the design notes.
 The pair is judged by `signoff run signoff/sukhet_iq.toml` (kind models,
 with limits of the project's own in signoff/sukhet_iq.limits.toml), with
 both mixers extracted whole from the drawn mixer's layout and the divider
-schematic, on six cores (`-j 6`, because a run of the pair holds about
-2.7 GB). It ends SIGNOFF PASS in the CI run, and its planted fault (the
-slave latch clocked from LO2P) is caught by divider_range. signoff's table
+schematic. The divider bench counts edges on the divider alone, each
+driver loaded by the mixer's LO pin load, because the mixers do not bear
+on its division. CI runs the pair's configuration beside the mixer's, as
+many runs at once as the cores and memory allow. It ends SIGNOFF PASS in
+the CI run, and its planted fault (the slave latch clocked from LO2P) is
+caught by divider_range. signoff's table
 says "met on the schematic" for every row, because the divider is not yet
 drawn.
 
@@ -169,11 +172,22 @@ drawn.
 
 "Whole mixers extracted" means both mixers as the drawn mixer extracted
 flat from its layout, capacitance only, with the divider as a schematic.
-The corners show the pair's symmetry alone, so the image rejection there
-is far above its row. Under 30 fixed-seed mismatch samples at tt the
-phase error spreads by 0.69 degree sigma and the gain imbalance by
-0.13 dB sigma, which sets the mismatch rows. The pair's transients run at
-10 ps (doc/iq_step.rst, `make iq-step`).
+With RF above the LO, IFQ leads IFI by 90 degrees on the wanted
+sideband, and the phase error is the departure from it with its sign, so a
+pair on the other sideband misses its rows (doc/sideband.rst, `make
+sideband`). The corners show the pair's symmetry alone, so the image
+rejection there is far above its row. Under 30 fixed-seed mismatch
+samples at tt the phase error spreads by 0.69 degree sigma and the gain
+imbalance by 0.13 dB sigma, which sets the mismatch rows. The pair's
+transients run at 20 ps with the bias resistors held for the first 40 ns
+(doc/iq_step.rst, `make iq-step`, and doc/iq_settle.rst, `make
+iq-settle`).
+
+LO2's duty cycle turns into I/Q phase error at 1.59 degrees a percent, so
+at tt the pair keeps 40 dB of image rejection for an LO2 duty of 49.05 to
+50.95 % and 30 dB for 47.68 to 52.32 %, while LO2's drive from 6 dB below
+to 3 dB above its nominal 0.3 V leaves it above 93 dB (doc/lo2_drive.rst,
+`make lo2-drive`). The datasheet states this LO2 window.
 
 ![I/Q pair image rejection](doc/plot_iq.png)
 
@@ -286,7 +300,13 @@ make test    # tcltest cases of the measurement package
 | `make signoff` | `signoff run` on signoff/sukhet.toml and signoff/sukhet_iq.toml, every bench at every corner |
 | `make sweep` | conversion gain at all eight codes in both settings, and the test-mode gain, at every corner, into doc/code_sweep.rst and doc/data/sweep.csv |
 | `make iip3-step` | the two-tone bench at four time steps at tt, into doc/iip3_step.rst |
+| `make mixer-step` | the mixer's trim and gatepeak benches at three conversion steps at tt, into doc/mixer_step.rst |
+| `make mixer-settle` | the mixer's iip3, gatepeak and power benches at three settle holds at tt, into doc/mixer_settle.rst |
+| `make cpu-time` | each bench of the mixer and of the pair once at tt under /usr/bin/time, into doc/bench_time.rst |
 | `make iq-step` | the I/Q pair's mismatch bench on two samples at three time steps at tt, into doc/iq_step.rst |
+| `make iq-settle` | the same at three settle holds of the bias resistors, into doc/iq_settle.rst |
+| `make sideband` | the pair's iq bench at tt on a copy with Q's LO pins crossed by a deliberate test bug, into doc/sideband.rst |
+| `make lo2-drive` | the pair at tt against LO2 duty (46 to 54 %) and drive (-6 to +3 dB), into doc/lo2_drive.rst, doc/data/lo2_drive.csv and doc/plot_lo2_drive.png |
 | `make blocks` | the block benches in benches/blocks at tt, by hand |
 | `make crossings` | each block's shortest bench and the codes, gatepeak, trim, iip3 and power benches at the corner crossings, into doc/crossings.rst |
 | `make lo-drive` | conversion gain and LO gate headroom against LO drive, 9 dB below to 3 dB above 0.4 V per side, at every corner, into doc/lo_drive.rst and doc/data/lo_drive.csv |
