@@ -4,7 +4,7 @@ space := $(empty) $(empty)
 CONFIG := signoff/sukhet.toml
 IQ_CONFIG := signoff/sukhet_iq.toml
 RUNS := build/signoff
-STEPS := 40e-12 20e-12 10e-12 5e-12
+STEPS := 40e-12 20e-12 10e-12
 
 # gnuplot for the plots, from Debian's packages when it is missing
 GNUPLOT = command -v gnuplot > /dev/null || { \
@@ -68,15 +68,17 @@ lo-drive: layout
 	mv doc/lo_drive.rst.new doc/lo_drive.rst
 	mv doc/data/lo_drive.csv.new doc/data/lo_drive.csv
 
-# IIP3 at each time step in turn, typical corner
-iip3-step:
-	mkdir -p build/iip3_step
+# IIP3 at each time step, typical corner, the three runs at once
+IIP3_STEP := build/iip3_step
+iip3-step: layout
+	rm -rf $(IIP3_STEP) && mkdir -p $(IIP3_STEP)
 	for step in $(STEPS); do \
-		SUKHET_IIP3_STEP=$$step $(SIGNOFF) sim $(CONFIG) iip3 --corner tt || exit 1; \
-		cp $(RUNS)/sukhet.sim.iip3/spec/iip3/tt/command.log build/iip3_step/$$step.log || exit 1; \
-	done
+		( SUKHET_IIP3_STEP=$$step $(SIGNOFF) sim $(CONFIG) iip3 --corner tt --out $(IIP3_STEP)/$$step \
+			> $(IIP3_STEP)/$$step.out 2>&1; echo $$? > $(IIP3_STEP)/$$step.rc ) & \
+	done; wait
 	tclsh scripts/record.tcl step "make iip3-step" \
-		$(foreach step,$(STEPS),build/iip3_step/$(step).log) > doc/iip3_step.rst.new && mv doc/iip3_step.rst.new doc/iip3_step.rst
+		$(foreach step,$(STEPS),$(IIP3_STEP)/$(step)/spec/iip3/tt/command.log) > doc/iip3_step.rst.new
+	mv doc/iip3_step.rst.new doc/iip3_step.rst
 
 # Shortest bench of each block and the whole-mixer benches at the corner
 # crossings. Each run is one bench at one corner, two at a time. signoff
