@@ -11,8 +11,8 @@ set bias_settle [bias_hold]
 set settle [expr {$bias_settle + 20e-9}]
 set length 200e-9
 
-# IM3 moves less than 0.2 dB when this step is halved
-# (doc/iip3_step.rst).
+# IM3 moves less than 0.2 dB when this step is halved, and pair 1's
+# margins 6.7 mV, over the check's 3 mV (doc/iip3_step.rst).
 # The make target that checks it sets SUKHET_IIP3_STEP.
 set step 20e-12
 if {[info exists env(SUKHET_IIP3_STEP)]} {

@@ -1,6 +1,70 @@
 CPU time
 ========
 
+We time the whole CI with ``/usr/bin/time -v .ci/run`` in a fresh clone
+with an empty HOME on this project's build machine (8 cores, 23 GB), the
+machine otherwise idle. Each bench's own wall time, CPU time and peak
+memory at tt, four benches at once, is in doc/bench_time.rst (``make
+cpu-time``). That page was made before the mixer's conversion transients
+moved from 5 to 20 ps, so its trim, gatepeak, conversion and model figures
+are for 5 ps. The conversion deck at 20 ps then took 33.7 CPU s at tt
+alone (``time signoff sim signoff/sukhet.toml conversion --corner tt``),
+against 101.2 s on that page.
+
+The CI now
+----------
+
+The whole CI, ``.ci/run`` in a fresh clone of the commit that went back to
+the pair on every core and the mixer on half as many (8 and 4 runs at once
+on this machine), with an empty HOME and the machine otherwise idle, took
+44 min 57 s of wall time and 296.2 CPU min (17607 s user, 164 s system),
+and exited 0. The tcltest cases gave 374 passed and 0 failed, and every
+configuration ended SIGNOFF PASS. signoff printed these stage times:
+
+=============== ========== ======== ============================================
+Configuration   Spec (s)   Faults   Other stages (s)
+                           (s)
+=============== ========== ======== ============================================
+each leaf       5 to 30    25       pex 2 to 5, lvs 2 to 6, drc 5 to 12
+                           (tail)
+sukhet_core     100        22       pex 4, lvs 4, drc 11
+sukhet_top      333        none     pex 166, lvs 166, drc 87
+sukhet          2442       204      lock 0
+sukhet_iq       2078       8        lock 0
+=============== ========== ======== ============================================
+
+That is 24 minutes and 82 CPU minutes less than before the pair's review,
+but over the 40 minutes on eight cores and the 240 CPU minutes that CI must
+fit, and over the aims of 30 minutes and 200 CPU minutes, so the item stays
+in signoff/pending. The mixer's configuration is now the longer one. Its
+power and gatepeak benches keep 5 ps and 80 ns (doc/mixer_settle.rst), and
+its last minutes run the power bench at four corners with the other cores
+idle. The pair's 30 mismatch samples cost about 200 CPU s each on a loaded
+machine, of which about 39 s is the kit's model load. The run before it,
+of the commit that put both configurations on every core (16 runs on 8
+cores), took 43 min 19 s and 322.1 CPU min, because the runs slowed each
+other.
+
+The first CI after the pair's review, in a fresh clone of the commit that
+ran the divider bench on the divider alone, gave the trim search a save
+list and set the pair's 20 ps step and 40 ns hold and the mixer's 20 ps
+conversion step, took 43 min 2 s of wall time and 281.7 CPU min (16735 s
+user, 167 s system), and exited 0 with every configuration at SIGNOFF
+PASS. The leaves, the core and the drawn top took 2 to 24 s of spec each
+(272 s for the top, with pex and lvs at 109 s and drc at 78 s), the pair's
+configuration 1997 s of spec on eight runs at once and 10 s of faults, and
+the mixer's 2334 s of spec on four and 189 s of faults. The pair ended
+after about 35 minutes and the mixer's last 8 minutes left half of the
+cores idle.
+
+In a pair run the kit's models take about 39 s to load, the trim search
+22 s and the settled transient with its operating point 126 s, with the
+machine idle (one mismatch sample at tt, timed by hand). Loading is the
+same for every run of the pair and is paid 41 times.
+
+The core alone drawn
+--------------------
+
 Each bench was run alone at tt with ``signoff sim signoff/sukhet.toml BENCH
 --corner tt`` on this project's build machine (8 cores), one ngspice thread
 for each run and the seven benches started together. The core is extracted

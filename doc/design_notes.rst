@@ -634,7 +634,9 @@ A landing over its time limit
    counts and its fault reran whole-pair transients. The trim search now
    saves only the nodes that it reads and drops each plot (0.94 GB a pair
    run), the divider bench runs the divider alone, and the step and holds
-   come from the checks below. The CI record is in doc/cpu_time.rst.
+   come from the checks below. CI still takes 45 minutes and 296 CPU
+   minutes, over its limits, and stays in signoff/pending
+   (doc/cpu_time.rst).
 
 Transient steps and holds
    The pair's transients run at 20 ps, the largest step that passes the
@@ -646,7 +648,14 @@ Transient steps and holds
    mV, and they keep the 80 ns hold, because 40 ns moved the headroom by
    7.4 mV and the code-7 IIP3 by 0.12 dB (doc/mixer_settle.rst). All the
    checks were made on the whole mixer drawn and extracted. The pair's
-   headroom figures are printed at 20 ps and hold no row.
+   headroom figures are printed at 20 ps and hold no row. With the 40 ns
+   hold its gates sit up to 15.7 mV off VCMLO in the window (6.8 mV with
+   80 ns) and its printed gate peak below VDD reads up to 9 mV less, while
+   the gains, phase error and imbalance stay within the check's limits. The iip3 bench
+   keeps 20 ps, where IM3 moves 0.014 dB when the step is halved, but its
+   pair 1 margins read 4.3 and 6.7 mV lower at 10 ps (doc/iip3_step.rst),
+   so the margin rows are a few mV optimistic. They keep 38 mV over their
+   limit at ss_hot, and the item stays in signoff/pending.
 
 Departures from the architecture
 --------------------------------

@@ -365,8 +365,9 @@ the divider as a schematic, unless the row says otherwise.
        them. The pin resistors are 20 kOhm as drawn (see R4-2). 40 ns moves
        no figure by its limit against 80 ns (doc/iq_settle.rst).
      - The iq bench prints each gate's DC less VCMLO and each pin's DC less
-       VSS in the measurement window at every corner: 6.8 mV and 1.0 mV at
-       the most. Its CPU time is in doc/cpu_time.rst.
+       VSS in the measurement window at every corner: 15.7 mV and 1.2 mV
+       at the most with the 40 ns hold (6.8 and 1.0 mV with 80 ns). Its CPU
+       time is in doc/cpu_time.rst.
    * - RV-18
      - The plan sized the divider's series capacitor for the old 130 fF pin
        load.
@@ -427,11 +428,13 @@ the divider as a schematic, unless the row says otherwise.
      - serious
      - The divider bench runs the divider alone into the mixer's LO pin
        load. The trim search keeps only the nodes it reads and drops each
-       plot, so a pair run holds 0.93 GB, not 2.3 GB. The pair runs at 20
-       ps with a 40 ns hold, from recorded checks. The pair's and the
-       mixer's configurations run side by side, as many runs as the cores
-       and memory allow.
-     - RV24_COVERED
+       plot, so a pair run holds 0.94 GB, not 2.3 GB. The pair runs at 20
+       ps with a 40 ns hold, from recorded checks, and the mixer's
+       conversions at 20 ps. The pair's configuration runs on as many runs
+       as the cores and memory allow, with the mixer's beside it on half.
+     - Open. doc/cpu_time.rst: the fresh-clone CI took 44 min 57 s and
+       296 CPU min on eight cores (69 min and 378 before), over 40 min and
+       240 CPU min. Listed in signoff/pending.
    * - RV-25
      - A model row on image rejection at the nominal drive would compare
        numerical noise.

@@ -38,7 +38,7 @@ extracted" for these runs.
 | Largest trim step, test mode | at most 0.9 dB | 0.83 dB | ff_hot | CI run, codes | whole mixer extracted | met |
 | Trimmed gain at 27 C | 7 +/- 1 dB | 6.84 to 7.30 dB | tt, ff | CI run, trim | whole mixer extracted | met |
 | Trimmed gain over temperature | 7 +/- 3 dB | 6.11 to 8.33 dB | ss_hot, ff_cold | CI run, trim | whole mixer extracted | met |
-| Prediction error at the trimmed code | +/- 0.5 dB | -0.076 to +0.089 dB | ff, ss | CI run, trim | whole mixer extracted | met |
+| Prediction error at the trimmed code | +/- 0.5 dB | -0.074 to +0.091 dB | ff, ss | CI run, trim | whole mixer extracted | met |
 | Untrimmed gain at 27 C (printed) | 6 to 8 dB | 5.74 to 7.65 dB | ff, ss | CI run, trim | whole mixer extracted | printed, outside at ff |
 | IIP3, linearity setting, trimmed code | at least 0 dBm | 4.58 dBm | ss_cold | CI run, iip3 | whole mixer extracted | met, stretch met |
 | DSB noise figure estimate | at most 15 dB | 10.88 dB | ss_hot | CI run, noise | whole mixer extracted | met |
@@ -78,8 +78,9 @@ Every configuration in signoff/ ends SIGNOFF PASS in the CI run: the six
 leaves', the core's, the drawn top's, the mixer's and the I/Q pair's below.
 signoff/pending holds no row of a configuration, so it lets no check off.
 It lists what is not built yet (the divider and the pair drawn, the
-model's pair, the quad's compression in the model) and the review faults
-still open (RV-21 to RV-24 and RV-26). The
+model's pair, the quad's compression in the model), the review faults
+still open (RV-21, RV-22 and RV-24, CI's time) and the iip3 bench's pair 1
+margins, which move 6.7 mV when its step is halved. The
 noise figure is an estimate. ngspice has no periodic noise analysis, so
 the bench takes the .noise factor at 45 MHz with the quad held static and
 multiplies it by pi^2/8. The headroom rows are taken after the LO gates'
@@ -159,19 +160,21 @@ drawn.
 
 | Row | Limit | Figure | Where | Run | Netlist | State |
 |---|---|---|---|---|---|---|
-| Image rejection, every corner | at least 40 dB | 86.8 dB | ss_cold | `signoff run signoff/sukhet_iq.toml` (CI), iq | whole mixers extracted | met |
-| I/Q phase error, every corner | at most 0.9 deg | 0.0051 deg | ss_cold | same, iq | whole mixers extracted | met |
-| I/Q gain imbalance, every corner | at most 0.1 dB | 0.0002 dB | ss_cold | same, iq | whole mixers extracted | met |
-| Divider fails to divide at 1.5, 1.71 or 2.0 GHz | 0 | 0 | every corner | same, divider | whole mixers extracted | met |
+| Image rejection, every corner | at least 40 dB | 86.2 dB | ss_cold | `signoff run signoff/sukhet_iq.toml` (CI), iq | whole mixers extracted | met |
+| I/Q phase error (signed departure from -90 deg), every corner | at most 0.9 deg | 0.0019 deg | ff_hot | same, iq | whole mixers extracted | met |
+| I/Q gain imbalance, every corner | at most 0.1 dB | 0.0008 dB | ss_cold | same, iq | whole mixers extracted | met |
+| Divider fails to divide at 1.5, 1.71 or 2.0 GHz | 0 | 0 | every corner | same, divider | divider alone, schematic | met |
 | Image-to-wanted ratio, 3-sigma of 30 samples | at most 0.00316 | 0.00039 (34.1 dB) | tt | same, iq_mismatch | whole mixers extracted | met |
-| Image rejection, every one of the 30 samples | at least 25 dB | 34.1 dB | tt, sample 8 | same, iq_mismatch | whole mixers extracted | met |
-| Prediction error of each path, shared code | +/- 0.5 dB | -0.112 to +0.173 dB | ff, ss | same, iq | whole mixers extracted | met |
+| Image rejection, every one of the 30 samples | at least 25 dB | 34.0 dB | tt, sample 8 | same, iq_mismatch | whole mixers extracted | met |
+| Prediction error of each path, shared code | +/- 0.5 dB | -0.112 to +0.171 dB | ff, ss | same, iq | whole mixers extracted | met |
 | Trimmed gain of each path at 27 C | 7 +/- 1 dB | 6.83 to 7.34 dB | tt, ff | same, iq | whole mixers extracted | met |
-| Divider and drivers power | at most 6 mW | 4.04 mW | tt | same, divider | whole mixers extracted | met |
+| Divider and drivers power | at most 6 mW | 4.05 mW | tt | same, divider | divider alone, schematic | met |
 | Pair power, linearity setting, code 7 | at most 24 mW | 21.67 mW | tt | same, iq_power | whole mixers extracted | met |
 
 "Whole mixers extracted" means both mixers as the drawn mixer extracted
 flat from its layout, capacitance only, with the divider as a schematic.
+"Divider alone" is the divider's schematic with each driver loaded by the
+mixer's 219 fF LO pin load and 15 fF of route.
 With RF above the LO, IFQ leads IFI by 90 degrees on the wanted
 sideband, and the phase error is the departure from it with its sign, so a
 pair on the other sideband misses its rows (doc/sideband.rst, `make
