@@ -14,13 +14,7 @@ set length 200e-9
 # IM3 moves less than 0.2 dB when this step is halved, and pair 1's
 # margins 6.7 mV, over the check's 3 mV (doc/iip3_step.rst).
 # The make target that checks it sets SUKHET_IIP3_STEP.
-set step 20e-12
-if {[info exists env(SUKHET_IIP3_STEP)]} {
-    set step $env(SUKHET_IIP3_STEP)
-    if {![string is double -strict $step] || $step <= 0} {
-        error "SUKHET_IIP3_STEP is not a positive time step: $step"
-    }
-}
+set step [time_override SUKHET_IIP3_STEP 20e-12]
 
 set corner [corner]
 set vdd [dict get $corner vdd]

@@ -59,8 +59,10 @@ cores idle.
 
 In a pair run the kit's models take about 39 s to load, the trim search
 22 s and the settled transient with its operating point 126 s, with the
-machine idle (one mismatch sample at tt, timed by hand). Loading is the
-same for every run of the pair and is paid 41 times.
+machine idle (one mismatch sample at tt, from a copy of the iq_mismatch
+bench that printed the time of each step, not kept). Loading is the
+same for every run of the pair and is paid in each of the 36 runs that
+load it (iq at five corners, iq_power once and 30 mismatch samples).
 
 The core alone drawn
 --------------------

@@ -375,6 +375,58 @@ proc iq_resolution_page {kind command runs} {
     puts "(benches/iq_mismatch.tcl) and scripts/record.tcl."
 }
 
+# The runs of a mixer check, read for CALLER: RUNS holds a value and the
+# command logs of BENCHES, in turn, and each log must print the value as
+# KEY. FIGURES holds bench, figure, limit and label, in turn. A list of
+# {value figures} from the largest value down, each figure under
+# BENCH.NAME.
+proc MixerRuns {caller runs benches figures key unit} {
+    if {[llength $runs] < 4 || [llength $runs] % 2} {
+        error "$caller: need a value and its logs for two or more values, got \"$runs\""
+    }
+    set entries {}
+    foreach {value logs} $runs {
+        if {[llength $logs] != [llength $benches]} {
+            error "$caller: $value $unit needs the [join $benches {, }] logs, got \"$logs\""
+        }
+        set values {}
+        foreach bench $benches log $logs {
+            set names [list $key]
+            foreach {owner name limit label} $figures {
+                if {$owner eq $bench} {
+                    lappend names $name
+                }
+            }
+            set read [sukhet::measure::read_values $log $names]
+            if {abs([dict get $read $key] - $value) > 1e-6 * $value} {
+                error "$caller: the $bench log of the $value $unit run printed $key = [dict get $read $key]"
+            }
+            dict for {name figure} $read {
+                dict set values $bench.$name $figure
+            }
+        }
+        lappend entries [list $value $values]
+    }
+    return [lsort -real -decreasing -index 0 $entries]
+}
+
+# The figures of ENTRIES from MixerRuns as a table, a column for each value
+proc MixerTable {entries figures unit} {
+    set header [list Figure]
+    foreach entry $entries {
+        lappend header "[format %g [lindex $entry 0]] $unit"
+    }
+    set rows {}
+    foreach {bench name limit label} $figures {
+        set row [list $label]
+        foreach entry $entries {
+            lappend row [format %.4f [dict get [lindex $entry 1] $bench.$name]]
+        }
+        lappend rows $row
+    }
+    return [sukhet::pages::rst_table $header $rows]
+}
+
 # The mixer's conversion step: the trim and gatepeak benches at tt at each
 # step. RUNS holds a step in ps and the command logs of the two benches,
 # in turn. A step passes where halving it, and halving every finer step of
@@ -387,33 +439,7 @@ proc mixer_step_page {command runs} {
         trim setting_span_db 0.02 "Gain over linearity setting (dB)"
         gatepeak well_cost_db 0.01 "Quad wells' cost (dB)"
     }
-    if {[llength $runs] < 4 || [llength $runs] % 2} {
-        error "mixer_step_page: need a step and its logs for two or more steps, got \"$runs\""
-    }
-    set steps {}
-    foreach {step logs} $runs {
-        if {[llength $logs] != 2} {
-            error "mixer_step_page: $step ps needs the trim and gatepeak logs, got \"$logs\""
-        }
-        set values {}
-        foreach bench {trim gatepeak} log $logs {
-            set names [list step_ps]
-            foreach {owner name limit label} $figures {
-                if {$owner eq $bench} {
-                    lappend names $name
-                }
-            }
-            set read [sukhet::measure::read_values $log $names]
-            if {abs([dict get $read step_ps] - $step) > 1e-6 * $step} {
-                error "mixer_step_page: the $bench log of the $step ps run printed step_ps = [dict get $read step_ps]"
-            }
-            dict for {name value} $read {
-                dict set values $bench.$name $value
-            }
-        }
-        lappend steps [list $step $values]
-    }
-    set steps [lsort -real -decreasing -index 0 $steps]
+    set steps [MixerRuns mixer_step_page $runs {trim gatepeak} $figures step_ps ps]
 
     puts "Mixer time step"
     puts "==============="
@@ -425,19 +451,7 @@ proc mixer_step_page {command runs} {
         where halving it, and halving every finer step below it, moves no figure by its\
         limit: 0.02 dB for a gain and 0.01 dB for the wells' cost."]
     puts ""
-    set header [list Figure]
-    foreach entry $steps {
-        lappend header "[format %g [lindex $entry 0]] ps"
-    }
-    set rows {}
-    foreach {bench name limit label} $figures {
-        set row [list $label]
-        foreach entry $steps {
-            lappend row [format %.4f [dict get [lindex $entry 1] $bench.$name]]
-        }
-        lappend rows $row
-    }
-    puts [sukhet::pages::rst_table $header $rows]
+    puts [MixerTable $steps $figures ps]
     puts ""
     set verdicts {}
     for {set index 0} {$index + 1 < [llength $steps]} {incr index} {
@@ -484,34 +498,7 @@ proc mixer_settle_page {command runs} {
         power power_mw 0.05 "Supply power, linearity, code 7 (mW)"
         power lo_headroom_v 0.003 "VDD less gate peak, linearity (V)"
     }
-    set benches {iip3 gatepeak power}
-    if {[llength $runs] < 4 || [llength $runs] % 2} {
-        error "mixer_settle_page: need a hold and its logs for two or more holds, got \"$runs\""
-    }
-    set holds {}
-    foreach {hold logs} $runs {
-        if {[llength $logs] != [llength $benches]} {
-            error "mixer_settle_page: $hold ns needs the [join $benches {, }] logs, got \"$logs\""
-        }
-        set values {}
-        foreach bench $benches log $logs {
-            set names [list settle_ns]
-            foreach {owner name limit label} $figures {
-                if {$owner eq $bench} {
-                    lappend names $name
-                }
-            }
-            set read [sukhet::measure::read_values $log $names]
-            if {abs([dict get $read settle_ns] - $hold) > 1e-6 * $hold} {
-                error "mixer_settle_page: the $bench log of the $hold ns run printed settle_ns = [dict get $read settle_ns]"
-            }
-            dict for {name value} $read {
-                dict set values $bench.$name $value
-            }
-        }
-        lappend holds [list $hold $values]
-    }
-    set holds [lsort -real -decreasing -index 0 $holds]
+    set holds [MixerRuns mixer_settle_page $runs {iip3 gatepeak power} $figures settle_ns ns]
 
     puts "Mixer settle hold"
     puts "================="
@@ -524,19 +511,7 @@ proc mixer_settle_page {command runs} {
         hold's: 0.1 dB for an IIP3, 3 mV for a margin or a headroom and 0.05 mW for the\
         supply power."]
     puts ""
-    set header [list Figure]
-    foreach entry $holds {
-        lappend header "[format %g [lindex $entry 0]] ns"
-    }
-    set rows {}
-    foreach {bench name limit label} $figures {
-        set row [list $label]
-        foreach entry $holds {
-            lappend row [format %.4f [dict get [lindex $entry 1] $bench.$name]]
-        }
-        lappend rows $row
-    }
-    puts [sukhet::pages::rst_table $header $rows]
+    puts [MixerTable $holds $figures ns]
     puts ""
     lassign [lindex $holds 0] longest reference
     set shortest {}

@@ -11,7 +11,7 @@ namespace eval ::sukhet::bench {
         set_temperature transient conversion_db two_tone_iip3 gate_peak alter_checked \
         set_word set_tones held_quad held_quad_margin probe gate_bias_chains \
         hold_chains restore_chains tail_switches saturation_margin replica_mirror \
-        conversion_step bias_hold
+        conversion_step bias_hold time_override
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
     # gain setting, code 3, quad switching
@@ -321,34 +321,31 @@ proc ::sukhet::bench::conversion_db {session corner name} {
     return [sukhet::measure::conversion_gain $table {*}$window]
 }
 
-# The time step of the mixer's conversion transients. The make target that
-# checks it sets SUKHET_STEP.
-proc ::sukhet::bench::conversion_step {} {
+# The time in the environment variable NAME where it is set, which must be
+# positive, or DEFAULT. The make targets that check a step or a hold set
+# such variables.
+proc ::sukhet::bench::time_override {name default} {
     global env
-    variable step
-    if {![info exists env(SUKHET_STEP)]} {
-        return $step
+    if {![info exists env($name)]} {
+        return $default
     }
-    set value $env(SUKHET_STEP)
+    set value $env($name)
     if {![string is double -strict $value] || $value <= 0} {
-        error "SUKHET_STEP is not a positive time step: $value"
+        error "$name is not a positive time: $value"
     }
     return $value
 }
 
-# How long the mixer's LO transients hold the gate bias resistors at
-# 20 kOhm. The make target that checks it sets SUKHET_SETTLE.
+# The time step of the mixer's conversion transients
+proc ::sukhet::bench::conversion_step {} {
+    variable step
+    return [time_override SUKHET_STEP $step]
+}
+
+# How long the mixer's LO transients hold the gate bias resistors at 20 kOhm
 proc ::sukhet::bench::bias_hold {} {
-    global env
     variable bias_hold
-    if {![info exists env(SUKHET_SETTLE)]} {
-        return $bias_hold
-    }
-    set value $env(SUKHET_SETTLE)
-    if {![string is double -strict $value] || $value <= 0} {
-        error "SUKHET_SETTLE is not a positive time: $value"
-    }
-    return $value
+    return [time_override SUKHET_SETTLE $bias_hold]
 }
 
 # Highest level of either quad gate at or after tstart, from a table

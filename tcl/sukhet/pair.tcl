@@ -72,8 +72,8 @@ proc ::sukhet::pair::run {session corner name} {
     variable kick_time
     set netlist [dict get $corner sources]
     set vdd [dict get $corner vdd]
-    set runStep [Override SUKHET_IQ_STEP $step]
-    set settle [Override SUKHET_IQ_SETTLE $bias_settle]
+    set runStep [sukhet::bench::time_override SUKHET_IQ_STEP $step]
+    set settle [sukhet::bench::time_override SUKHET_IQ_SETTLE $bias_settle]
     set window [list [expr {$settle + $window_delay}] [expr {$settle + $window_delay + $window_length}]]
     set stop [expr {[lindex $window 1] + $stop_margin}]
 
@@ -177,20 +177,6 @@ proc ::sukhet::pair::run {session corner name} {
     set windows [sukhet::measure::period_amplitudes $time $latch 855e6 $kick_time $tstop [expr {1.0 / 855e6}]]
     dict set result startup [dict get [sukhet::measure::settling $windows $kick_time 1.0] settle]
     return $result
-}
-
-# The value of the environment variable NAME where it is set, a positive
-# time, or DEFAULT
-proc ::sukhet::pair::Override {name default} {
-    global env
-    if {![info exists env($name)]} {
-        return $default
-    }
-    set value $env($name)
-    if {![string is double -strict $value] || $value <= 0} {
-        error "$name is not a positive time: $value"
-    }
-    return $value
 }
 
 # The samples of VECTOR from TSTART to TSTOP, as {times values}

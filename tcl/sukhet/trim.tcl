@@ -14,9 +14,10 @@ namespace eval ::sukhet::trim {
 }
 
 # Test-mode gain in dB at 1 MHz, quad held in each polarity in turn, for
-# each path of PATHS (its two IF output nodes). Each .ac keeps only the nodes that it reads, and its plot is dropped once
-# read. With every node kept, the sixteen plots of a search held about
-# 1.3 GB in a run of the pair.
+# each path of PATHS (its two IF output nodes). Each .ac keeps only the
+# nodes that it reads, and its plot is dropped once read. With every node
+# kept, the sixteen plots of a search held about 1.3 GB in a run of the
+# pair.
 proc ::sukhet::trim::testmode_db {session vdd {paths {{ifp ifn}}}} {
     set gains [lrepeat [llength $paths] {}]
     set nodes {v(rfp) v(rfn)}
